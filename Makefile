@@ -1,0 +1,47 @@
+# Kunara build and test
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := kunara_cg kunara_ai kunara_buf kunara_bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := sparam noise burst stability startup power headroom aiq
+CORNER ?= tt_1v80_27
+
+.PHONY: all netlist sim test headroom clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# netlist a leaf with its .subckt lines live, so that plain decks can use it
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/netlist/$*.raw.spice > $@
+	rm -f build/netlist/$*.raw.spice
+
+# every bench at one corner, one after another
+sim: netlist
+	@for bench in $(BENCHES); do \
+		echo "== $$bench at $(CORNER)"; \
+		signoff sim signoff/kunara.toml $$bench --corner $(CORNER) || exit 1; \
+	done
+
+# the measurement cases, then the whole sign-off of each configuration
+test: netlist
+	tclsh tests/run.tcl
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# Vds - Vdsat of every stacked device at slow, 1.62 V, -40 C, from the schematic
+headroom: netlist
+	signoff sim signoff/kunara.toml headroom --corner ss_1v62_m40 --schematic | tee build/headroom.txt
+	tclsh meas/headroom_table.tcl build/headroom.txt
+
+clean:
+	rm -rf build

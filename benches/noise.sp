@@ -1,0 +1,23 @@
+Kunara noise figure
+.include $ROOT/spice/kunara.spice
+.include $ROOT/benches/fixture.spice
+.param vdd=1.8
+
+* enabled, reference on
+iref vdd iref 50u
+vpd npd 0 0
+rpd npd pd 200
+vterm rterm 0 0
+
+* 50 ohm source at 290 K; the fixture's load is the only other resistor outside the amplifier
+vin p1 0 dc 0 ac 1
+rsrc p1 rfin 50 temp=16.85
+
+.control
+op
+* report each noise source at the one frequency point
+noise v(rfout) vin lin 1 300meg 300meg 1
+setplot noise1
+write noise.raw
+.endc
+.end

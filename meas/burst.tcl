@@ -1,0 +1,123 @@
+# Burst amplitude and wake-up delay from a transient
+
+namespace eval kunara::burst {}
+
+# first crossing of a level after a time, with linear interpolation
+proc kunara::burst::crossing {times values level edge {after 0.0}} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "a waveform needs matching time and value lists of two points or more"
+    }
+    set t0 {}
+    foreach t $times v $values {
+        if {$t0 ne {} && $t > $after} {
+            set rising [expr {$v0 < $level && $v >= $level}]
+            set falling [expr {$v0 > $level && $v <= $level}]
+            if {($edge eq "rise" && $rising) || ($edge eq "fall" && $falling)} {
+                return [expr {$t0 + ($level - $v0) / ($v - $v0) * ($t - $t0)}]
+            }
+        }
+        set t0 $t
+        set v0 $v
+    }
+    error "no $edge crossing of $level after $after s"
+}
+
+# amplitude (half of peak-to-peak) of each whole cycle from a start time: {{start end amplitude} ...}
+proc kunara::burst::cycles {times values period start {stop {}}} {
+    if {[llength $times] != [llength $values]} {
+        error "time and value lists differ in length"
+    }
+    if {$period <= 0} {
+        error "the period must be positive"
+    }
+    if {$stop eq {}} {
+        set stop [lindex $times end]
+    }
+    set found {}
+    set begin $start
+    set index 0
+    set count [llength $times]
+    while {$begin + $period <= $stop * (1 + 1e-12)} {
+        set end [expr {$begin + $period}]
+        set high -Inf
+        set low Inf
+        set seen 0
+        while {$index < $count && [lindex $times $index] < $begin} {
+            incr index
+        }
+        for {set i $index} {$i < $count && [lindex $times $i] <= $end} {incr i} {
+            set v [lindex $values $i]
+            if {$v > $high} {
+                set high $v
+            }
+            if {$v < $low} {
+                set low $v
+            }
+            incr seen
+        }
+        if {$seen < 8} {
+            error "a cycle from $begin s holds only $seen samples: the time step is too coarse"
+        }
+        lappend found [list $begin $end [expr {($high - $low) / 2.0}]]
+        set begin $end
+    }
+    if {[llength $found] == 0} {
+        error "no whole cycle lies between $start and $stop s"
+    }
+    return $found
+}
+
+# mean amplitude of the cycles that lie wholly inside a window
+proc kunara::burst::settled {cycles from to} {
+    set sum 0.0
+    set count 0
+    foreach cycle $cycles {
+        lassign $cycle begin end amplitude
+        if {$begin >= $from && $end <= $to} {
+            set sum [expr {$sum + $amplitude}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no whole cycle lies in the settling window $from to $to s"
+    }
+    expr {$sum / $count}
+}
+
+# wake-up delay: from the enable's 50% point to the end of the last cycle outside a band
+# (in dB) around the settled amplitude. Options: -enable {times values}, -output {times values},
+# -period, -settle {from to} (relative to the enable), -level (the enable's 50% level),
+# -edge (rise or fall), -after (where to look for the enable edge), -band (dB, default 1).
+proc kunara::burst::wake {args} {
+    set options [dict create -band 1.0 -after 0.0 -edge fall]
+    foreach {key value} $args {
+        if {$key ni {-enable -output -period -settle -level -edge -after -band}} {
+            error "unknown option $key"
+        }
+        dict set options $key $value
+    }
+    foreach key {-enable -output -period -settle -level} {
+        if {![dict exists $options $key]} {
+            error "wake needs $key"
+        }
+    }
+    lassign [dict get $options -enable] enable_times enable_values
+    lassign [dict get $options -output] times values
+    set period [dict get $options -period]
+    set band [dict get $options -band]
+    set start [crossing $enable_times $enable_values [dict get $options -level] [dict get $options -edge] [dict get $options -after]]
+    lassign [dict get $options -settle] from to
+    set cycles [cycles $times $values $period $start [expr {$start + $to}]]
+    set final [settled $cycles [expr {$start + $from}] [expr {$start + $to}]]
+    if {$final <= 0} {
+        error "the settled amplitude is zero"
+    }
+    set last $start
+    foreach cycle $cycles {
+        lassign $cycle begin end amplitude
+        if {$amplitude <= 0 || abs(20.0 * log10($amplitude / $final)) > $band} {
+            set last $end
+        }
+    }
+    dict create enable $start delay [expr {$last - $start}] settled $final
+}

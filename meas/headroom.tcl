@@ -1,0 +1,172 @@
+# Headroom: the supply drop at which S21 at 300 MHz first moves 1 dB either way
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        error "headroom runs under signoff, which sets $name"
+    }
+}
+set root [file dirname [file dirname [file normalize [info script]]]]
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set step 0.01
+set steps 40
+
+# read the leaves' MOSFETs from the netlist: {cell device gate}
+proc mosfets {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+    set found {}
+    set cell ""
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set cell [lindex $words 1]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set cell ""
+        } elseif {$cell ne "" && [regexp {^x} [lindex $words 0]]} {
+            set model [lsearch -inline -regexp $words {^sky130_fd_pr__[np]fet_01v8$}]
+            if {$model ne ""} {
+                lappend found [list $cell [lindex $words 0] [lindex $words 2] $model]
+            }
+        }
+    }
+    return $found
+}
+
+# the top level's instances of each leaf
+set instances {kunara_bias xbias kunara_cg xcg kunara_ai xai kunara_buf xbuf}
+
+# devices switched by power-down or trim are not stacked signal or bias devices
+proc is_switch {gate} {
+    regexp {^(pd|pdb|pdin|pdi|trim\d+)$|trim|^pd|pd$} $gate
+}
+
+set devices {}
+foreach entry [mosfets $env(SIGNOFF_NETLIST)] {
+    lassign $entry cell device gate model
+    if {![dict exists $instances $cell] || [is_switch $gate]} {
+        continue
+    }
+    set path "m.xdut.[dict get $instances $cell].$device.m$model"
+    set label "[string range [dict get $instances $cell] 1 end]_[regsub -all {[^a-z0-9]+} [string range $device 1 end] _]"
+    lappend devices [list $label $path]
+}
+if {[llength $devices] == 0} {
+    error "no stacked device was found in $env(SIGNOFF_NETLIST)"
+}
+
+# write the deck: one operating point and one AC point for each supply step
+set deck [file join $folder headroom.sp]
+set channel [open $deck w]
+puts $channel "* Kunara headroom at $env(SIGNOFF_CORNER)"
+puts $channel ".include \"$env(SIGNOFF_HEADER)\""
+puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
+puts $channel ".include \"[file join $root spice kunara.spice]\""
+puts $channel ".include \"[file join $root benches fixture.spice]\""
+puts $channel "iref vdd iref 50u"
+puts $channel "vpd npd 0 0"
+puts $channel "rpd npd pd 200"
+puts $channel "v1 p1 0 dc 0 ac 2"
+puts $channel "r1 p1 rfin 50"
+puts $channel "vterm rterm 0 0"
+puts $channel ".control"
+for {set index 0} {$index <= $steps} {incr index} {
+    set supply [format %.4f [expr {$vdd - $index * $step}]]
+    puts $channel "echo \"headroom step $index vdd $supply\""
+    puts $channel "alter vdd dc = $supply"
+    puts $channel "alter vtrim2 dc = $supply"
+    puts $channel "op"
+    if {$index == 0} {
+        foreach device $devices {
+            lassign $device label path
+            puts $channel "let hr = abs(@$path\[vds\]) - abs(@$path\[vdsat\])"
+            puts $channel "echo \"headroom device $label \$&hr\""
+        }
+    }
+    puts $channel "ac lin 1 300meg 300meg"
+    puts $channel "let s21 = db(v(rfout))"
+    puts $channel "echo \"headroom s21 \$&s21\""
+}
+puts $channel ".endc"
+puts $channel ".end"
+close $channel
+
+# run it
+set log [file join $folder headroom.log]
+if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    error "ngspice failed on the headroom deck: $message (see $log)"
+}
+set channel [open $log]
+set text [read $channel]
+close $channel
+
+# split the log at each step and read it
+set chunks [lrange [regexp -all -inline -indices -line {^headroom step \d+ vdd \S+$} $text] 0 end]
+if {[llength $chunks] != $steps + 1} {
+    error "the headroom log holds [llength $chunks] of [expr {$steps + 1}] steps"
+}
+set results {}
+set margins {}
+for {set index 0} {$index <= $steps} {incr index} {
+    set begin [lindex $chunks $index 0]
+    set end [expr {$index < $steps ? [lindex $chunks [expr {$index + 1}] 0] - 1 : [string length $text]}]
+    set chunk [string range $text $begin $end]
+    if {[regexp -nocase {transient op|no convergence|singular matrix|error} $chunk]} {
+        set results [linsert $results end [list $index fallback]]
+        continue
+    }
+    if {![regexp -line {^headroom s21 (\S+)$} $chunk -> s21] || ![string is double -strict $s21]} {
+        error "step $index printed no S21"
+    }
+    lappend results [list $index $s21]
+    if {$index == 0} {
+        foreach {-> label value} [regexp -all -inline -line {^headroom device (\S+) (\S+)$} $chunk] {
+            if {![string is double -strict $value]} {
+                error "device $label has no Vds - Vdsat"
+            }
+            puts [format "vdsm_%s_mv = %.1f" $label [expr {$value * 1e3}]]
+            lappend margins $label $value
+        }
+    }
+}
+
+# a stacked device already in triode at the corner's supply hides the loss it causes
+set start [lindex $results 0 1]
+if {$start eq "fallback"} {
+    error "the operating point at the corner's supply fell back to a transient one"
+}
+if {[dict size $margins] == 0} {
+    error "the log lists no device margins"
+}
+dict for {label value} $margins {
+    if {$value < 0} {
+        error "$label is in triode at the corner's supply ([format %.0f [expr {$value * 1e3}]] mV), so no headroom is printed"
+    }
+}
+
+# the first step at which S21 moves 1 dB either way, interpolated within the step
+set margin {}
+set previous [list 0 0.0]
+foreach result $results {
+    lassign $result index s21
+    if {$s21 eq "fallback"} {
+        error "the operating point at step $index fell back to a transient one before S21 moved"
+    }
+    set moved [expr {abs($s21 - $start)}]
+    if {$moved >= 1.0} {
+        lassign $previous last_index last_moved
+        set share [expr {(1.0 - $last_moved) / ($moved - $last_moved)}]
+        set margin [expr {($last_index + $share * ($index - $last_index)) * $step * 1e3}]
+        break
+    }
+    set previous [list $index $moved]
+}
+puts [format "s21_start_db = %.4f" $start]
+if {$margin eq {}} {
+    # S21 held within 1 dB over the whole sweep: the margin is at least the sweep
+    set margin [expr {$steps * $step * 1e3}]
+    puts "headroom: S21 stayed within 1 dB down to [format %.3f [expr {$vdd - $steps * $step}]] V"
+}
+puts [format "margin_mv = %.1f" $margin]

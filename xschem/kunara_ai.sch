@@ -1,0 +1,378 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Q-enhanced active-inductor load} -300 -120 0 0 0.5 0.5 {}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=load}
+C {ipin.sym} -300 30 0 0 {name=p2 lab=VBPL}
+C {ipin.sym} -300 60 0 0 {name=p3 lab=VBS}
+C {ipin.sym} -300 90 0 0 {name=p4 lab=VBQ}
+C {ipin.sym} -300 120 0 0 {name=p5 lab=KLOAD}
+C {ipin.sym} -300 150 0 0 {name=p6 lab=TRIM2}
+C {ipin.sym} -300 180 0 0 {name=p7 lab=TRIM1}
+C {ipin.sym} -300 210 0 0 {name=p8 lab=TRIM0}
+C {ipin.sym} -300 240 0 0 {name=p9 lab=PD}
+C {ipin.sym} -300 270 0 0 {name=p10 lab=PDB}
+C {iopin.sym} -300 300 0 0 {name=p11 lab=VDD}
+C {iopin.sym} -300 330 0 0 {name=p12 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 100 60 0 0 {name=MPLR
+W=8.75
+L=0.5
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 120 30 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 80 60 0 0 {name=l2 lab=VBPL}
+C {lab_pin.sym} 120 90 0 1 {name=l3 lab=VBPL}
+C {lab_pin.sym} 120 60 0 1 {name=l4 lab=VDD}
+T {80 uA reference, 5 unit fingers of MPL} 160 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 60 0 0 {name=MPL
+W=133
+L=0.5
+nf=76
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 540 30 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 500 60 0 0 {name=l6 lab=VBPL}
+C {lab_pin.sym} 540 90 0 1 {name=l7 lab=load}
+C {lab_pin.sym} 540 60 0 1 {name=l8 lab=VDD}
+T {76 units, about 1.15 mA at 0.35 V overdrive; L 0.5 keeps VBPL above 0.2 V at ss} 580 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 60 0 0 {name=MPT2
+W=7
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 960 30 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 920 60 0 0 {name=l10 lab=VBPL}
+C {lab_pin.sym} 960 90 0 1 {name=l11 lab=leg2}
+C {lab_pin.sym} 960 60 0 1 {name=l12 lab=VDD}
+T {4 units (64 uA), on while TRIM2 low} 1000 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 60 0 0 {name=MPT1
+W=3.5
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 30 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 1340 60 0 0 {name=l14 lab=VBPL}
+C {lab_pin.sym} 1380 90 0 1 {name=l15 lab=leg1}
+C {lab_pin.sym} 1380 60 0 1 {name=l16 lab=VDD}
+T {2 units (32 uA), on while TRIM1 low} 1420 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 60 0 0 {name=MPT0
+W=1.75
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 30 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 1760 60 0 0 {name=l18 lab=VBPL}
+C {lab_pin.sym} 1800 90 0 1 {name=l19 lab=leg0}
+C {lab_pin.sym} 1800 60 0 1 {name=l20 lab=VDD}
+T {1 unit (16 uA), on while TRIM0 low} 1840 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 320 0 0 {name=MST2
+W=8
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 120 290 0 1 {name=l21 lab=leg2}
+C {lab_pin.sym} 80 320 0 0 {name=l22 lab=TRIM2}
+C {lab_pin.sym} 120 350 0 1 {name=l23 lab=load}
+C {lab_pin.sym} 120 320 0 1 {name=l24 lab=VDD}
+T {drain switch, about 25 mV drop at 64 uA} 160 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 320 0 0 {name=MST1
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 540 290 0 1 {name=l25 lab=leg1}
+C {lab_pin.sym} 500 320 0 0 {name=l26 lab=TRIM1}
+C {lab_pin.sym} 540 350 0 1 {name=l27 lab=load}
+C {lab_pin.sym} 540 320 0 1 {name=l28 lab=VDD}
+T {drain switch, about 25 mV drop at 32 uA} 580 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 320 0 0 {name=MST0
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 960 290 0 1 {name=l29 lab=leg0}
+C {lab_pin.sym} 920 320 0 0 {name=l30 lab=TRIM0}
+C {lab_pin.sym} 960 350 0 1 {name=l31 lab=load}
+C {lab_pin.sym} 960 320 0 1 {name=l32 lab=VDD}
+T {drain switch, about 25 mV drop at 16 uA} 1000 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1360 320 0 0 {name=RL
+W=2.85
+L=4
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1360 290 0 1 {name=l33 lab=load}
+C {lab_pin.sym} 1360 350 0 1 {name=l34 lab=ind}
+C {lab_pin.sym} 1340 320 0 0 {name=l35 lab=VSS}
+T {about 600 ohm, drops 0.19 V so MPL keeps its Vsd} 1420 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 320 0 0 {name=M2
+W=80
+L=0.25
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 290 0 1 {name=l36 lab=VDD}
+C {lab_pin.sym} 1760 320 0 0 {name=l37 lab=y}
+C {lab_pin.sym} 1800 350 0 1 {name=l38 lab=ind}
+C {lab_pin.sym} 1800 320 0 1 {name=l39 lab=VDD}
+T {I_R 0.3 mA near gm/Id 10, gm2 3 mS sets R_AI; L 0.25 puts y near 0.45 V at ss} 1840 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 580 0 0 {name=M1
+W=20
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 120 550 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 80 580 0 0 {name=l41 lab=ind}
+C {lab_pin.sym} 120 610 0 1 {name=l42 lab=y}
+C {lab_pin.sym} 120 580 0 1 {name=l43 lab=y}
+T {weak inversion so Vgs1 stays under Vsg2 - 0.25 V; short L keeps Cgs1 near 10 fF} 160 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 580 0 0 {name=CY model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {lab_pin.sym} 520 550 0 1 {name=l44 lab=y}
+C {lab_pin.sym} 520 610 0 1 {name=l45 lab=VDD}
+T {0.9 pF to VDD, so y follows supply ripple and M2's Vsg holds; sets L for 0.6 dB peaking} 580 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 580 0 0 {name=M3
+W=40
+L=0.15
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 960 550 0 1 {name=l46 lab=y}
+C {lab_pin.sym} 920 580 0 0 {name=l47 lab=g3}
+C {lab_pin.sym} 960 610 0 1 {name=l48 lab=x}
+C {lab_pin.sym} 960 580 0 1 {name=l49 lab=VSS}
+T {weak inversion for the largest gm3 at 0.15 mA} 1000 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 580 0 0 {name=MS
+W=96
+L=1
+nf=24
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 550 0 1 {name=l50 lab=x}
+C {lab_pin.sym} 1340 580 0 0 {name=l51 lab=VBS}
+C {lab_pin.sym} 1380 610 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 1380 580 0 1 {name=l53 lab=VSS}
+T {3x MSR, 0.15 mA near 0.1 V Vdsat for the stack under y} 1420 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 580 0 0 {name=MSR
+W=32
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 550 0 1 {name=l54 lab=VBS}
+C {lab_pin.sym} 1760 580 0 0 {name=l55 lab=VBS}
+C {lab_pin.sym} 1800 610 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} 1800 580 0 1 {name=l57 lab=VSS}
+T {50 uA reference, 1/3 of MS} 1840 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 840 0 0 {name=MQ
+W=0.8
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 120 810 0 1 {name=l58 lab=VBQ}
+C {lab_pin.sym} 80 840 0 0 {name=l59 lab=VBQ}
+C {lab_pin.sym} 120 870 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 120 840 0 1 {name=l61 lab=VSS}
+T {25 uA diode, holds x near 0.25 V} 160 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 840 0 0 {name=RG
+W=0.35
+L=3.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 520 810 0 1 {name=l62 lab=VBQ}
+C {lab_pin.sym} 520 870 0 1 {name=l63 lab=g3}
+C {lab_pin.sym} 500 840 0 0 {name=l64 lab=VSS}
+T {about 4 kohm, RG CN corner near 600 MHz with Cgs3} 580 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 840 0 0 {name=CN model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 940 810 0 1 {name=l65 lab=g3}
+C {lab_pin.sym} 940 870 0 1 {name=l66 lab=y}
+T {about 9 fF, kept well below CX} 1000 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 840 0 0 {name=CX model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1360 810 0 1 {name=l67 lab=x}
+C {lab_pin.sym} 1360 870 0 1 {name=l68 lab=VSS}
+T {about 0.1 pF, adds to MS drain for the x corner} 1420 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 840 0 0 {name=CQ model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1780 810 0 1 {name=l69 lab=VBQ}
+C {lab_pin.sym} 1780 870 0 1 {name=l70 lab=VSS}
+T {0.4 pF, AC ground for RG} 1840 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=MPY
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 120 1070 0 1 {name=l71 lab=VDD}
+C {lab_pin.sym} 80 1100 0 0 {name=l72 lab=PDB}
+C {lab_pin.sym} 120 1130 0 1 {name=l73 lab=y}
+C {lab_pin.sym} 120 1100 0 1 {name=l74 lab=VDD}
+T {pulls y to VDD in power-down, so M2 is off} 160 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1100 0 0 {name=MKP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 540 1070 0 1 {name=l75 lab=KLOAD}
+C {lab_pin.sym} 500 1100 0 0 {name=l76 lab=PDB}
+C {lab_pin.sym} 540 1130 0 1 {name=l77 lab=load}
+C {lab_pin.sym} 540 1100 0 1 {name=l78 lab=VDD}
+T {minimum size, the KLOAD tap is a few hundred kohm} 580 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 1100 0 0 {name=MKN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 960 1070 0 1 {name=l79 lab=load}
+C {lab_pin.sym} 920 1100 0 0 {name=l80 lab=PD}
+C {lab_pin.sym} 960 1130 0 1 {name=l81 lab=KLOAD}
+C {lab_pin.sym} 960 1100 0 1 {name=l82 lab=VSS}
+T {minimum size, pairs with MKP} 1000 1040 0 0 0.2 0.2 {}
