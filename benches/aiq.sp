@@ -47,6 +47,7 @@ option numdgt=6
 op
 let i_r = abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8[id])
 let i_1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id]
+let i_3 = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[id]
 let gm1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
 let gm2 = @m.xdut.xm2.msky130_fd_pr__pfet_01v8[gm]
 let v_load = v(load)
@@ -80,9 +81,11 @@ end
 
 * keep the operating point past the AC runs
 let i_r_ua = i_r*1e6
+let i_1_ua = i_1*1e6
+let i_3_ua = i_3*1e6
 let gm1_ms = gm1*1e3
 let gm2_ms = gm2*1e3
-set op_values = ( $&i_r_ua $&gm1_ms $&gm2_ms $&v_y $&v_ind $&v_load $&v_x $&hr_m2 $&hr_m3 $&hr_ms $&hr_mpl )
+set op_values = ( $&i_r_ua $&gm1_ms $&gm2_ms $&v_y $&v_ind $&v_load $&v_x $&hr_m2 $&hr_m3 $&hr_ms $&hr_mpl $&i_1_ua $&i_3_ua )
 
 * probe ind, load and y in turn with the network, then y with ind shorted
 echo "aiq: AC runs with RG and CN"
@@ -211,6 +214,8 @@ echo "hr_m2_v = $op_values[8]"
 echo "hr_m3_v = $op_values[9]"
 echo "hr_ms_v = $op_values[10]"
 echo "hr_mpl_v = $op_values[11]"
+echo "i_1_ua = $op_values[12]"
+echo "i_3_ua = $op_values[13]"
 echo "rs600_on_ohm = $&rs600_on_ohm"
 echo "rs600_off_ohm = $&rs600_off_ohm"
 echo "rs_ratio = $&rs_ratio"

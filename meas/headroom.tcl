@@ -95,7 +95,8 @@ close $channel
 
 # run it
 set log [file join $folder headroom.log]
-if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+# ngspice writes notes on stderr and the step markers on stdout; -o keeps them in order
+if {[catch {exec ngspice -b -o $log $deck 2>@1} message]} {
     error "ngspice failed on the headroom deck: $message (see $log)"
 }
 set channel [open $log]
@@ -137,10 +138,11 @@ set start [lindex $results 0 1]
 if {$start eq "fallback"} {
     error "the operating point at the corner's supply fell back to a transient one"
 }
-if {[dict size $margins] == 0} {
-    error "the log lists no device margins"
-}
-dict for {label value} $margins {
+foreach label {cg_mt cg_mcg cg_mcas ai_mpl ai_m2 ai_m1 ai_m3 ai_ms buf_mb buf_msk} {
+    if {![dict exists $margins $label]} {
+        error "the stacked device $label is not in the netlist"
+    }
+    set value [dict get $margins $label]
     if {$value < 0} {
         error "$label is in triode at the corner's supply ([format %.0f [expr {$value * 1e3}]] mV), so no headroom is printed"
     }

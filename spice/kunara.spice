@@ -8,7 +8,7 @@
 xbias IREF PD pdi pdb vbt vbg vbc vbpl vbs vbq vbf vbk ksrc kload ksrcf VDD VSS kunara_bias
 
 * signal path
-xcg RFIN load vbt vbg vbc ksrc pdi pdb VDD VSS kunara_cg
+xcg RFIN load vbt vbg vbc ksrc kload pdi pdb VDD VSS kunara_cg
 xai load vbpl vbs vbq kload TRIM2 TRIM1 TRIM0 pdi pdb VDD VSS kunara_ai
 xbuf load RFOUT vbf vbk ksrcf pdi pdb VDD VSS kunara_buf
 

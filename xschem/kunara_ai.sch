@@ -51,7 +51,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 540 30 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} 500 60 0 0 {name=l6 lab=VBPL}
+C {lab_pin.sym} 500 60 0 0 {name=l6 lab=gpl}
 C {lab_pin.sym} 540 90 0 1 {name=l7 lab=load}
 C {lab_pin.sym} 540 60 0 1 {name=l8 lab=VDD}
 T {76 units, about 1.15 mA at 0.35 V overdrive; L 0.5 keeps VBPL above 0.2 V at ss} 580 0 0 0 0.2 0.2 {}
@@ -70,7 +70,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 960 30 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 920 60 0 0 {name=l10 lab=VBPL}
+C {lab_pin.sym} 920 60 0 0 {name=l10 lab=gpl}
 C {lab_pin.sym} 960 90 0 1 {name=l11 lab=leg2}
 C {lab_pin.sym} 960 60 0 1 {name=l12 lab=VDD}
 T {4 units (64 uA), on while TRIM2 low} 1000 0 0 0 0.2 0.2 {}
@@ -89,7 +89,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1380 30 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} 1340 60 0 0 {name=l14 lab=VBPL}
+C {lab_pin.sym} 1340 60 0 0 {name=l14 lab=gpl}
 C {lab_pin.sym} 1380 90 0 1 {name=l15 lab=leg1}
 C {lab_pin.sym} 1380 60 0 1 {name=l16 lab=VDD}
 T {2 units (32 uA), on while TRIM1 low} 1420 0 0 0 0.2 0.2 {}
@@ -108,7 +108,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1800 30 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 1760 60 0 0 {name=l18 lab=VBPL}
+C {lab_pin.sym} 1760 60 0 0 {name=l18 lab=gpl}
 C {lab_pin.sym} 1800 90 0 1 {name=l19 lab=leg0}
 C {lab_pin.sym} 1800 60 0 1 {name=l20 lab=VDD}
 T {1 unit (16 uA), on while TRIM0 low} 1840 0 0 0 0.2 0.2 {}
@@ -199,9 +199,9 @@ C {lab_pin.sym} 1800 350 0 1 {name=l38 lab=ind}
 C {lab_pin.sym} 1800 320 0 1 {name=l39 lab=VDD}
 T {I_R 0.3 mA near gm/Id 10, gm2 3 mS sets R_AI; L 0.25 puts y near 0.45 V at ss} 1840 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 580 0 0 {name=M1
-W=20
+W=12
 L=0.15
-nf=4
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -216,15 +216,11 @@ C {lab_pin.sym} 120 550 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 80 580 0 0 {name=l41 lab=ind}
 C {lab_pin.sym} 120 610 0 1 {name=l42 lab=y}
 C {lab_pin.sym} 120 580 0 1 {name=l43 lab=y}
-T {weak inversion so Vgs1 stays under Vsg2 - 0.25 V; short L keeps Cgs1 near 10 fF} 160 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 580 0 0 {name=CY model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 550 0 1 {name=l44 lab=y}
-C {lab_pin.sym} 520 610 0 1 {name=l45 lab=VDD}
-T {0.9 pF to VDD, so y follows supply ripple and M2's Vsg holds; sets L for 0.6 dB peaking} 580 520 0 0 0.2 0.2 {}
+T {weak inversion keeps Vgs1 low for M2's Vsd; 4 um fingers keep the capacitance at ind small} 160 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 580 0 0 {name=M3
-W=40
+W=144
 L=0.15
-nf=8
+nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -239,11 +235,11 @@ C {lab_pin.sym} 960 550 0 1 {name=l46 lab=y}
 C {lab_pin.sym} 920 580 0 0 {name=l47 lab=g3}
 C {lab_pin.sym} 960 610 0 1 {name=l48 lab=x}
 C {lab_pin.sym} 960 580 0 1 {name=l49 lab=VSS}
-T {weak inversion for the largest gm3 at 0.15 mA} 1000 520 0 0 0.2 0.2 {}
+T {0.87 mA near gm/Id 16, gm3 about 14 mS sets the negative conductance} 1000 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 580 0 0 {name=MS
-W=96
-L=1
-nf=24
+W=294
+L=0.5
+nf=147
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -258,10 +254,10 @@ C {lab_pin.sym} 1380 550 0 1 {name=l50 lab=x}
 C {lab_pin.sym} 1340 580 0 0 {name=l51 lab=VBS}
 C {lab_pin.sym} 1380 610 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 1380 580 0 1 {name=l53 lab=VSS}
-T {3x MSR, 0.15 mA near 0.1 V Vdsat for the stack under y} 1420 520 0 0 0.2 0.2 {}
+T {147 fingers to MSR's 8, 0.9 mA (M1's 0.15 plus MPX's 0.74); L 0.5 since M3 cascodes it, a quarter of the gate to recharge} 1420 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 580 0 0 {name=MSR
-W=32
-L=1
+W=16
+L=0.5
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -277,9 +273,9 @@ C {lab_pin.sym} 1800 550 0 1 {name=l54 lab=VBS}
 C {lab_pin.sym} 1760 580 0 0 {name=l55 lab=VBS}
 C {lab_pin.sym} 1800 610 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} 1800 580 0 1 {name=l57 lab=VSS}
-T {50 uA reference, 1/3 of MS} 1840 520 0 0 0.2 0.2 {}
+T {50 uA reference, 8 fingers against the 147 of MS} 1840 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 840 0 0 {name=MQ
-W=0.8
+W=2.5
 L=0.5
 nf=1
 mult=1
@@ -294,31 +290,31 @@ spiceprefix=X
 }
 C {lab_pin.sym} 120 810 0 1 {name=l58 lab=VBQ}
 C {lab_pin.sym} 80 840 0 0 {name=l59 lab=VBQ}
-C {lab_pin.sym} 120 870 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 120 870 0 1 {name=l60 lab=nqs}
 C {lab_pin.sym} 120 840 0 1 {name=l61 lab=VSS}
-T {25 uA diode, holds x near 0.25 V} 160 780 0 0 0.2 0.2 {}
+T {about 120 uA diode (VBQ plus MPQ), holds x near 0.29 V} 160 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 840 0 0 {name=RG
-W=0.35
-L=3.3
+W=1.41
+L=1.75
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 520 810 0 1 {name=l62 lab=VBQ}
 C {lab_pin.sym} 520 870 0 1 {name=l63 lab=g3}
 C {lab_pin.sym} 500 840 0 0 {name=l64 lab=VSS}
-T {about 4 kohm, RG CN corner near 600 MHz with Cgs3} 580 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 840 0 0 {name=CN model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+T {about 620 ohm, puts the gate corner near 600 MHz with CN and Cgs3} 580 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 840 0 0 {name=CN model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 940 810 0 1 {name=l65 lab=g3}
 C {lab_pin.sym} 940 870 0 1 {name=l66 lab=y}
-T {about 9 fF, kept well below CX} 1000 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 840 0 0 {name=CX model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {about 42 fF, adds to Cgd3 and stays far below CX} 1000 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 840 0 0 {name=CX model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1360 810 0 1 {name=l67 lab=x}
 C {lab_pin.sym} 1360 870 0 1 {name=l68 lab=VSS}
-T {about 0.1 pF, adds to MS drain for the x corner} 1420 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 840 0 0 {name=CQ model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+T {1.35 pF, with MS's drain puts the x corner near 0.6 gm3} 1420 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 840 0 0 {name=CQ model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1780 810 0 1 {name=l69 lab=VBQ}
 C {lab_pin.sym} 1780 870 0 1 {name=l70 lab=VSS}
-T {0.4 pF, AC ground for RG} 1840 780 0 0 0.2 0.2 {}
+T {9.8 pF AC ground for RG, recharged by about 120 uA in 80 ns} 1840 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=MPY
 W=1
 L=0.15
@@ -376,3 +372,70 @@ C {lab_pin.sym} 920 1100 0 0 {name=l80 lab=PD}
 C {lab_pin.sym} 960 1130 0 1 {name=l81 lab=KLOAD}
 C {lab_pin.sym} 960 1100 0 1 {name=l82 lab=VSS}
 T {minimum size, pairs with MKP} 1000 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 580 0 0 {name=MPX
+W=80.5
+L=0.5
+nf=46
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 540 550 0 1 {name=l83 lab=VDD}
+C {lab_pin.sym} 500 580 0 0 {name=l84 lab=gpl}
+C {lab_pin.sym} 540 610 0 1 {name=l85 lab=y}
+C {lab_pin.sym} 540 580 0 1 {name=l86 lab=VDD}
+T {46 units of MPL (0.74 mA) into y, so M3 and MS carry more than M1} 580 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1360 0 0 {name=MPQ
+W=10.5
+L=0.5
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 120 1330 0 1 {name=l87 lab=VDD}
+C {lab_pin.sym} 80 1360 0 0 {name=l88 lab=gpl}
+C {lab_pin.sym} 120 1390 0 1 {name=l89 lab=VBQ}
+C {lab_pin.sym} 120 1360 0 1 {name=l90 lab=VDD}
+T {6 units (96 uA) into MQ, lowers the impedance of VBQ and speeds its recharge} 160 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 1360 0 0 {name=RPLF
+W=0.35
+L=9
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 520 1330 0 0 {name=l200 lab=VBPL}
+C {lab_pin.sym} 520 1390 0 0 {name=l201 lab=gpl}
+C {lab_pin.sym} 500 1360 0 0 {name=l202 lab=VSS}
+T {10 kohm with the mirror gates (about 1.3 pF): the VBPL line's noise would reach MPL 15 times over} 560 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 1360 0 0 {name=MQSW
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 960 1330 0 1 {name=l203 lab=nqs}
+C {lab_pin.sym} 920 1360 0 0 {name=l204 lab=PDB}
+C {lab_pin.sym} 960 1390 0 1 {name=l205 lab=VSS}
+C {lab_pin.sym} 960 1360 0 1 {name=l206 lab=VSS}
+T {opens MQ in power-down, so the bias block can hold VBQ and CQ stays charged} 1000 1300 0 0 0.2 0.2 {}

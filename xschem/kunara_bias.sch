@@ -778,45 +778,7 @@ C {lab_pin.sym} 1020 2600 0 0 {name=l165 lab=bst}
 C {lab_pin.sym} 1060 2570 0 1 {name=l166 lab=VDD}
 C {lab_pin.sym} 1060 2600 0 1 {name=l167 lab=VDD}
 T {boost switch drive} 1100 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 2600 0 0 {name=MBG
-L=1
-W=14.5
-nf=3
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=pfet_01v8
-}
-C {lab_pin.sym} 1580 2630 0 1 {name=l168 lab=xbg}
-C {lab_pin.sym} 1540 2600 0 0 {name=l169 lab=pgm}
-C {lab_pin.sym} 1580 2570 0 1 {name=l170 lab=VDD}
-C {lab_pin.sym} 1580 2600 0 1 {name=l171 lab=VDD}
-T {boost leg, 50 uA} 1620 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 2600 0 0 {name=MSG
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=pfet_01v8
-}
-C {lab_pin.sym} 2100 2630 0 1 {name=l172 lab=VBG}
-C {lab_pin.sym} 2060 2600 0 0 {name=l173 lab=bstb}
-C {lab_pin.sym} 2100 2570 0 1 {name=l174 lab=xbg}
-C {lab_pin.sym} 2100 2600 0 1 {name=l175 lab=VDD}
-T {boost switch} 2140 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 2600 0 0 {name=MBC
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2600 0 0 {name=MBC
 L=1
 W=7.5
 nf=2
@@ -830,12 +792,12 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=nfet_01v8
 }
-C {lab_pin.sym} 2620 2570 0 1 {name=l176 lab=xbc}
-C {lab_pin.sym} 2580 2600 0 0 {name=l177 lab=ngm}
-C {lab_pin.sym} 2620 2630 0 1 {name=l178 lab=VSS}
-C {lab_pin.sym} 2620 2600 0 1 {name=l179 lab=VSS}
-T {boost leg, 50 uA} 2660 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 2600 0 0 {name=MSC
+C {lab_pin.sym} 1580 2570 0 1 {name=l168 lab=xbc}
+C {lab_pin.sym} 1540 2600 0 0 {name=l169 lab=ngm}
+C {lab_pin.sym} 1580 2630 0 1 {name=l170 lab=VSS}
+C {lab_pin.sym} 1580 2600 0 1 {name=l171 lab=VSS}
+T {boost leg, 50 uA} 1620 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 2600 0 0 {name=MSC
 L=0.15
 W=2
 nf=1
@@ -849,12 +811,12 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=nfet_01v8
 }
-C {lab_pin.sym} 3140 2570 0 1 {name=l180 lab=VBC}
-C {lab_pin.sym} 3100 2600 0 0 {name=l181 lab=bst}
-C {lab_pin.sym} 3140 2630 0 1 {name=l182 lab=xbc}
-C {lab_pin.sym} 3140 2600 0 1 {name=l183 lab=VSS}
-T {boost switch} 3180 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3640 2600 0 0 {name=MBQ
+C {lab_pin.sym} 2100 2570 0 1 {name=l172 lab=VBC}
+C {lab_pin.sym} 2060 2600 0 0 {name=l173 lab=bst}
+C {lab_pin.sym} 2100 2630 0 1 {name=l174 lab=xbc}
+C {lab_pin.sym} 2100 2600 0 1 {name=l175 lab=VSS}
+T {boost switch} 2140 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 2600 0 0 {name=MBQ
 L=1
 W=14.5
 nf=3
@@ -868,12 +830,50 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=pfet_01v8
 }
-C {lab_pin.sym} 3660 2630 0 1 {name=l184 lab=xbq}
+C {lab_pin.sym} 2620 2630 0 1 {name=l176 lab=xbq}
+C {lab_pin.sym} 2580 2600 0 0 {name=l177 lab=pgm}
+C {lab_pin.sym} 2620 2570 0 1 {name=l178 lab=VDD}
+C {lab_pin.sym} 2620 2600 0 1 {name=l179 lab=VDD}
+T {boost leg, 50 uA} 2660 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 2600 0 0 {name=MSQ
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8
+}
+C {lab_pin.sym} 3140 2630 0 1 {name=l180 lab=VBQ}
+C {lab_pin.sym} 3100 2600 0 0 {name=l181 lab=bstb}
+C {lab_pin.sym} 3140 2570 0 1 {name=l182 lab=xbq}
+C {lab_pin.sym} 3140 2600 0 1 {name=l183 lab=VDD}
+T {boost switch} 3180 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3640 2600 0 0 {name=MBF
+L=1
+W=14.5
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8
+}
+C {lab_pin.sym} 3660 2630 0 1 {name=l184 lab=xbf}
 C {lab_pin.sym} 3620 2600 0 0 {name=l185 lab=pgm}
 C {lab_pin.sym} 3660 2570 0 1 {name=l186 lab=VDD}
 C {lab_pin.sym} 3660 2600 0 1 {name=l187 lab=VDD}
 T {boost leg, 50 uA} 3700 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MSQ
+C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MSF
 L=0.15
 W=4
 nf=1
@@ -887,12 +887,12 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=pfet_01v8
 }
-C {lab_pin.sym} 20 2830 0 1 {name=l188 lab=VBQ}
+C {lab_pin.sym} 20 2830 0 1 {name=l188 lab=VBF}
 C {lab_pin.sym} -20 2800 0 0 {name=l189 lab=bstb}
-C {lab_pin.sym} 20 2770 0 1 {name=l190 lab=xbq}
+C {lab_pin.sym} 20 2770 0 1 {name=l190 lab=xbf}
 C {lab_pin.sym} 20 2800 0 1 {name=l191 lab=VDD}
 T {boost switch} 60 2760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 2800 0 0 {name=MBF
+C {sky130_fd_pr/pfet_01v8.sym} 520 2800 0 0 {name=MBS
 L=1
 W=14.5
 nf=3
@@ -906,12 +906,12 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=pfet_01v8
 }
-C {lab_pin.sym} 540 2830 0 1 {name=l192 lab=xbf}
+C {lab_pin.sym} 540 2830 0 1 {name=l192 lab=xbs}
 C {lab_pin.sym} 500 2800 0 0 {name=l193 lab=pgm}
 C {lab_pin.sym} 540 2770 0 1 {name=l194 lab=VDD}
 C {lab_pin.sym} 540 2800 0 1 {name=l195 lab=VDD}
 T {boost leg, 50 uA} 580 2760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 2800 0 0 {name=MSF
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2800 0 0 {name=MSS
 L=0.15
 W=4
 nf=1
@@ -925,87 +925,11 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=pfet_01v8
 }
-C {lab_pin.sym} 1060 2830 0 1 {name=l196 lab=VBF}
+C {lab_pin.sym} 1060 2830 0 1 {name=l196 lab=VBS}
 C {lab_pin.sym} 1020 2800 0 0 {name=l197 lab=bstb}
-C {lab_pin.sym} 1060 2770 0 1 {name=l198 lab=xbf}
+C {lab_pin.sym} 1060 2770 0 1 {name=l198 lab=xbs}
 C {lab_pin.sym} 1060 2800 0 1 {name=l199 lab=VDD}
 T {boost switch} 1100 2760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 2800 0 0 {name=MBS
-L=1
-W=14.5
-nf=3
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=pfet_01v8
-}
-C {lab_pin.sym} 1580 2830 0 1 {name=l200 lab=xbs}
-C {lab_pin.sym} 1540 2800 0 0 {name=l201 lab=pgm}
-C {lab_pin.sym} 1580 2770 0 1 {name=l202 lab=VDD}
-C {lab_pin.sym} 1580 2800 0 1 {name=l203 lab=VDD}
-T {boost leg, 50 uA} 1620 2760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 2800 0 0 {name=MSS
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=pfet_01v8
-}
-C {lab_pin.sym} 2100 2830 0 1 {name=l204 lab=VBS}
-C {lab_pin.sym} 2060 2800 0 0 {name=l205 lab=bstb}
-C {lab_pin.sym} 2100 2770 0 1 {name=l206 lab=xbs}
-C {lab_pin.sym} 2100 2800 0 1 {name=l207 lab=VDD}
-T {boost switch} 2140 2760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 2800 0 0 {name=MBPL
-L=1
-W=12
-nf=3
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=nfet_01v8
-}
-C {lab_pin.sym} 2620 2770 0 1 {name=l208 lab=xbpl}
-C {lab_pin.sym} 2580 2800 0 0 {name=l209 lab=ngm}
-C {lab_pin.sym} 2620 2830 0 1 {name=l210 lab=VSS}
-C {lab_pin.sym} 2620 2800 0 1 {name=l211 lab=VSS}
-T {boost leg, 80 uA} 2660 2760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 2800 0 0 {name=MSPL
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=nfet_01v8
-}
-C {lab_pin.sym} 3140 2770 0 1 {name=l212 lab=VBPL}
-C {lab_pin.sym} 3100 2800 0 0 {name=l213 lab=bst}
-C {lab_pin.sym} 3140 2830 0 1 {name=l214 lab=xbpl}
-C {lab_pin.sym} 3140 2800 0 1 {name=l215 lab=VSS}
-T {boost switch} 3180 2760 0 0 0.2 0.2 {}
 T {Power-down clamps} 0 3080 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3200 0 0 {name=MKN1
 L=0.15
@@ -1021,10 +945,10 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=nfet_01v8
 }
-C {lab_pin.sym} 20 3170 0 1 {name=l216 lab=ncg}
-C {lab_pin.sym} -20 3200 0 0 {name=l217 lab=PD}
-C {lab_pin.sym} 20 3230 0 1 {name=l218 lab=vnpre}
-C {lab_pin.sym} 20 3200 0 1 {name=l219 lab=VSS}
+C {lab_pin.sym} 20 3170 0 1 {name=l200 lab=ncg}
+C {lab_pin.sym} -20 3200 0 0 {name=l201 lab=PD}
+C {lab_pin.sym} 20 3230 0 1 {name=l202 lab=vnpre}
+C {lab_pin.sym} 20 3200 0 1 {name=l203 lab=VSS}
 T {precharge 0.11 VDD, below threshold} 60 3160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 3200 0 0 {name=MKN2
 L=0.15
@@ -1040,10 +964,10 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=nfet_01v8
 }
-C {lab_pin.sym} 540 3170 0 1 {name=l220 lab=ngm}
-C {lab_pin.sym} 500 3200 0 0 {name=l221 lab=PD}
-C {lab_pin.sym} 540 3230 0 1 {name=l222 lab=vnpre}
-C {lab_pin.sym} 540 3200 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 540 3170 0 1 {name=l204 lab=ngm}
+C {lab_pin.sym} 500 3200 0 0 {name=l205 lab=PD}
+C {lab_pin.sym} 540 3230 0 1 {name=l206 lab=vnpre}
+C {lab_pin.sym} 540 3200 0 1 {name=l207 lab=VSS}
 T {precharge 0.11 VDD, below threshold} 580 3160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 3200 0 0 {name=MKP1
 L=0.15
@@ -1059,10 +983,10 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=pfet_01v8
 }
-C {lab_pin.sym} 1060 3230 0 1 {name=l224 lab=pgm}
-C {lab_pin.sym} 1020 3200 0 0 {name=l225 lab=PDB}
-C {lab_pin.sym} 1060 3170 0 1 {name=l226 lab=vppre}
-C {lab_pin.sym} 1060 3200 0 1 {name=l227 lab=VDD}
+C {lab_pin.sym} 1060 3230 0 1 {name=l208 lab=pgm}
+C {lab_pin.sym} 1020 3200 0 0 {name=l209 lab=PDB}
+C {lab_pin.sym} 1060 3170 0 1 {name=l210 lab=vppre}
+C {lab_pin.sym} 1060 3200 0 1 {name=l211 lab=VDD}
 T {precharge 0.69 VDD, 0.6 V under VDD} 1100 3160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 3200 0 0 {name=MKP2
 L=0.15
@@ -1078,10 +1002,10 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=pfet_01v8
 }
-C {lab_pin.sym} 1580 3230 0 1 {name=l228 lab=pw}
-C {lab_pin.sym} 1540 3200 0 0 {name=l229 lab=PDB}
-C {lab_pin.sym} 1580 3170 0 1 {name=l230 lab=VDD}
-C {lab_pin.sym} 1580 3200 0 1 {name=l231 lab=VDD}
+C {lab_pin.sym} 1580 3230 0 1 {name=l212 lab=pw}
+C {lab_pin.sym} 1540 3200 0 0 {name=l213 lab=PDB}
+C {lab_pin.sym} 1580 3170 0 1 {name=l214 lab=VDD}
+C {lab_pin.sym} 1580 3200 0 1 {name=l215 lab=VDD}
 T {to VDD, since the wide short mirror leaks from 0.69 VDD} 1620 3160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 3200 0 0 {name=MKPL
 L=0.15
@@ -1097,10 +1021,10 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=pfet_01v8
 }
-C {lab_pin.sym} 2100 3230 0 1 {name=l232 lab=VBPL}
-C {lab_pin.sym} 2060 3200 0 0 {name=l233 lab=PDB}
-C {lab_pin.sym} 2100 3170 0 1 {name=l234 lab=VDD}
-C {lab_pin.sym} 2100 3200 0 1 {name=l235 lab=VDD}
+C {lab_pin.sym} 2100 3230 0 1 {name=l216 lab=VBPL}
+C {lab_pin.sym} 2060 3200 0 0 {name=l217 lab=PDB}
+C {lab_pin.sym} 2100 3170 0 1 {name=l218 lab=VDD}
+C {lab_pin.sym} 2100 3200 0 1 {name=l219 lab=VDD}
 T {VBPL to VDD} 2140 3160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 3200 0 0 {name=MKT
 L=0.15
@@ -1116,12 +1040,12 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=nfet_01v8
 }
-C {lab_pin.sym} 2620 3170 0 1 {name=l236 lab=VBT}
-C {lab_pin.sym} 2580 3200 0 0 {name=l237 lab=PD}
-C {lab_pin.sym} 2620 3230 0 1 {name=l238 lab=VSS}
-C {lab_pin.sym} 2620 3200 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 2620 3170 0 1 {name=l220 lab=VBT}
+C {lab_pin.sym} 2580 3200 0 0 {name=l221 lab=PD}
+C {lab_pin.sym} 2620 3230 0 1 {name=l222 lab=VSS}
+C {lab_pin.sym} 2620 3200 0 1 {name=l223 lab=VSS}
 T {line to VSS} 2660 3160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 3200 0 0 {name=MKG
+C {sky130_fd_pr/nfet_01v8.sym} 3120 3200 0 0 {name=MKS
 L=0.15
 W=1
 nf=1
@@ -1135,12 +1059,12 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=nfet_01v8
 }
-C {lab_pin.sym} 3140 3170 0 1 {name=l240 lab=VBG}
-C {lab_pin.sym} 3100 3200 0 0 {name=l241 lab=PD}
-C {lab_pin.sym} 3140 3230 0 1 {name=l242 lab=VSS}
-C {lab_pin.sym} 3140 3200 0 1 {name=l243 lab=VSS}
+C {lab_pin.sym} 3140 3170 0 1 {name=l224 lab=VBS}
+C {lab_pin.sym} 3100 3200 0 0 {name=l225 lab=PD}
+C {lab_pin.sym} 3140 3230 0 1 {name=l226 lab=VSS}
+C {lab_pin.sym} 3140 3200 0 1 {name=l227 lab=VSS}
 T {line to VSS} 3180 3160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3640 3200 0 0 {name=MKS
+C {sky130_fd_pr/nfet_01v8.sym} 3640 3200 0 0 {name=MHQN
 L=0.15
 W=1
 nf=1
@@ -1154,12 +1078,12 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=nfet_01v8
 }
-C {lab_pin.sym} 3660 3170 0 1 {name=l244 lab=VBS}
-C {lab_pin.sym} 3620 3200 0 0 {name=l245 lab=PD}
-C {lab_pin.sym} 3660 3230 0 1 {name=l246 lab=VSS}
-C {lab_pin.sym} 3660 3200 0 1 {name=l247 lab=VSS}
-T {line to VSS} 3700 3160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3400 0 0 {name=MKQ
+C {lab_pin.sym} 3660 3170 0 1 {name=l228 lab=VBQ}
+C {lab_pin.sym} 3620 3200 0 0 {name=l229 lab=PD}
+C {lab_pin.sym} 3660 3230 0 1 {name=l230 lab=vbqh}
+C {lab_pin.sym} 3660 3200 0 1 {name=l231 lab=VSS}
+T {VBQ hold switch, keeps the 9.8 pF AC ground charged} 3700 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3400 0 0 {name=MHQP
 L=0.15
 W=1
 nf=1
@@ -1171,13 +1095,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=nfet_01v8
+model=pfet_01v8
 }
-C {lab_pin.sym} 20 3370 0 1 {name=l248 lab=VBQ}
-C {lab_pin.sym} -20 3400 0 0 {name=l249 lab=PD}
-C {lab_pin.sym} 20 3430 0 1 {name=l250 lab=VSS}
-C {lab_pin.sym} 20 3400 0 1 {name=l251 lab=VSS}
-T {line to VSS} 60 3360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3430 0 1 {name=l232 lab=VBQ}
+C {lab_pin.sym} -20 3400 0 0 {name=l233 lab=PDB}
+C {lab_pin.sym} 20 3370 0 1 {name=l234 lab=vbqh}
+C {lab_pin.sym} 20 3400 0 1 {name=l235 lab=VDD}
+T {VBQ hold switch} 60 3360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 3400 0 0 {name=MKK
 L=0.15
 W=1
@@ -1192,10 +1116,10 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=nfet_01v8
 }
-C {lab_pin.sym} 540 3370 0 1 {name=l252 lab=VBK}
-C {lab_pin.sym} 500 3400 0 0 {name=l253 lab=PD}
-C {lab_pin.sym} 540 3430 0 1 {name=l254 lab=VSS}
-C {lab_pin.sym} 540 3400 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 540 3370 0 1 {name=l236 lab=VBK}
+C {lab_pin.sym} 500 3400 0 0 {name=l237 lab=PD}
+C {lab_pin.sym} 540 3430 0 1 {name=l238 lab=VSS}
+C {lab_pin.sym} 540 3400 0 1 {name=l239 lab=VSS}
 T {line to VSS} 580 3360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 3400 0 0 {name=MHN
 L=0.15
@@ -1211,10 +1135,10 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=nfet_01v8
 }
-C {lab_pin.sym} 1060 3370 0 1 {name=l256 lab=VBF}
-C {lab_pin.sym} 1020 3400 0 0 {name=l257 lab=PD}
-C {lab_pin.sym} 1060 3430 0 1 {name=l258 lab=vbfh}
-C {lab_pin.sym} 1060 3400 0 1 {name=l259 lab=VSS}
+C {lab_pin.sym} 1060 3370 0 1 {name=l240 lab=VBF}
+C {lab_pin.sym} 1020 3400 0 0 {name=l241 lab=PD}
+C {lab_pin.sym} 1060 3430 0 1 {name=l242 lab=vbfh}
+C {lab_pin.sym} 1060 3400 0 1 {name=l243 lab=VSS}
 T {VBF hold switch} 1100 3360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 3400 0 0 {name=MHP
 L=0.15
@@ -1230,10 +1154,10 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=pfet_01v8
 }
-C {lab_pin.sym} 1580 3430 0 1 {name=l260 lab=VBF}
-C {lab_pin.sym} 1540 3400 0 0 {name=l261 lab=PDB}
-C {lab_pin.sym} 1580 3370 0 1 {name=l262 lab=vbfh}
-C {lab_pin.sym} 1580 3400 0 1 {name=l263 lab=VDD}
+C {lab_pin.sym} 1580 3430 0 1 {name=l244 lab=VBF}
+C {lab_pin.sym} 1540 3400 0 0 {name=l245 lab=PDB}
+C {lab_pin.sym} 1580 3370 0 1 {name=l246 lab=vbfh}
+C {lab_pin.sym} 1580 3400 0 1 {name=l247 lab=VDD}
 T {VBF hold switch} 1620 3360 0 0 0.2 0.2 {}
 T {Keep-alive divider} 0 3880 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_high_po.sym} 0 4000 0 0 {name=RK1
@@ -1242,9 +1166,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 3970 0 0 {name=l264 lab=kd1}
-C {lab_pin.sym} 0 4030 0 0 {name=l265 lab=VSS}
-C {lab_pin.sym} -20 4000 0 0 {name=l266 lab=VSS}
+C {lab_pin.sym} 0 3970 0 0 {name=l248 lab=kd1}
+C {lab_pin.sym} 0 4030 0 0 {name=l249 lab=VSS}
+C {lab_pin.sym} -20 4000 0 0 {name=l250 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 60 3960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 4000 0 0 {name=RK2
 W=0.35
@@ -1252,9 +1176,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 520 3970 0 0 {name=l267 lab=kd2}
-C {lab_pin.sym} 520 4030 0 0 {name=l268 lab=kd1}
-C {lab_pin.sym} 500 4000 0 0 {name=l269 lab=VSS}
+C {lab_pin.sym} 520 3970 0 0 {name=l251 lab=kd2}
+C {lab_pin.sym} 520 4030 0 0 {name=l252 lab=kd1}
+C {lab_pin.sym} 500 4000 0 0 {name=l253 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 580 3960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 4000 0 0 {name=RK3
 W=0.35
@@ -1262,9 +1186,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1040 3970 0 0 {name=l270 lab=kd3}
-C {lab_pin.sym} 1040 4030 0 0 {name=l271 lab=kd2}
-C {lab_pin.sym} 1020 4000 0 0 {name=l272 lab=VSS}
+C {lab_pin.sym} 1040 3970 0 0 {name=l254 lab=kd3}
+C {lab_pin.sym} 1040 4030 0 0 {name=l255 lab=kd2}
+C {lab_pin.sym} 1020 4000 0 0 {name=l256 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 1100 3960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 4000 0 0 {name=RK4
 W=0.35
@@ -1272,9 +1196,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1560 3970 0 0 {name=l273 lab=vnpre}
-C {lab_pin.sym} 1560 4030 0 0 {name=l274 lab=kd3}
-C {lab_pin.sym} 1540 4000 0 0 {name=l275 lab=VSS}
+C {lab_pin.sym} 1560 3970 0 0 {name=l257 lab=vnpre}
+C {lab_pin.sym} 1560 4030 0 0 {name=l258 lab=kd3}
+C {lab_pin.sym} 1540 4000 0 0 {name=l259 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 1620 3960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 4000 0 0 {name=RK5
 W=0.35
@@ -1282,9 +1206,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2080 3970 0 0 {name=l276 lab=kd5}
-C {lab_pin.sym} 2080 4030 0 0 {name=l277 lab=vnpre}
-C {lab_pin.sym} 2060 4000 0 0 {name=l278 lab=VSS}
+C {lab_pin.sym} 2080 3970 0 0 {name=l260 lab=kd5}
+C {lab_pin.sym} 2080 4030 0 0 {name=l261 lab=vnpre}
+C {lab_pin.sym} 2060 4000 0 0 {name=l262 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 2140 3960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 4000 0 0 {name=RK6
 W=0.35
@@ -1292,9 +1216,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2600 3970 0 0 {name=l279 lab=kd6}
-C {lab_pin.sym} 2600 4030 0 0 {name=l280 lab=kd5}
-C {lab_pin.sym} 2580 4000 0 0 {name=l281 lab=VSS}
+C {lab_pin.sym} 2600 3970 0 0 {name=l263 lab=kd6}
+C {lab_pin.sym} 2600 4030 0 0 {name=l264 lab=kd5}
+C {lab_pin.sym} 2580 4000 0 0 {name=l265 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 2660 3960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3120 4000 0 0 {name=RK7
 W=0.35
@@ -1302,9 +1226,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3120 3970 0 0 {name=l282 lab=kd7}
-C {lab_pin.sym} 3120 4030 0 0 {name=l283 lab=kd6}
-C {lab_pin.sym} 3100 4000 0 0 {name=l284 lab=VSS}
+C {lab_pin.sym} 3120 3970 0 0 {name=l266 lab=kd7}
+C {lab_pin.sym} 3120 4030 0 0 {name=l267 lab=kd6}
+C {lab_pin.sym} 3100 4000 0 0 {name=l268 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 3180 3960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3640 4000 0 0 {name=RK8
 W=0.35
@@ -1312,9 +1236,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3640 3970 0 0 {name=l285 lab=KSRCF}
-C {lab_pin.sym} 3640 4030 0 0 {name=l286 lab=kd7}
-C {lab_pin.sym} 3620 4000 0 0 {name=l287 lab=VSS}
+C {lab_pin.sym} 3640 3970 0 0 {name=l269 lab=KSRCF}
+C {lab_pin.sym} 3640 4030 0 0 {name=l270 lab=kd7}
+C {lab_pin.sym} 3620 4000 0 0 {name=l271 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 3700 3960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 4200 0 0 {name=RKS
 W=0.35
@@ -1322,9 +1246,9 @@ L=2
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 4170 0 0 {name=l288 lab=KSRC}
-C {lab_pin.sym} 0 4230 0 0 {name=l289 lab=KSRCF}
-C {lab_pin.sym} -20 4200 0 0 {name=l290 lab=VSS}
+C {lab_pin.sym} 0 4170 0 0 {name=l272 lab=KSRC}
+C {lab_pin.sym} 0 4230 0 0 {name=l273 lab=KSRCF}
+C {lab_pin.sym} -20 4200 0 0 {name=l274 lab=VSS}
 T {separates KSRC from KSRCF} 60 4160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 4200 0 0 {name=RK9
 W=0.35
@@ -1332,9 +1256,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 520 4170 0 0 {name=l291 lab=kd9}
-C {lab_pin.sym} 520 4230 0 0 {name=l292 lab=KSRC}
-C {lab_pin.sym} 500 4200 0 0 {name=l293 lab=VSS}
+C {lab_pin.sym} 520 4170 0 0 {name=l275 lab=kd9}
+C {lab_pin.sym} 520 4230 0 0 {name=l276 lab=KSRC}
+C {lab_pin.sym} 500 4200 0 0 {name=l277 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 580 4160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 4200 0 0 {name=RK10
 W=0.35
@@ -1342,9 +1266,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1040 4170 0 0 {name=l294 lab=kd10}
-C {lab_pin.sym} 1040 4230 0 0 {name=l295 lab=kd9}
-C {lab_pin.sym} 1020 4200 0 0 {name=l296 lab=VSS}
+C {lab_pin.sym} 1040 4170 0 0 {name=l278 lab=kd10}
+C {lab_pin.sym} 1040 4230 0 0 {name=l279 lab=kd9}
+C {lab_pin.sym} 1020 4200 0 0 {name=l280 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 1100 4160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 4200 0 0 {name=RK11
 W=0.35
@@ -1352,9 +1276,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1560 4170 0 0 {name=l297 lab=kd11}
-C {lab_pin.sym} 1560 4230 0 0 {name=l298 lab=kd10}
-C {lab_pin.sym} 1540 4200 0 0 {name=l299 lab=VSS}
+C {lab_pin.sym} 1560 4170 0 0 {name=l281 lab=kd11}
+C {lab_pin.sym} 1560 4230 0 0 {name=l282 lab=kd10}
+C {lab_pin.sym} 1540 4200 0 0 {name=l283 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 1620 4160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 4200 0 0 {name=RK12
 W=0.35
@@ -1362,9 +1286,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2080 4170 0 0 {name=l300 lab=kd12}
-C {lab_pin.sym} 2080 4230 0 0 {name=l301 lab=kd11}
-C {lab_pin.sym} 2060 4200 0 0 {name=l302 lab=VSS}
+C {lab_pin.sym} 2080 4170 0 0 {name=l284 lab=kd12}
+C {lab_pin.sym} 2080 4230 0 0 {name=l285 lab=kd11}
+C {lab_pin.sym} 2060 4200 0 0 {name=l286 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 2140 4160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 4200 0 0 {name=RK13
 W=0.35
@@ -1372,9 +1296,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2600 4170 0 0 {name=l303 lab=kd13}
-C {lab_pin.sym} 2600 4230 0 0 {name=l304 lab=kd12}
-C {lab_pin.sym} 2580 4200 0 0 {name=l305 lab=VSS}
+C {lab_pin.sym} 2600 4170 0 0 {name=l287 lab=kd13}
+C {lab_pin.sym} 2600 4230 0 0 {name=l288 lab=kd12}
+C {lab_pin.sym} 2580 4200 0 0 {name=l289 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 2660 4160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3120 4200 0 0 {name=RK14
 W=0.35
@@ -1382,9 +1306,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3120 4170 0 0 {name=l306 lab=kd14}
-C {lab_pin.sym} 3120 4230 0 0 {name=l307 lab=kd13}
-C {lab_pin.sym} 3100 4200 0 0 {name=l308 lab=VSS}
+C {lab_pin.sym} 3120 4170 0 0 {name=l290 lab=kd14}
+C {lab_pin.sym} 3120 4230 0 0 {name=l291 lab=kd13}
+C {lab_pin.sym} 3100 4200 0 0 {name=l292 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 3180 4160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3640 4200 0 0 {name=RK15
 W=0.35
@@ -1392,9 +1316,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3640 4170 0 0 {name=l309 lab=kd15}
-C {lab_pin.sym} 3640 4230 0 0 {name=l310 lab=kd14}
-C {lab_pin.sym} 3620 4200 0 0 {name=l311 lab=VSS}
+C {lab_pin.sym} 3640 4170 0 0 {name=l293 lab=kd15}
+C {lab_pin.sym} 3640 4230 0 0 {name=l294 lab=kd14}
+C {lab_pin.sym} 3620 4200 0 0 {name=l295 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 3700 4160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 4400 0 0 {name=RK16
 W=0.35
@@ -1402,9 +1326,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 4370 0 0 {name=l312 lab=kd16}
-C {lab_pin.sym} 0 4430 0 0 {name=l313 lab=kd15}
-C {lab_pin.sym} -20 4400 0 0 {name=l314 lab=VSS}
+C {lab_pin.sym} 0 4370 0 0 {name=l296 lab=kd16}
+C {lab_pin.sym} 0 4430 0 0 {name=l297 lab=kd15}
+C {lab_pin.sym} -20 4400 0 0 {name=l298 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 60 4360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 4400 0 0 {name=RK17
 W=0.35
@@ -1412,9 +1336,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 520 4370 0 0 {name=l315 lab=kd17}
-C {lab_pin.sym} 520 4430 0 0 {name=l316 lab=kd16}
-C {lab_pin.sym} 500 4400 0 0 {name=l317 lab=VSS}
+C {lab_pin.sym} 520 4370 0 0 {name=l299 lab=kd17}
+C {lab_pin.sym} 520 4430 0 0 {name=l300 lab=kd16}
+C {lab_pin.sym} 500 4400 0 0 {name=l301 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 580 4360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 4400 0 0 {name=RK18
 W=0.35
@@ -1422,9 +1346,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1040 4370 0 0 {name=l318 lab=kd18}
-C {lab_pin.sym} 1040 4430 0 0 {name=l319 lab=kd17}
-C {lab_pin.sym} 1020 4400 0 0 {name=l320 lab=VSS}
+C {lab_pin.sym} 1040 4370 0 0 {name=l302 lab=kd18}
+C {lab_pin.sym} 1040 4430 0 0 {name=l303 lab=kd17}
+C {lab_pin.sym} 1020 4400 0 0 {name=l304 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 1100 4360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 4400 0 0 {name=RK19
 W=0.35
@@ -1432,9 +1356,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1560 4370 0 0 {name=l321 lab=kd19}
-C {lab_pin.sym} 1560 4430 0 0 {name=l322 lab=kd18}
-C {lab_pin.sym} 1540 4400 0 0 {name=l323 lab=VSS}
+C {lab_pin.sym} 1560 4370 0 0 {name=l305 lab=kd19}
+C {lab_pin.sym} 1560 4430 0 0 {name=l306 lab=kd18}
+C {lab_pin.sym} 1540 4400 0 0 {name=l307 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 1620 4360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 4400 0 0 {name=RK20
 W=0.35
@@ -1442,9 +1366,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2080 4370 0 0 {name=l324 lab=kd20}
-C {lab_pin.sym} 2080 4430 0 0 {name=l325 lab=kd19}
-C {lab_pin.sym} 2060 4400 0 0 {name=l326 lab=VSS}
+C {lab_pin.sym} 2080 4370 0 0 {name=l308 lab=vbqh}
+C {lab_pin.sym} 2080 4430 0 0 {name=l309 lab=kd19}
+C {lab_pin.sym} 2060 4400 0 0 {name=l310 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 2140 4360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 4400 0 0 {name=RK21
 W=0.35
@@ -1452,9 +1376,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2600 4370 0 0 {name=l327 lab=kd21}
-C {lab_pin.sym} 2600 4430 0 0 {name=l328 lab=kd20}
-C {lab_pin.sym} 2580 4400 0 0 {name=l329 lab=VSS}
+C {lab_pin.sym} 2600 4370 0 0 {name=l311 lab=kd21}
+C {lab_pin.sym} 2600 4430 0 0 {name=l312 lab=vbqh}
+C {lab_pin.sym} 2580 4400 0 0 {name=l313 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 2660 4360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3120 4400 0 0 {name=RK22
 W=0.35
@@ -1462,9 +1386,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3120 4370 0 0 {name=l330 lab=kd22}
-C {lab_pin.sym} 3120 4430 0 0 {name=l331 lab=kd21}
-C {lab_pin.sym} 3100 4400 0 0 {name=l332 lab=VSS}
+C {lab_pin.sym} 3120 4370 0 0 {name=l314 lab=kd22}
+C {lab_pin.sym} 3120 4430 0 0 {name=l315 lab=kd21}
+C {lab_pin.sym} 3100 4400 0 0 {name=l316 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 3180 4360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3640 4400 0 0 {name=RK23
 W=0.35
@@ -1472,9 +1396,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3640 4370 0 0 {name=l333 lab=kd23}
-C {lab_pin.sym} 3640 4430 0 0 {name=l334 lab=kd22}
-C {lab_pin.sym} 3620 4400 0 0 {name=l335 lab=VSS}
+C {lab_pin.sym} 3640 4370 0 0 {name=l317 lab=kd23}
+C {lab_pin.sym} 3640 4430 0 0 {name=l318 lab=kd22}
+C {lab_pin.sym} 3620 4400 0 0 {name=l319 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 3700 4360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 4600 0 0 {name=RK24
 W=0.35
@@ -1482,9 +1406,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 4570 0 0 {name=l336 lab=vbfh}
-C {lab_pin.sym} 0 4630 0 0 {name=l337 lab=kd23}
-C {lab_pin.sym} -20 4600 0 0 {name=l338 lab=VSS}
+C {lab_pin.sym} 0 4570 0 0 {name=l320 lab=vbfh}
+C {lab_pin.sym} 0 4630 0 0 {name=l321 lab=kd23}
+C {lab_pin.sym} -20 4600 0 0 {name=l322 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 60 4560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 4600 0 0 {name=RK25
 W=0.35
@@ -1492,9 +1416,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 520 4570 0 0 {name=l339 lab=vppre}
-C {lab_pin.sym} 520 4630 0 0 {name=l340 lab=vbfh}
-C {lab_pin.sym} 500 4600 0 0 {name=l341 lab=VSS}
+C {lab_pin.sym} 520 4570 0 0 {name=l323 lab=vppre}
+C {lab_pin.sym} 520 4630 0 0 {name=l324 lab=vbfh}
+C {lab_pin.sym} 500 4600 0 0 {name=l325 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 580 4560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 4600 0 0 {name=RK26
 W=0.35
@@ -1502,9 +1426,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1040 4570 0 0 {name=l342 lab=KLOAD}
-C {lab_pin.sym} 1040 4630 0 0 {name=l343 lab=vppre}
-C {lab_pin.sym} 1020 4600 0 0 {name=l344 lab=VSS}
+C {lab_pin.sym} 1040 4570 0 0 {name=l326 lab=KLOAD}
+C {lab_pin.sym} 1040 4630 0 0 {name=l327 lab=vppre}
+C {lab_pin.sym} 1020 4600 0 0 {name=l328 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 1100 4560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 4600 0 0 {name=RK27
 W=0.35
@@ -1512,9 +1436,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1560 4570 0 0 {name=l345 lab=kd27}
-C {lab_pin.sym} 1560 4630 0 0 {name=l346 lab=KLOAD}
-C {lab_pin.sym} 1540 4600 0 0 {name=l347 lab=VSS}
+C {lab_pin.sym} 1560 4570 0 0 {name=l329 lab=kd27}
+C {lab_pin.sym} 1560 4630 0 0 {name=l330 lab=KLOAD}
+C {lab_pin.sym} 1540 4600 0 0 {name=l331 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 1620 4560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 4600 0 0 {name=RK28
 W=0.35
@@ -1522,9 +1446,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2080 4570 0 0 {name=l348 lab=kd28}
-C {lab_pin.sym} 2080 4630 0 0 {name=l349 lab=kd27}
-C {lab_pin.sym} 2060 4600 0 0 {name=l350 lab=VSS}
+C {lab_pin.sym} 2080 4570 0 0 {name=l332 lab=kd28}
+C {lab_pin.sym} 2080 4630 0 0 {name=l333 lab=kd27}
+C {lab_pin.sym} 2060 4600 0 0 {name=l334 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 2140 4560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 4600 0 0 {name=RK29
 W=0.35
@@ -1532,9 +1456,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2600 4570 0 0 {name=l351 lab=kd29}
-C {lab_pin.sym} 2600 4630 0 0 {name=l352 lab=kd28}
-C {lab_pin.sym} 2580 4600 0 0 {name=l353 lab=VSS}
+C {lab_pin.sym} 2600 4570 0 0 {name=l335 lab=kd29}
+C {lab_pin.sym} 2600 4630 0 0 {name=l336 lab=kd28}
+C {lab_pin.sym} 2580 4600 0 0 {name=l337 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 2660 4560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3120 4600 0 0 {name=RK30
 W=0.35
@@ -1542,9 +1466,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3120 4570 0 0 {name=l354 lab=kd30}
-C {lab_pin.sym} 3120 4630 0 0 {name=l355 lab=kd29}
-C {lab_pin.sym} 3100 4600 0 0 {name=l356 lab=VSS}
+C {lab_pin.sym} 3120 4570 0 0 {name=l338 lab=kd30}
+C {lab_pin.sym} 3120 4630 0 0 {name=l339 lab=kd29}
+C {lab_pin.sym} 3100 4600 0 0 {name=l340 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 3180 4560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3640 4600 0 0 {name=RK31
 W=0.35
@@ -1552,9 +1476,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3640 4570 0 0 {name=l357 lab=kd31}
-C {lab_pin.sym} 3640 4630 0 0 {name=l358 lab=kd30}
-C {lab_pin.sym} 3620 4600 0 0 {name=l359 lab=VSS}
+C {lab_pin.sym} 3640 4570 0 0 {name=l341 lab=kd31}
+C {lab_pin.sym} 3640 4630 0 0 {name=l342 lab=kd30}
+C {lab_pin.sym} 3620 4600 0 0 {name=l343 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 3700 4560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 4800 0 0 {name=RK32
 W=0.35
@@ -1562,9 +1486,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 4770 0 0 {name=l360 lab=kd32}
-C {lab_pin.sym} 0 4830 0 0 {name=l361 lab=kd31}
-C {lab_pin.sym} -20 4800 0 0 {name=l362 lab=VSS}
+C {lab_pin.sym} 0 4770 0 0 {name=l344 lab=kd32}
+C {lab_pin.sym} 0 4830 0 0 {name=l345 lab=kd31}
+C {lab_pin.sym} -20 4800 0 0 {name=l346 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 60 4760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 4800 0 0 {name=RK33
 W=0.35
@@ -1572,9 +1496,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 520 4770 0 0 {name=l363 lab=kd33}
-C {lab_pin.sym} 520 4830 0 0 {name=l364 lab=kd32}
-C {lab_pin.sym} 500 4800 0 0 {name=l365 lab=VSS}
+C {lab_pin.sym} 520 4770 0 0 {name=l347 lab=kd33}
+C {lab_pin.sym} 520 4830 0 0 {name=l348 lab=kd32}
+C {lab_pin.sym} 500 4800 0 0 {name=l349 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 580 4760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 4800 0 0 {name=RK34
 W=0.35
@@ -1582,9 +1506,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1040 4770 0 0 {name=l366 lab=kd34}
-C {lab_pin.sym} 1040 4830 0 0 {name=l367 lab=kd33}
-C {lab_pin.sym} 1020 4800 0 0 {name=l368 lab=VSS}
+C {lab_pin.sym} 1040 4770 0 0 {name=l350 lab=kd34}
+C {lab_pin.sym} 1040 4830 0 0 {name=l351 lab=kd33}
+C {lab_pin.sym} 1020 4800 0 0 {name=l352 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 1100 4760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 4800 0 0 {name=RK35
 W=0.35
@@ -1592,9 +1516,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1560 4770 0 0 {name=l369 lab=kd35}
-C {lab_pin.sym} 1560 4830 0 0 {name=l370 lab=kd34}
-C {lab_pin.sym} 1540 4800 0 0 {name=l371 lab=VSS}
+C {lab_pin.sym} 1560 4770 0 0 {name=l353 lab=kd35}
+C {lab_pin.sym} 1560 4830 0 0 {name=l354 lab=kd34}
+C {lab_pin.sym} 1540 4800 0 0 {name=l355 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 1620 4760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 4800 0 0 {name=RK36
 W=0.35
@@ -1602,7 +1526,7 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2080 4770 0 0 {name=l372 lab=VDD}
-C {lab_pin.sym} 2080 4830 0 0 {name=l373 lab=kd35}
-C {lab_pin.sym} 2060 4800 0 0 {name=l374 lab=VSS}
+C {lab_pin.sym} 2080 4770 0 0 {name=l356 lab=VDD}
+C {lab_pin.sym} 2080 4830 0 0 {name=l357 lab=kd35}
+C {lab_pin.sym} 2060 4800 0 0 {name=l358 lab=VSS}
 T {unit of 72 kohm, 2.6 Mohm in all} 2140 4760 0 0 0.2 0.2 {}

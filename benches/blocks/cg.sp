@@ -19,6 +19,8 @@ ibc vbc 0 25u
 * keep-alive level and power-down
 vkeep keep 0 0.40
 rkeep keep ksrc 300k
+vgkeep gkeep 0 {0.72*vdd}
+rgkeep gkeep kgate 300k
 vpd pd_drive 0 0
 rpd pd_drive pd 200
 vpdb pdb_drive 0 {vdd}
@@ -31,7 +33,7 @@ rsource port rfin 50
 * output current as a voltage for .noise
 hout iout 0 vload 1
 
-xdut rfin load vbt vbg vbc ksrc pd pdb vdd vss kunara_cg
+xdut rfin load vbt vbg vbc ksrc kgate pd pdb vdd vss kunara_cg
 
 .control
 set num_threads=1

@@ -1,0 +1,88 @@
+Design notes
+============
+
+Each entry is a design failure met while building Kunara, with its cause and its fix. Figures name
+the run that showed them: a ``signoff sim`` of one bench at one corner on the schematic, or a block
+bench under ``benches/blocks`` run with plain ngspice.
+
+Q-enhancement on M3 too weak
+----------------------------
+
+The first kunara_ai had the RG-CN-CX network on M3 with M3 carrying M1's 0.14 mA. The aiq bench at
+tt_1v80_27 read a series resistance at 600 MHz of 456.7 ohm with the network and 458.2 ohm without
+it, a ratio of 0.997 against the 0.85 that the plan asks for.
+
+Cause: the network's negative conductance at y is at most about (gm3/8)(CN/Ct), where Ct is CN plus
+M3's gate capacitance, and it peaks where w CX/gm3 and w RG Ct are both near 1/sqrt(3). With gm3 of
+2.5 mS that is -0.31 mS at best and -0.11 mS with the real gate capacitance. Only the g_y/(gm1 gm2)
+part of the inductor's series resistance moves with the conductance at y, about 15 ohm of 457, so a
+15% cut needs about -0.47 mS at 600 MHz.
+
+Fix: STATUS_QE
+
+Follower gate bias close to VDD at the slow corner
+--------------------------------------------------
+
+The buffer's block bench at ss, 1.62 V, -40 C put VBF at 1.35 V, which left 0.27 V for the bias
+block's 25 uA line source.
+
+Cause: the replica resistor set srcf to 0.44 V, and MB's Vgs at 4 mA is 0.92 V there.
+
+Fix: the replica resistor RF was shortened from 44 to 34 um, so srcf sits at 0.35 V and VBF at
+1.26 V at that corner. MSK keeps 189 mV above its Vdsat at ss, 1.62 V, 85 C, its worst corner.
+
+Cascode gate line with no headroom
+----------------------------------
+
+The first kunara_cg built VBC from a replica of MCAS and MCG. At ss, 1.62 V, VBC reached 1.48 to
+1.51 V, so the bias block's 25 uA source had 0.11 to 0.14 V across it. MCAS also had its body on
+its source, which needs a deep n-well that only M1 may have.
+
+Cause: with MCAS's body on VSS, MCAS's gate must sit a body-effect threshold above MCG's drain.
+
+Fix: MCAS's gate is a 5 kohm res_high_po from VDD that carries a 25 uA current which the bias block
+sinks, so VBC sits 0.13 V below VDD. Load follows VDD through M2 and M1, so MCAS and MCG keep their
+margins at every corner (``make headroom`` and the headroom bench). In power-down a switch opens the
+resistor and another turns MCAS off.
+
+Noise figure of 12.4 dB
+-----------------------
+
+The first whole-amplifier noise run (tt_1v80_27) read 12.4 dB. The noise bench's list of parts of F
+put the bias block's VBPL sink at 7.6 and MPL's reference at 2.3, against 2.0 for MCG.
+
+Cause: MPL's gate was the VBPL line itself, so the noise of the line's sink and of MPL's reference
+reached MPL's gate unfiltered and was multiplied by the 15:1 mirror ratio.
+
+Fix: STATUS_NOISE
+
+Slow wake-up after power-down
+-----------------------------
+
+The first whole-amplifier burst runs read wake_ns of 93 ns at tt_1v80_27 and 140 ns at
+ss_1v62_m40. The waveforms showed load driven to VDD 12 ns after PD fell and held there for 40 ns,
+and the follower's gate taking 25 ns time constants to recover from that step.
+
+Cause: MPL's gate followed the fast VBPL line while MCG's gate was charged by the 25 uA VBG line
+through a 21 kohm filter into 0.8 pF. MPL's current arrived 40 ns before the input stage's, and with
+nothing to take it, load went to VDD.
+
+Fix: MCG's gate is held near its on-level in power-down from the keep-alive divider (KGATE), and
+MCAS is turned off in power-down so that nothing flows through the held gate's stage. STATUS_WAKE
+
+Bench measures in batch mode
+----------------------------
+
+The first stability, power and start-up decks put ``.meas`` cards and a ``.tran`` card beside a
+``.control`` block with ``run``. In batch mode ngspice ran the analysis twice, and the ``.meas``
+results were not vectors that ``let`` could use, so no figure was printed.
+
+Fix: every analysis and measure of a bench is inside its ``.control`` block.
+
+Headroom steps lost in the log
+------------------------------
+
+The headroom bench's first run found 40 of its 41 step markers. ngspice writes its notes on stderr
+and the markers on stdout, and one note landed in the middle of a marker line.
+
+Fix: the bench runs ngspice with ``-o``, which writes both streams to the log in order.
