@@ -47,9 +47,9 @@ C {lab_pin.sym} 420 30 0 1 {name=l_MB_s lab=srcf}
 C {lab_pin.sym} 420 0 0 1 {name=l_MB_b lab=VSS}
 T {follower, 4 mA at 20 uA/um: gm near 45 mS into 50 ohm} 460 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MBSW
-L=0.15
-W=300
-nf=60
+L=0.25
+W=490
+nf=98
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -64,7 +64,7 @@ C {lab_pin.sym} 420 -230 0 1 {name=l_MBSW_d lab=dmb}
 C {lab_pin.sym} 380 -200 0 0 {name=l_MBSW_g lab=PD}
 C {lab_pin.sym} 420 -170 0 1 {name=l_MBSW_s lab=VDD}
 C {lab_pin.sym} 420 -200 0 1 {name=l_MBSW_b lab=VDD}
-T {drain switch, about 60 mV at 4 mA, ss 1.62 V -40 C} 460 -210 0 0 0.2 0.2 {}
+T {drain switch, about 60 mV at 4 mA at ss 1.62 V -40 C; L 0.25 leaks 10^4 times less than 0.15 when off} 460 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MSK
 L=0.25
 W=480

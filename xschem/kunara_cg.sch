@@ -260,7 +260,7 @@ C {lab_pin.sym} 2600 230 0 0 {name=l56 lab=VBC}
 C {lab_pin.sym} 2580 200 0 0 {name=l57 lab=VSS}
 T {5 k carries the 25 uA that the bias block sinks, so VBC sits 0.13 V below VDD like load} 2630 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MVCSW
-L=0.15
+L=0.25
 W=4
 nf=1
 mult=1
@@ -277,7 +277,7 @@ C {lab_pin.sym} 2580 0 0 0 {name=l58 lab=PD}
 C {lab_pin.sym} 2620 -30 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 2620 30 0 1 {name=l60 lab=vbc_top}
 C {lab_pin.sym} 2620 0 0 1 {name=l61 lab=VDD}
-T {opens RVBC in power-down, 5 mV at 25 uA} 2690 -20 0 0 0.2 0.2 {}
+T {opens RVBC in power-down; L 0.25 for low leakage when off} 2690 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 500 0 0 {name=MVCK
 L=0.15
 W=1
