@@ -216,7 +216,7 @@ C {lab_pin.sym} 120 550 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 80 580 0 0 {name=l41 lab=ind}
 C {lab_pin.sym} 120 610 0 1 {name=l42 lab=y}
 C {lab_pin.sym} 120 580 0 1 {name=l43 lab=y}
-T {weak inversion keeps Vgs1 low for M2's Vsd; 4 um fingers keep the capacitance at ind small} 160 520 0 0 0.2 0.2 {}
+T {weak inversion keeps Vgs1 low, so M2 keeps its Vsd at 85 C; 4 um fingers keep the capacitance at ind small} 160 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 580 0 0 {name=M3
 W=144
 L=0.15
@@ -237,8 +237,8 @@ C {lab_pin.sym} 960 610 0 1 {name=l48 lab=x}
 C {lab_pin.sym} 960 580 0 1 {name=l49 lab=VSS}
 T {0.87 mA near gm/Id 16, gm3 about 14 mS sets the negative conductance} 1000 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 580 0 0 {name=MS
-W=294
-L=0.5
+W=588
+L=1
 nf=147
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -251,13 +251,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1380 550 0 1 {name=l50 lab=x}
-C {lab_pin.sym} 1340 580 0 0 {name=l51 lab=VBS}
-C {lab_pin.sym} 1380 610 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 1340 580 0 0 {name=l51 lab=gms}
+C {lab_pin.sym} 1380 610 0 1 {name=l52 lab=nms}
 C {lab_pin.sym} 1380 580 0 1 {name=l53 lab=VSS}
-T {147 fingers to MSR's 8, 0.9 mA (M1's 0.15 plus MPX's 0.74); L 0.5 since M3 cascodes it, a quarter of the gate to recharge} 1420 520 0 0 0.2 0.2 {}
+T {147 fingers to MSR's 8, 0.9 mA (M1's 0.15 plus MPX's 0.74); L 1 keeps x stiff for the network} 1420 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 580 0 0 {name=MSR
-W=16
-L=0.5
+W=32
+L=1
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -271,7 +271,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1800 550 0 1 {name=l54 lab=VBS}
 C {lab_pin.sym} 1760 580 0 0 {name=l55 lab=VBS}
-C {lab_pin.sym} 1800 610 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} 1800 610 0 1 {name=l56 lab=nmsr}
 C {lab_pin.sym} 1800 580 0 1 {name=l57 lab=VSS}
 T {50 uA reference, 8 fingers against the 147 of MS} 1840 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 840 0 0 {name=MQ
@@ -439,3 +439,51 @@ C {lab_pin.sym} 920 1360 0 0 {name=l204 lab=PDB}
 C {lab_pin.sym} 960 1390 0 1 {name=l205 lab=VSS}
 C {lab_pin.sym} 960 1360 0 1 {name=l206 lab=VSS}
 T {opens MQ in power-down, so the bias block can hold VBQ and CQ stays charged} 1000 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1360 1360 0 0 {name=RMSF
+W=0.35
+L=1.8
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1360 1330 0 0 {name=l207 lab=VBS}
+C {lab_pin.sym} 1360 1390 0 0 {name=l208 lab=gms}
+C {lab_pin.sym} 1340 1360 0 0 {name=l209 lab=VSS}
+T {2 kohm with MS's 5 pF gate: the VBS line's noise would reach y 18 times over} 1400 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1360 0 0 {name=MSSW
+L=0.15
+W=60
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 1330 0 1 {name=l210 lab=nms}
+C {lab_pin.sym} 1760 1360 0 0 {name=l211 lab=PDB}
+C {lab_pin.sym} 1800 1390 0 1 {name=l212 lab=VSS}
+C {lab_pin.sym} 1800 1360 0 1 {name=l213 lab=VSS}
+T {opens MS in power-down, so its gate can stay charged; 15 mV at 0.9 mA} 1840 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1360 0 0 {name=MSRSW
+L=0.15
+W=3.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 1330 0 1 {name=l214 lab=nmsr}
+C {lab_pin.sym} 2180 1360 0 0 {name=l215 lab=PDB}
+C {lab_pin.sym} 2220 1390 0 1 {name=l216 lab=VSS}
+C {lab_pin.sym} 2220 1360 0 1 {name=l217 lab=VSS}
+T {MSSW scaled with MSR, so the ratio holds} 2260 1300 0 0 0.2 0.2 {}

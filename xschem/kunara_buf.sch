@@ -80,7 +80,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 720 -30 0 1 {name=l_MSK_d lab=srcf}
-C {lab_pin.sym} 680 0 0 0 {name=l_MSK_g lab=VBK}
+C {lab_pin.sym} 680 0 0 0 {name=l_MSK_g lab=gsk}
 C {lab_pin.sym} 720 30 0 1 {name=l_MSK_s lab=nsk}
 C {lab_pin.sym} 720 0 0 1 {name=l_MSK_b lab=VSS}
 T {sink, 40 times its reference, 4 mA} 760 -10 0 0 0.2 0.2 {}
@@ -212,3 +212,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=COUT[82:0] model=cap_mim_m3_1
 C {lab_pin.sym} 1900 -30 0 0 {name=l_COUT_82_0_t lab=srcf}
 C {lab_pin.sym} 1900 30 0 0 {name=l_COUT_82_0_b lab=RFOUT}
 T {output coupling, 83 units make 150 pF; bottom plate on the pad side} 1930 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 400 0 0 {name=RKF
+W=0.35
+L=9
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1000 370 0 0 {name=l_RKF_p lab=VBK}
+C {lab_pin.sym} 1000 430 0 0 {name=l_RKF_m lab=gsk}
+C {lab_pin.sym} 980 400 0 0 {name=l_RKF_b lab=VSS}
+T {10 kohm with MSK's 1 pF gate keeps the VBK line's noise, 40 times over, off srcf} 1030 390 0 0 0.2 0.2 {}

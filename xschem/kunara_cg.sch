@@ -17,8 +17,8 @@ C {iopin.sym} -400 360 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MCAS
 L=0.15
-W=120
-nf=24
+W=180
+nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -33,7 +33,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=VBC}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=load}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=cg_drain}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {cascode, same density as MCG; its gate sits 0.13 V below VDD, as load follows VDD} 90 -20 0 0 0.2 0.2 {}
+T {cascode, wide for a low Vgs so MCG keeps its Vds at slow, hot; its gate sits 0.13 V below VDD, as load follows VDD} 90 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MCG
 L=0.15
 W=110
@@ -245,20 +245,20 @@ C {lab_pin.sym} 2000 -30 0 0 {name=l50 lab=VBG}
 C {lab_pin.sym} 2000 30 0 0 {name=l51 lab=cg_gate}
 C {lab_pin.sym} 1980 0 0 0 {name=l52 lab=VSS}
 T {21 k with CGATE filters the replica's noise off MCG's gate} 2030 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 200 0 0 {name=CGATE model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 200 0 0 {name=CGATE model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 170 0 0 {name=l53 lab=cg_gate}
 C {lab_pin.sym} 2000 230 0 0 {name=l54 lab=VSS}
-T {0.8 pF: AC ground for MCG's gate, small enough for the 25 uA line to charge} 2030 180 0 0 0.2 0.2 {}
+T {1.6 pF: AC ground for MCG's gate; held near its on-level in power-down, so the line need not charge it} 2030 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 200 0 0 {name=RVBC
 W=1
-L=14
+L=2.8
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2600 170 0 0 {name=l55 lab=vbc_top}
 C {lab_pin.sym} 2600 230 0 0 {name=l56 lab=VBC}
 C {lab_pin.sym} 2580 200 0 0 {name=l57 lab=VSS}
-T {5 k carries the 25 uA that the bias block sinks, so VBC sits 0.13 V below VDD like load} 2630 180 0 0 0.2 0.2 {}
+T {1 k carries the 25 uA that the bias block sinks, so VBC sits 30 mV below VDD and follows it like load} 2630 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MVCSW
 L=0.25
 W=4
@@ -316,10 +316,10 @@ C {lab_pin.sym} 2020 470 0 1 {name=l67 lab=cg_gate}
 C {lab_pin.sym} 2020 530 0 1 {name=l68 lab=KGATE}
 C {lab_pin.sym} 2020 500 0 1 {name=l69 lab=VSS}
 T {holds MCG's gate near its on-level in power-down, so the 25 uA line need not charge CGATE} 2090 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 200 0 0 {name=CCAS model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 200 0 0 {name=CCAS model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 170 0 0 {name=l70 lab=VBC}
 C {lab_pin.sym} 2900 230 0 0 {name=l71 lab=VSS}
-T {0.2 pF: AC ground for MCAS's gate} 2930 180 0 0 0.2 0.2 {}
+T {1 pF: AC ground for MCAS's gate against the sink's noise} 2930 180 0 0 0.2 0.2 {}
 T {CIN, 55 units of 30 x 30 um (100 pF) with the bottom plate (c1) on RFIN, 16 MHz with about 100 ohm} -400 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1200 0 0 {name=CIN1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 1170 0 0 {name=l72 lab=src}
