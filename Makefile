@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise burst stability startup power headroom aiq
 CORNER ?= tt_1v80_27
 
-.PHONY: all netlist sim test headroom clean
+.PHONY: all netlist sim test headroom plots datasheet clean
 
 all: netlist
 
@@ -40,8 +40,19 @@ test: netlist
 
 # Vds - Vdsat of every stacked device at slow, 1.62 V, -40 C, from the schematic
 headroom: netlist
-	signoff sim signoff/kunara.toml headroom --corner ss_1v62_m40 --schematic | tee build/headroom.txt
-	tclsh meas/headroom_table.tcl build/headroom.txt
+	signoff sim signoff/kunara.toml headroom --corner ss_1v62_m40 --schematic
+	tclsh meas/headroom_table.tcl build/signoff/kunara.sim.headroom/spec/headroom/ss_1v62_m40/command.log build/headroom.md
+
+# the datasheet's curves at the typical corner (doc/*.png are made here)
+plots: netlist
+	@for bench in sparam burst aiq; do \
+		signoff sim signoff/kunara.toml $$bench --corner tt_1v80_27 > /dev/null || exit 1; \
+	done
+	tclsh meas/plots.tcl build/signoff doc tt_1v80_27
+
+# worst corner of each row from the last whole sign-off run
+datasheet:
+	tclsh meas/datasheet.tcl build/signoff/kunara/spec/values.csv build/datasheet.md
 
 clean:
 	rm -rf build

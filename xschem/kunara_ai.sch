@@ -275,7 +275,7 @@ C {lab_pin.sym} 1800 610 0 1 {name=l56 lab=nmsr}
 C {lab_pin.sym} 1800 580 0 1 {name=l57 lab=VSS}
 T {50 uA reference, 8 fingers against the 147 of MS} 1840 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 840 0 0 {name=MQ
-W=2.5
+W=3.5
 L=0.5
 nf=1
 mult=1
@@ -292,7 +292,7 @@ C {lab_pin.sym} 120 810 0 1 {name=l58 lab=VBQ}
 C {lab_pin.sym} 80 840 0 0 {name=l59 lab=VBQ}
 C {lab_pin.sym} 120 870 0 1 {name=l60 lab=nqs}
 C {lab_pin.sym} 120 840 0 1 {name=l61 lab=VSS}
-T {about 120 uA diode (VBQ plus MPQ), holds x near 0.29 V} 160 780 0 0 0.2 0.2 {}
+T {about 120 uA diode (VBQ plus MPQ), holds x near 0.25 V, so M3 and MS share the room at ss -40 C} 160 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 840 0 0 {name=RG
 W=1.41
 L=1.75
