@@ -140,5 +140,5 @@ that covers it and its status in this version of Kunara. A status names the run 
      - risks wake
      - The burst bench enables, powers down for 1 us and enables again; wake_ns is the worse of the
        two wake-ups, and the held nodes are printed just before the second enable.
-     - burst wake_ns, wake1_ns, wake2_ns, held_*_mv at every corner
+     - burst wake_ns, wake1_ns, wake2_ns at every corner; project row held_levels (held_max_mv at most 200 mV)
      - STATUS_R2

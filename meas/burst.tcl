@@ -121,3 +121,19 @@ proc kunara::burst::wake {args} {
     }
     dict create enable $start delay [expr {$last - $start}] settled $final
 }
+
+# mean of a waveform's samples inside a window
+proc kunara::burst::mean {times values from to} {
+    set sum 0.0
+    set count 0
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            set sum [expr {$sum + $v}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no sample lies in $from to $to s"
+    }
+    expr {$sum / $count}
+}

@@ -4,10 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here raw.tcl]
 source [file join $here burst.tcl]
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [lindex $argv 0]}]
-if {$folder eq ""} {
-    error "usage: tclsh meas/burst_post.tcl FOLDER (or set SIGNOFF_DIR)"
-}
+set folder [kunara::raw::run_folder]
 set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.8}]
 set plot [kunara::raw::plot [kunara::raw::read [file join $folder burst.raw]] "Transient*"]
 set times [kunara::raw::vector $plot time]
@@ -30,25 +27,15 @@ puts [format "wake1_ns = %.3f" [expr {[dict get $first delay] * 1e9}]]
 puts [format "wake2_ns = %.3f" [expr {[dict get $second delay] * 1e9}]]
 puts [format "wake_ns = %.3f" [expr {max([dict get $first delay], [dict get $second delay]) * 1e9}]]
 
-# held nodes just before the second enable, against their levels while on (a cycle's mean)
-proc mean_over {times values from to} {
-    set sum 0.0
-    set count 0
-    foreach t $times v $values {
-        if {$t >= $from && $t <= $to} {
-            set sum [expr {$sum + $v}]
-            incr count
-        }
-    }
-    if {$count == 0} {
-        error "no sample lies in $from to $to s"
-    }
-    expr {$sum / $count}
-}
+# held nodes just before the second enable, against their levels while on (a mean over cycles)
 set enable2 [expr {[dict get $second enable]}]
+set worst 0.0
 foreach {label node} {load v(xdut.load) src v(xdut.xcg.src) srcf v(xdut.xbuf.srcf) gate v(xdut.xbuf.gate) vbf v(xdut.vbf)} {
     set values [kunara::raw::vector $plot $node]
-    set on [mean_over $times $values [expr {420e-9 - 10 * $period}] 419e-9]
-    set held [mean_over $times $values [expr {$enable2 - 5e-9}] [expr {$enable2 - 1e-9}]]
-    puts [format "held_%s_mv = %.2f" $label [expr {($held - $on) * 1e3}]]
+    set on [kunara::burst::mean $times $values [expr {420e-9 - 10 * $period}] 419e-9]
+    set held [kunara::burst::mean $times $values [expr {$enable2 - 5e-9}] [expr {$enable2 - 1e-9}]]
+    set error [expr {($held - $on) * 1e3}]
+    set worst [expr {max($worst, abs($error))}]
+    puts [format "held_%s_mv = %.2f" $label $error]
 }
+puts [format "held_max_mv = %.2f" $worst]

@@ -3,10 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here raw.tcl]
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [lindex $argv 0]}]
-if {$folder eq ""} {
-    error "usage: tclsh meas/noise.tcl FOLDER (or set SIGNOFF_DIR)"
-}
+set folder [kunara::raw::run_folder]
 set plot [kunara::raw::plot [kunara::raw::read [file join $folder noise.raw]] "Noise Spectral*"]
 
 # output noise densities at 300 MHz

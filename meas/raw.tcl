@@ -225,3 +225,15 @@ proc kunara::raw::vector {plot name} {
     }
     return [dict get $plot data $key]
 }
+
+# the run folder of a post script: signoff's SIGNOFF_DIR, else the script's first argument
+proc kunara::raw::run_folder {} {
+    global env argv
+    if {[info exists env(SIGNOFF_DIR)]} {
+        return $env(SIGNOFF_DIR)
+    }
+    if {[llength $argv] == 1} {
+        return [lindex $argv 0]
+    }
+    error "usage: tclsh [file tail $::argv0] FOLDER (or set SIGNOFF_DIR)"
+}

@@ -4,10 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here raw.tcl]
 source [file join $here rf.tcl]
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [lindex $argv 0]}]
-if {$folder eq ""} {
-    error "usage: tclsh meas/sparam.tcl FOLDER (or set SIGNOFF_DIR)"
-}
+set folder [kunara::raw::run_folder]
 
 # read both runs
 set forward [kunara::raw::plot [kunara::raw::read [file join $folder sparam_forward.raw]] "AC*"]

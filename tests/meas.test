@@ -144,6 +144,15 @@ test wake-edge {a rising edge that the burst does not have is an error, not a de
         -settle {200e-9 350e-9} -level 0.9 -edge rise
 } -returnCodes error -match glob -result {no rise crossing*}
 
+test mean-window {the mean over whole cycles of the synthetic burst is its 0.5 V offset} -body {
+    lassign [synthetic_burst] times pd out period
+    near [kunara::burst::mean $times $out 200e-9 [expr {200e-9 + 30 * $period}]] 0.5 1e-5
+} -result 1
+
+test mean-empty {a window with no sample fails} -body {
+    kunara::burst::mean {0 1e-9 2e-9} {0 1 2} 5e-9 6e-9
+} -returnCodes error -match glob -result {no sample lies*}
+
 test worst-min {the worst of unequal values under a minimum limit, in either order} -body {
     list [kunara::pick::worst {tt 14.2 ss 12.6 ff 15.1} min] [kunara::pick::worst {ff 15.1 ss 12.6 tt 14.2} min]
 } -result {{ss 12.6} {ss 12.6}}

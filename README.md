@@ -1,0 +1,178 @@
+# Kunara
+
+Kunara is a 50 ohm broadband amplifier with no passive inductor, for the receive front end of a
+duty-cycled sub-GHz transceiver, built in SKY130 at 1.8 V. It gives about 16 dB of S21 from 50 to
+600 MHz on the schematic, powers down between bursts, and returns to full gain after enable. A
+cascoded common-gate stage gives the 50 ohm input match. Its load is a current source in parallel
+with a resistor and a cascode active inductor, whose loss is cancelled by an RC-feedback cascode
+(Q-enhancement). An AC-coupled source follower drives the 50 ohm output, and a bias block mirrors
+a reference current, trims the inductor's bias with a 3-bit word and powers everything down.
+
+```
+                              kunara_ai
+                  VDD ─ MPL ─┐      ┌─ RL ─ ind ─ active inductor (M2, M1, M3, MS, MPX, CX, RG, CN) ─ VDD
+                             │      │
+ RFIN ─┤CIN├─ src ─ MCG ─ MCAS ─ load ─┤CC├─ gate ─ MB ─ srcf ─┤COUT├─ RFOUT
+        kunara_cg   │                          │ RB          │  kunara_buf
+                    MT                         VBF           MSK
+ IREF, PD, TRIM[2:0] ─ kunara_bias ─ line currents VBT VBG VBC VBPL VBS VBQ VBF VBK, PD, PDB, keep-alive taps
+```
+
+Kunara has no synthesised logic. PD is buffered by transistor-level inverters in the bias block,
+and TRIM switches current-source legs directly, so there is no RTL, no OpenROAD flow and no logic
+fault to plant.
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V; one supply, one ground |
+| RFIN | input | 50 ohm input, DC-blocked on chip by CIN (100 pF) |
+| RFOUT | output | 50 ohm output, DC-blocked on chip by COUT (150 pF) |
+| IREF | input | 50 uA reference current sunk into the amplifier; drop it to 0 while PD is high |
+| PD | input | power-down, active high, 1.8 V CMOS, asynchronous |
+| TRIM2, TRIM1, TRIM0 | input | static trim of the active inductor's bias current; nominal code 100 |
+
+The top cell is `.subckt kunara VDD VSS RFIN RFOUT IREF PD TRIM2 TRIM1 TRIM0` in
+`spice/kunara.spice`.
+
+## How it works
+
+**Input stage (kunara_cg).** MCG is a common-gate device at about 1.5 mA whose gm + gmb of about
+20 mS sets the 50 ohm input resistance. MT sinks the stage current from src, and MCAS cascodes MCG
+into the load. MT is mirrored 15:1 from a reference device in the same cell. MCG's gate is set by
+a replica (MCG and MT in small copies) and filtered by RGF and CGATE, because the gate must be an
+AC ground at 300 MHz. MCAS's gate sits 30 mV below VDD through a 1 kohm resistor that carries a
+line current, because load follows VDD.
+
+**Load and Q-enhancement (kunara_ai).** MPL supplies about 1.2 mA of the stage current into load.
+The remaining 0.3 mA (I_R) flows through RL and the active inductor: M2 (pfet from VDD into ind,
+gate at y) and M1 (nfet follower from ind to y). Node ind then looks like R_AI + sL with
+R_AI = (1/gm2)(1 + g_y/gm1) and L = C_y/(gm1 gm2). The conductance g_y at y is the inductor's loss.
+M3 is the gain-boosting cascode between y and the sink MS. RG in series with M3's gate, CN from
+its gate to y, and CX at its source make a negative conductance at y that cancels part of g_y in
+the upper band and lowers the inductor's series resistance. The network can give at most about
+(gm3/8)(CN/Ct), so MPX pushes 0.73 mA into y that flows through M3 and MS but not M1, which raises
+gm3 to about 14 mS while M1 stays at 0.15 mA. TRIM switches binary legs of MPL, which moves I_R and
+with it gm2, R_AI and L.
+
+**Output buffer (kunara_buf).** CC (5 pF) couples load to the gate of MB, a 4 mA source follower
+that drives RFOUT through COUT. RB (5 kohm) biases the gate from VBF, which a replica of MB (at MB's
+current density, over a resistor that sets srcf) generates, so srcf sits near 0.35 V at every
+corner. MSK sinks the follower's current, mirrored 40:1 from its reference.
+
+**Bias and power-down (kunara_bias).** IREF enters a cascoded nfet diode and is mirrored into
+line currents. Each line feeds a diode or replica inside the leaf that it biases, next to the
+device it mirrors, so each mirror pair sits in one cell. With PD high every line current stops,
+the lines go to the rail that turns their devices off, IREF's path opens, and series switches open
+MT, MS, MSK and MB. A res_high_po divider of 2.6 Mohm holds the nodes that nothing drives in
+power-down (src, load, srcf, VBF, MCG's gate and M3's gate), so that the coupling capacitors stay
+charged and the amplifier wakes from levels within about 0.2 V of its on-levels.
+
+## Architecture changes from the plan
+
+The plan ("Kunara architecture", section Blocks) had the bias block deliver gate
+voltages. Each line is instead a current that a diode or replica in the leaf turns into a gate
+voltage, so that each mirror and its reference sit in one cell and can be drawn common-centroid.
+For the same reason the held nodes' switches sit in the leaves, which gives kunara_cg the ports
+KSRC and KGATE, kunara_ai the port KLOAD and kunara_buf the port KSRCF.
+
+The RC-feedback network on M3 alone reached a series-resistance ratio of 0.997 at 600 MHz ("Design
+notes", section "Q-enhancement on M3 too weak"). MPX now raises M3's current, and CY was removed
+because the device capacitance at y already sets L. The fallback on MCAS was not used.
+
+VBC, MCAS's gate, is a resistor from VDD that carries a line current which the bias block sinks,
+not a replica, because a replica needed more than the supply at slow, 1.62 V with MCAS's body on
+VSS. MCG's gate and M3's gate are held near their on-levels in power-down, which needs series
+switches in MS's and MQ's sources and a switch that turns MCAS off.
+
+## Leaf cells
+
+| Cell | Schematic | Function |
+|---|---|---|
+| kunara_cg | xschem/kunara_cg.sch | cascoded common-gate input with CIN |
+| kunara_ai | xschem/kunara_ai.sch | MPL with its trim legs, RL, and the Q-enhanced active inductor |
+| kunara_buf | xschem/kunara_buf.sch | CC, RB, follower MB with its drain switch, MSK, COUT |
+| kunara_bias | xschem/kunara_bias.sch | reference, mirrors, power-down buffer and keep-alive divider |
+
+Only sky130_fd_pr__nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 are used. Every MOSFET has
+its junction areas set. `spice/kunara_wl.spice` adds estimated wire loads and the MIM bottom
+plates (0.6% of each MIM) on the nets between the leaves; it is dropped once the amplifier is
+drawn.
+
+## Benches
+
+Every bench is a plain ngspice deck under `benches/` that prints `name = number`; a Tcl script in
+`meas/` reads the raw file where ngspice's own measures cannot reach. Sources and loads are
+50 ohm, PD is driven through 200 ohm with 1 ns edges, and IREF is gated with PD.
+
+| Bench | Stimulus | Figures |
+|---|---|---|
+| sparam | two 50 ohm ports, 1 MHz to 10 GHz | s21_db at 300 MHz, f_low_mhz and f_high_mhz 3 dB below the peak, s11_max_db over 100 to 600 MHz, k_min over 10 MHz to 10 GHz, peaking_db (peak over S21 at 100 MHz), s22_max_db, s12_db, delta_max |
+| noise | .noise at 300 MHz, source at 290 K, noiseless load | nf_db, and f_part_* (each device's part of the noise factor) |
+| burst | -40 dBm at 300 MHz; PD falls at 20 ns, rises at 420 ns for 1 us, falls again | gain_db from the settled amplitude, wake_ns (the worse of wake1_ns and wake2_ns), held_*_mv and held_max_mv (held nodes before the second enable against their on-levels) |
+| stability | input terminated, PD falls at 20 ns | ring_mv, peak-to-peak 300 to 400 ns after enable |
+| startup | VDD ramps in 100 ns with PD low, tone from 0 | gain_db over 300 to 350 ns |
+| power | PD high for 2 us from power-up, then low | off_ua, on_mw |
+| headroom | S21 at 300 MHz while VDD steps down in 10 mV | margin_mv, and vdsm_*_mv of every device at the corner's VDD |
+| aiq | kunara_ai alone, probed at ind, load and y, with and without RG and CN | rs600_on_ohm, rs600_off_ohm, rs_ratio, gy_min_over_gm1, g_ind_min_ms, g_load_min_ms, z_load_300_ohm, l_eff_nh |
+
+The headroom bench prints no figure when an operating point falls back to a transient one or when
+a stacked signal device is already in triode at the corner's VDD. `make headroom` writes the table
+of Vds - Vdsat of every device at slow, 1.62 V, -40 C to `build/headroom.md`.
+
+The aiq bench is the technique's evidence: the inductor's series resistance and the net conductance
+at y with the RG-CN network in place and with RG shorted and CN open.
+
+![aiq](doc/aiq.png)
+
+The S-parameters and the burst at the typical corner:
+
+![S-parameters](doc/sparam.png)
+
+![burst](doc/burst.png)
+
+The plots come from `make plots` (the generator is `meas/plots.tcl`) at tt_1v80_27 on the
+schematic.
+
+## Sign-off and tests
+
+Kunara needs the `signoff` command, the project's sign-off, with ngspice 45, xschem, Tcl 8.6,
+GNU make and the SKY130 kit under `PDK_ROOT`; `make plots` also needs gnuplot. Only a run whose last
+line is SIGNOFF PASS is signed off. `signoff/kunara.toml` includes the locked limits
+`signoff/kunara.limits.toml` and adds the leaves, the benches and the project's own rows:
+
+| Row | Figure | Bound | Why |
+|---|---|---|---|
+| q_enhancement | aiq.rs_ratio | at most 0.85 | the RG-CN network must lower the inductor's series resistance at 600 MHz by 15% |
+| y_conductance | aiq.gy_min_over_gm1 | at least -0.5 | the network's negative conductance must leave the inductor loop passive |
+| held_levels | burst.held_max_mv | at most 200 mV | a burst after power-down must start from held levels near the on-levels |
+
+The test command is `make test`. It netlists the leaves, runs the measurement code's tcltest
+cases (`tests/run.tcl`), prints `signoff/pending`, and runs `signoff run` on each configuration in
+`signoff/`. A row that is not met yet stands in `signoff/pending` with its reason and best figure.
+`.ci/run` installs what is missing and calls `make test`.
+
+| Target | What it does |
+|---|---|
+| make netlist | xschem netlists of the four leaves into build/netlist |
+| make sim | every bench at one corner (CORNER=tt_1v80_27 by default) |
+| make test | the tcltest cases, then the whole sign-off |
+| make headroom | Vds - Vdsat of every device at slow, 1.62 V, -40 C |
+| make plots | the datasheet curves into doc/ |
+| make datasheet | the worst corner of each row from the last sign-off run |
+
+The measurement code in `meas/` reads ngspice raw files (ASCII and binary), computes S-parameters
+and Rollett K from two driven-port runs, finds -3 dB edges, per-cycle amplitudes and wake-up
+delays, and picks the worst corner for the datasheet. Its cases in `tests/meas.test` use inputs
+from `tests/cases/`.
+
+## Not built yet
+
+The drawn amplifier (Magic layout, its configuration of kind analog and the extracted runs), the
+SystemVerilog model and its bench, and the three planted faults are not built yet; they and every
+unmet row are listed in `signoff/pending`.
