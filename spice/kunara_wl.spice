@@ -2,7 +2,7 @@
 
 * Each capacitor stands for routing that is not drawn yet. The MIM bottom plates are Magic's
 * metal3 area capacitance, 12.4 aF/um2 against the MIM's 2 fF/um2, so 0.6% of each array.
-.subckt kunara_wl rfin rfout load vbt vbg vbc vbpl vbs vbq vbf vbk pdi pdb ksrc kload ksrcf vss
+.subckt kunara_wl rfin rfout load vbt vbg vbc vbpl vbs vbq vbf vbk pdi pdb ksrc kgate kload ksrcf vss
 
 * MIM bottom plates on the pads: CIN 100 pF, COUT 150 pF
 cinb rfin vss 0.6p
@@ -26,6 +26,7 @@ cvbk vbk vss 40f
 cpdi pdi vss 60f
 cpdb pdb vss 60f
 cksrc ksrc vss 30f
+ckgate kgate vss 30f
 ckload kload vss 30f
 cksrcf ksrcf vss 30f
 

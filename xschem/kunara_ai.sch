@@ -252,7 +252,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1380 550 0 1 {name=l50 lab=x}
 C {lab_pin.sym} 1340 580 0 0 {name=l51 lab=gms}
-C {lab_pin.sym} 1380 610 0 1 {name=l52 lab=nms}
+C {lab_pin.sym} 1380 610 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 1380 580 0 1 {name=l53 lab=VSS}
 T {147 fingers to MSR's 8, 0.9 mA (M1's 0.15 plus MPX's 0.74); L 1 keeps x stiff for the network} 1420 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 580 0 0 {name=MSR
@@ -271,7 +271,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1800 550 0 1 {name=l54 lab=VBS}
 C {lab_pin.sym} 1760 580 0 0 {name=l55 lab=VBS}
-C {lab_pin.sym} 1800 610 0 1 {name=l56 lab=nmsr}
+C {lab_pin.sym} 1800 610 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} 1800 580 0 1 {name=l57 lab=VSS}
 T {50 uA reference, 8 fingers against the 147 of MS} 1840 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 840 0 0 {name=MQ
@@ -449,41 +449,3 @@ C {lab_pin.sym} 1360 1330 0 0 {name=l207 lab=VBS}
 C {lab_pin.sym} 1360 1390 0 0 {name=l208 lab=gms}
 C {lab_pin.sym} 1340 1360 0 0 {name=l209 lab=VSS}
 T {2 kohm with MS's 5 pF gate: the VBS line's noise would reach y 18 times over} 1400 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 1360 0 0 {name=MSSW
-L=0.15
-W=60
-nf=12
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1800 1330 0 1 {name=l210 lab=nms}
-C {lab_pin.sym} 1760 1360 0 0 {name=l211 lab=PDB}
-C {lab_pin.sym} 1800 1390 0 1 {name=l212 lab=VSS}
-C {lab_pin.sym} 1800 1360 0 1 {name=l213 lab=VSS}
-T {opens MS in power-down, so its gate can stay charged; 15 mV at 0.9 mA} 1840 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1360 0 0 {name=MSRSW
-L=0.15
-W=3.2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2220 1330 0 1 {name=l214 lab=nmsr}
-C {lab_pin.sym} 2180 1360 0 0 {name=l215 lab=PDB}
-C {lab_pin.sym} 2220 1390 0 1 {name=l216 lab=VSS}
-C {lab_pin.sym} 2220 1360 0 1 {name=l217 lab=VSS}
-T {MSSW scaled with MSR, so the ratio holds} 2260 1300 0 0 0.2 0.2 {}

@@ -143,7 +143,7 @@ C {lab_pin.sym} 1020 200 0 1 {name=l_MKRSW_b lab=VSS}
 T {one fortieth of the source switch, same drop} 1060 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MBR
 L=0.15
-W=1.25
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,20 +159,20 @@ C {lab_pin.sym} 1320 -30 0 1 {name=l_MBR_d lab=VBF}
 C {lab_pin.sym} 1280 0 0 0 {name=l_MBR_g lab=VBF}
 C {lab_pin.sym} 1320 30 0 1 {name=l_MBR_s lab=nfr}
 C {lab_pin.sym} 1320 0 0 1 {name=l_MBR_b lab=VSS}
-T {follower replica at its 20 uA/um, 25 uA} 1360 -10 0 0 0.2 0.2 {}
+T {follower replica at its 20 uA/um, 100 uA} 1360 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 200 0 0 {name=RF
 W=1
-L=34
+L=6.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1300 170 0 0 {name=l_RF_p lab=nfr}
 C {lab_pin.sym} 1300 230 0 0 {name=l_RF_m lab=nfs}
 C {lab_pin.sym} 1280 200 0 0 {name=l_RF_b lab=VSS}
-T {sets srcf near 0.33 V at 25 uA, MSK keeps 150 mV} 1330 190 0 0 0.2 0.2 {}
+T {sets srcf near 0.3 V at 100 uA, which leaves the VBF source 0.4 V at ss 1.62 V; its low resistance lets the gate's DC settle in 45 ns} 1330 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=RFSW
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -316,173 +316,192 @@ C {lab_pin.sym} 2020 470 0 1 {name=l67 lab=cg_gate}
 C {lab_pin.sym} 2020 530 0 1 {name=l68 lab=KGATE}
 C {lab_pin.sym} 2020 500 0 1 {name=l69 lab=VSS}
 T {holds MCG's gate near its on-level in power-down, so the 25 uA line need not charge CGATE} 2090 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=MGHOLDP
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1980 700 0 0 {name=l70 lab=PDB}
+C {lab_pin.sym} 2020 670 0 1 {name=l71 lab=KGATE}
+C {lab_pin.sym} 2020 730 0 1 {name=l72 lab=cg_gate}
+C {lab_pin.sym} 2020 700 0 1 {name=l73 lab=VDD}
+T {pfet half of the hold, since an nfet alone passes only about 1 V at slow, 1.62 V} 2090 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 200 0 0 {name=CCAS model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2900 170 0 0 {name=l70 lab=VBC}
-C {lab_pin.sym} 2900 230 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 2900 170 0 0 {name=l74 lab=VBC}
+C {lab_pin.sym} 2900 230 0 0 {name=l75 lab=VSS}
 T {1 pF: AC ground for MCAS's gate against the sink's noise} 2930 180 0 0 0.2 0.2 {}
 T {CIN, 55 units of 30 x 30 um (100 pF) with the bottom plate (c1) on RFIN, 16 MHz with about 100 ohm} -400 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1200 0 0 {name=CIN1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -400 1170 0 0 {name=l72 lab=src}
-C {lab_pin.sym} -400 1230 0 0 {name=l73 lab=RFIN}
+C {lab_pin.sym} -400 1170 0 0 {name=l76 lab=src}
+C {lab_pin.sym} -400 1230 0 0 {name=l77 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -280 1200 0 0 {name=CIN2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -280 1170 0 0 {name=l74 lab=src}
-C {lab_pin.sym} -280 1230 0 0 {name=l75 lab=RFIN}
+C {lab_pin.sym} -280 1170 0 0 {name=l78 lab=src}
+C {lab_pin.sym} -280 1230 0 0 {name=l79 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -160 1200 0 0 {name=CIN3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -160 1170 0 0 {name=l76 lab=src}
-C {lab_pin.sym} -160 1230 0 0 {name=l77 lab=RFIN}
+C {lab_pin.sym} -160 1170 0 0 {name=l80 lab=src}
+C {lab_pin.sym} -160 1230 0 0 {name=l81 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -40 1200 0 0 {name=CIN4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -40 1170 0 0 {name=l78 lab=src}
-C {lab_pin.sym} -40 1230 0 0 {name=l79 lab=RFIN}
+C {lab_pin.sym} -40 1170 0 0 {name=l82 lab=src}
+C {lab_pin.sym} -40 1230 0 0 {name=l83 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 80 1200 0 0 {name=CIN5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 80 1170 0 0 {name=l80 lab=src}
-C {lab_pin.sym} 80 1230 0 0 {name=l81 lab=RFIN}
+C {lab_pin.sym} 80 1170 0 0 {name=l84 lab=src}
+C {lab_pin.sym} 80 1230 0 0 {name=l85 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=CIN6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 0 {name=l82 lab=src}
-C {lab_pin.sym} 200 1230 0 0 {name=l83 lab=RFIN}
+C {lab_pin.sym} 200 1170 0 0 {name=l86 lab=src}
+C {lab_pin.sym} 200 1230 0 0 {name=l87 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1200 0 0 {name=CIN7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 320 1170 0 0 {name=l84 lab=src}
-C {lab_pin.sym} 320 1230 0 0 {name=l85 lab=RFIN}
+C {lab_pin.sym} 320 1170 0 0 {name=l88 lab=src}
+C {lab_pin.sym} 320 1230 0 0 {name=l89 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1200 0 0 {name=CIN8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 440 1170 0 0 {name=l86 lab=src}
-C {lab_pin.sym} 440 1230 0 0 {name=l87 lab=RFIN}
+C {lab_pin.sym} 440 1170 0 0 {name=l90 lab=src}
+C {lab_pin.sym} 440 1230 0 0 {name=l91 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1200 0 0 {name=CIN9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 560 1170 0 0 {name=l88 lab=src}
-C {lab_pin.sym} 560 1230 0 0 {name=l89 lab=RFIN}
+C {lab_pin.sym} 560 1170 0 0 {name=l92 lab=src}
+C {lab_pin.sym} 560 1230 0 0 {name=l93 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1200 0 0 {name=CIN10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 680 1170 0 0 {name=l90 lab=src}
-C {lab_pin.sym} 680 1230 0 0 {name=l91 lab=RFIN}
+C {lab_pin.sym} 680 1170 0 0 {name=l94 lab=src}
+C {lab_pin.sym} 680 1230 0 0 {name=l95 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CIN11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 0 {name=l92 lab=src}
-C {lab_pin.sym} 800 1230 0 0 {name=l93 lab=RFIN}
+C {lab_pin.sym} 800 1170 0 0 {name=l96 lab=src}
+C {lab_pin.sym} 800 1230 0 0 {name=l97 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1340 0 0 {name=CIN12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -400 1310 0 0 {name=l94 lab=src}
-C {lab_pin.sym} -400 1370 0 0 {name=l95 lab=RFIN}
+C {lab_pin.sym} -400 1310 0 0 {name=l98 lab=src}
+C {lab_pin.sym} -400 1370 0 0 {name=l99 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -280 1340 0 0 {name=CIN13 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -280 1310 0 0 {name=l96 lab=src}
-C {lab_pin.sym} -280 1370 0 0 {name=l97 lab=RFIN}
+C {lab_pin.sym} -280 1310 0 0 {name=l100 lab=src}
+C {lab_pin.sym} -280 1370 0 0 {name=l101 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -160 1340 0 0 {name=CIN14 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -160 1310 0 0 {name=l98 lab=src}
-C {lab_pin.sym} -160 1370 0 0 {name=l99 lab=RFIN}
+C {lab_pin.sym} -160 1310 0 0 {name=l102 lab=src}
+C {lab_pin.sym} -160 1370 0 0 {name=l103 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -40 1340 0 0 {name=CIN15 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -40 1310 0 0 {name=l100 lab=src}
-C {lab_pin.sym} -40 1370 0 0 {name=l101 lab=RFIN}
+C {lab_pin.sym} -40 1310 0 0 {name=l104 lab=src}
+C {lab_pin.sym} -40 1370 0 0 {name=l105 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 80 1340 0 0 {name=CIN16 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 80 1310 0 0 {name=l102 lab=src}
-C {lab_pin.sym} 80 1370 0 0 {name=l103 lab=RFIN}
+C {lab_pin.sym} 80 1310 0 0 {name=l106 lab=src}
+C {lab_pin.sym} 80 1370 0 0 {name=l107 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1340 0 0 {name=CIN17 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 1310 0 0 {name=l104 lab=src}
-C {lab_pin.sym} 200 1370 0 0 {name=l105 lab=RFIN}
+C {lab_pin.sym} 200 1310 0 0 {name=l108 lab=src}
+C {lab_pin.sym} 200 1370 0 0 {name=l109 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1340 0 0 {name=CIN18 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 320 1310 0 0 {name=l106 lab=src}
-C {lab_pin.sym} 320 1370 0 0 {name=l107 lab=RFIN}
+C {lab_pin.sym} 320 1310 0 0 {name=l110 lab=src}
+C {lab_pin.sym} 320 1370 0 0 {name=l111 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1340 0 0 {name=CIN19 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 440 1310 0 0 {name=l108 lab=src}
-C {lab_pin.sym} 440 1370 0 0 {name=l109 lab=RFIN}
+C {lab_pin.sym} 440 1310 0 0 {name=l112 lab=src}
+C {lab_pin.sym} 440 1370 0 0 {name=l113 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1340 0 0 {name=CIN20 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 560 1310 0 0 {name=l110 lab=src}
-C {lab_pin.sym} 560 1370 0 0 {name=l111 lab=RFIN}
+C {lab_pin.sym} 560 1310 0 0 {name=l114 lab=src}
+C {lab_pin.sym} 560 1370 0 0 {name=l115 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1340 0 0 {name=CIN21 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 680 1310 0 0 {name=l112 lab=src}
-C {lab_pin.sym} 680 1370 0 0 {name=l113 lab=RFIN}
+C {lab_pin.sym} 680 1310 0 0 {name=l116 lab=src}
+C {lab_pin.sym} 680 1370 0 0 {name=l117 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1340 0 0 {name=CIN22 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1310 0 0 {name=l114 lab=src}
-C {lab_pin.sym} 800 1370 0 0 {name=l115 lab=RFIN}
+C {lab_pin.sym} 800 1310 0 0 {name=l118 lab=src}
+C {lab_pin.sym} 800 1370 0 0 {name=l119 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1480 0 0 {name=CIN23 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -400 1450 0 0 {name=l116 lab=src}
-C {lab_pin.sym} -400 1510 0 0 {name=l117 lab=RFIN}
+C {lab_pin.sym} -400 1450 0 0 {name=l120 lab=src}
+C {lab_pin.sym} -400 1510 0 0 {name=l121 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -280 1480 0 0 {name=CIN24 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -280 1450 0 0 {name=l118 lab=src}
-C {lab_pin.sym} -280 1510 0 0 {name=l119 lab=RFIN}
+C {lab_pin.sym} -280 1450 0 0 {name=l122 lab=src}
+C {lab_pin.sym} -280 1510 0 0 {name=l123 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -160 1480 0 0 {name=CIN25 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -160 1450 0 0 {name=l120 lab=src}
-C {lab_pin.sym} -160 1510 0 0 {name=l121 lab=RFIN}
+C {lab_pin.sym} -160 1450 0 0 {name=l124 lab=src}
+C {lab_pin.sym} -160 1510 0 0 {name=l125 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -40 1480 0 0 {name=CIN26 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -40 1450 0 0 {name=l122 lab=src}
-C {lab_pin.sym} -40 1510 0 0 {name=l123 lab=RFIN}
+C {lab_pin.sym} -40 1450 0 0 {name=l126 lab=src}
+C {lab_pin.sym} -40 1510 0 0 {name=l127 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 80 1480 0 0 {name=CIN27 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 80 1450 0 0 {name=l124 lab=src}
-C {lab_pin.sym} 80 1510 0 0 {name=l125 lab=RFIN}
+C {lab_pin.sym} 80 1450 0 0 {name=l128 lab=src}
+C {lab_pin.sym} 80 1510 0 0 {name=l129 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1480 0 0 {name=CIN28 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 1450 0 0 {name=l126 lab=src}
-C {lab_pin.sym} 200 1510 0 0 {name=l127 lab=RFIN}
+C {lab_pin.sym} 200 1450 0 0 {name=l130 lab=src}
+C {lab_pin.sym} 200 1510 0 0 {name=l131 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1480 0 0 {name=CIN29 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 320 1450 0 0 {name=l128 lab=src}
-C {lab_pin.sym} 320 1510 0 0 {name=l129 lab=RFIN}
+C {lab_pin.sym} 320 1450 0 0 {name=l132 lab=src}
+C {lab_pin.sym} 320 1510 0 0 {name=l133 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1480 0 0 {name=CIN30 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 440 1450 0 0 {name=l130 lab=src}
-C {lab_pin.sym} 440 1510 0 0 {name=l131 lab=RFIN}
+C {lab_pin.sym} 440 1450 0 0 {name=l134 lab=src}
+C {lab_pin.sym} 440 1510 0 0 {name=l135 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1480 0 0 {name=CIN31 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 560 1450 0 0 {name=l132 lab=src}
-C {lab_pin.sym} 560 1510 0 0 {name=l133 lab=RFIN}
+C {lab_pin.sym} 560 1450 0 0 {name=l136 lab=src}
+C {lab_pin.sym} 560 1510 0 0 {name=l137 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1480 0 0 {name=CIN32 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 680 1450 0 0 {name=l134 lab=src}
-C {lab_pin.sym} 680 1510 0 0 {name=l135 lab=RFIN}
+C {lab_pin.sym} 680 1450 0 0 {name=l138 lab=src}
+C {lab_pin.sym} 680 1510 0 0 {name=l139 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1480 0 0 {name=CIN33 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1450 0 0 {name=l136 lab=src}
-C {lab_pin.sym} 800 1510 0 0 {name=l137 lab=RFIN}
+C {lab_pin.sym} 800 1450 0 0 {name=l140 lab=src}
+C {lab_pin.sym} 800 1510 0 0 {name=l141 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1620 0 0 {name=CIN34 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -400 1590 0 0 {name=l138 lab=src}
-C {lab_pin.sym} -400 1650 0 0 {name=l139 lab=RFIN}
+C {lab_pin.sym} -400 1590 0 0 {name=l142 lab=src}
+C {lab_pin.sym} -400 1650 0 0 {name=l143 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -280 1620 0 0 {name=CIN35 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -280 1590 0 0 {name=l140 lab=src}
-C {lab_pin.sym} -280 1650 0 0 {name=l141 lab=RFIN}
+C {lab_pin.sym} -280 1590 0 0 {name=l144 lab=src}
+C {lab_pin.sym} -280 1650 0 0 {name=l145 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -160 1620 0 0 {name=CIN36 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -160 1590 0 0 {name=l142 lab=src}
-C {lab_pin.sym} -160 1650 0 0 {name=l143 lab=RFIN}
+C {lab_pin.sym} -160 1590 0 0 {name=l146 lab=src}
+C {lab_pin.sym} -160 1650 0 0 {name=l147 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -40 1620 0 0 {name=CIN37 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -40 1590 0 0 {name=l144 lab=src}
-C {lab_pin.sym} -40 1650 0 0 {name=l145 lab=RFIN}
+C {lab_pin.sym} -40 1590 0 0 {name=l148 lab=src}
+C {lab_pin.sym} -40 1650 0 0 {name=l149 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 80 1620 0 0 {name=CIN38 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 80 1590 0 0 {name=l146 lab=src}
-C {lab_pin.sym} 80 1650 0 0 {name=l147 lab=RFIN}
+C {lab_pin.sym} 80 1590 0 0 {name=l150 lab=src}
+C {lab_pin.sym} 80 1650 0 0 {name=l151 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1620 0 0 {name=CIN39 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 1590 0 0 {name=l148 lab=src}
-C {lab_pin.sym} 200 1650 0 0 {name=l149 lab=RFIN}
+C {lab_pin.sym} 200 1590 0 0 {name=l152 lab=src}
+C {lab_pin.sym} 200 1650 0 0 {name=l153 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1620 0 0 {name=CIN40 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 320 1590 0 0 {name=l150 lab=src}
-C {lab_pin.sym} 320 1650 0 0 {name=l151 lab=RFIN}
+C {lab_pin.sym} 320 1590 0 0 {name=l154 lab=src}
+C {lab_pin.sym} 320 1650 0 0 {name=l155 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1620 0 0 {name=CIN41 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 440 1590 0 0 {name=l152 lab=src}
-C {lab_pin.sym} 440 1650 0 0 {name=l153 lab=RFIN}
+C {lab_pin.sym} 440 1590 0 0 {name=l156 lab=src}
+C {lab_pin.sym} 440 1650 0 0 {name=l157 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1620 0 0 {name=CIN42 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 560 1590 0 0 {name=l154 lab=src}
-C {lab_pin.sym} 560 1650 0 0 {name=l155 lab=RFIN}
+C {lab_pin.sym} 560 1590 0 0 {name=l158 lab=src}
+C {lab_pin.sym} 560 1650 0 0 {name=l159 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1620 0 0 {name=CIN43 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 680 1590 0 0 {name=l156 lab=src}
-C {lab_pin.sym} 680 1650 0 0 {name=l157 lab=RFIN}
+C {lab_pin.sym} 680 1590 0 0 {name=l160 lab=src}
+C {lab_pin.sym} 680 1650 0 0 {name=l161 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1620 0 0 {name=CIN44 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1590 0 0 {name=l158 lab=src}
-C {lab_pin.sym} 800 1650 0 0 {name=l159 lab=RFIN}
+C {lab_pin.sym} 800 1590 0 0 {name=l162 lab=src}
+C {lab_pin.sym} 800 1650 0 0 {name=l163 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1760 0 0 {name=CIN45 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -400 1730 0 0 {name=l160 lab=src}
-C {lab_pin.sym} -400 1790 0 0 {name=l161 lab=RFIN}
+C {lab_pin.sym} -400 1730 0 0 {name=l164 lab=src}
+C {lab_pin.sym} -400 1790 0 0 {name=l165 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -280 1760 0 0 {name=CIN46 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -280 1730 0 0 {name=l162 lab=src}
-C {lab_pin.sym} -280 1790 0 0 {name=l163 lab=RFIN}
+C {lab_pin.sym} -280 1730 0 0 {name=l166 lab=src}
+C {lab_pin.sym} -280 1790 0 0 {name=l167 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -160 1760 0 0 {name=CIN47 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -160 1730 0 0 {name=l164 lab=src}
-C {lab_pin.sym} -160 1790 0 0 {name=l165 lab=RFIN}
+C {lab_pin.sym} -160 1730 0 0 {name=l168 lab=src}
+C {lab_pin.sym} -160 1790 0 0 {name=l169 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -40 1760 0 0 {name=CIN48 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -40 1730 0 0 {name=l166 lab=src}
-C {lab_pin.sym} -40 1790 0 0 {name=l167 lab=RFIN}
+C {lab_pin.sym} -40 1730 0 0 {name=l170 lab=src}
+C {lab_pin.sym} -40 1790 0 0 {name=l171 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 80 1760 0 0 {name=CIN49 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 80 1730 0 0 {name=l168 lab=src}
-C {lab_pin.sym} 80 1790 0 0 {name=l169 lab=RFIN}
+C {lab_pin.sym} 80 1730 0 0 {name=l172 lab=src}
+C {lab_pin.sym} 80 1790 0 0 {name=l173 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1760 0 0 {name=CIN50 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 1730 0 0 {name=l170 lab=src}
-C {lab_pin.sym} 200 1790 0 0 {name=l171 lab=RFIN}
+C {lab_pin.sym} 200 1730 0 0 {name=l174 lab=src}
+C {lab_pin.sym} 200 1790 0 0 {name=l175 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1760 0 0 {name=CIN51 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 320 1730 0 0 {name=l172 lab=src}
-C {lab_pin.sym} 320 1790 0 0 {name=l173 lab=RFIN}
+C {lab_pin.sym} 320 1730 0 0 {name=l176 lab=src}
+C {lab_pin.sym} 320 1790 0 0 {name=l177 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1760 0 0 {name=CIN52 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 440 1730 0 0 {name=l174 lab=src}
-C {lab_pin.sym} 440 1790 0 0 {name=l175 lab=RFIN}
+C {lab_pin.sym} 440 1730 0 0 {name=l178 lab=src}
+C {lab_pin.sym} 440 1790 0 0 {name=l179 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1760 0 0 {name=CIN53 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 560 1730 0 0 {name=l176 lab=src}
-C {lab_pin.sym} 560 1790 0 0 {name=l177 lab=RFIN}
+C {lab_pin.sym} 560 1730 0 0 {name=l180 lab=src}
+C {lab_pin.sym} 560 1790 0 0 {name=l181 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1760 0 0 {name=CIN54 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 680 1730 0 0 {name=l178 lab=src}
-C {lab_pin.sym} 680 1790 0 0 {name=l179 lab=RFIN}
+C {lab_pin.sym} 680 1730 0 0 {name=l182 lab=src}
+C {lab_pin.sym} 680 1790 0 0 {name=l183 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1760 0 0 {name=CIN55 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1730 0 0 {name=l180 lab=src}
-C {lab_pin.sym} 800 1790 0 0 {name=l181 lab=RFIN}
+C {lab_pin.sym} 800 1730 0 0 {name=l184 lab=src}
+C {lab_pin.sym} 800 1790 0 0 {name=l185 lab=RFIN}

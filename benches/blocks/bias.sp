@@ -22,16 +22,23 @@ vmvbt vbt dvbt 0
 xdvbt dvbt dvbt 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 cvbg vbg 0 2p
 vmvbg vbg dvbg 0
-xdvbg dvbg dvbg 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdvbg dvbg dvbg svbg 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xsvbg svbg pdb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* in power-down the leaf opens its VBG replica and holds the gate behind VBG at KLOAD through 21 kohm
+xhvbg kload pd hvbg 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+rhvbg hvbg vbg 21k
+* the cascode gate line is a sink, loaded by the leaf's 5 kohm from VDD
 cvbc vbc 0 2p
-vmvbc vbc dvbc 0
-xdvbc dvbc dvbc 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+vmvbc dvbc vbc 0
+rvbc vdd dvbc 5k
 cvbs vbs 0 2p
 vmvbs vbs dvbs 0
 xdvbs dvbs dvbs 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-cvbq vbq 0 2p
+* VBQ carries the leaf's 9.8 pF, and its diode opens in power-down so that the block holds the line
+cvbq vbq 0 9.8p
 vmvbq vbq dvbq 0
-xdvbq dvbq dvbq 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdvbq dvbq dvbq svbq 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xsvbq svbq pdb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cvbk vbk 0 2p
 vmvbk vbk dvbk 0
 xdvbk dvbk dvbk 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -53,9 +60,10 @@ cksrcf ksrcf 0 0.2p
 .save @m.xdut.xmn0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xmnc0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnc0.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xmnpl.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnpl.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmncpl.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmncpl.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xmnp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnp.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xmnw.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnw.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xmnvc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnvc.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xmncvc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmncvc.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xmp0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmp0.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xmpc0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmpc0.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xmpt.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
@@ -68,7 +76,6 @@ cksrcf ksrcf 0 0.2p
 .save @m.xdut.xmpf.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmpf.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xmpw0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmpw0.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xmpwg.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmpwg.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xdut.xmpwc.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmpwc.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
 set num_threads=1
@@ -150,14 +157,17 @@ let ksrc_hold_v = mean(v(ksrc)[off_first, off_last])
 let kload_hold_v = mean(v(kload)[off_first, off_last])
 let ksrcf_hold_v = mean(v(ksrcf)[off_first, off_last])
 let vbf_hold_v = mean(v(vbf)[off_first, off_last])
+let vbq_hold_v = mean(v(vbq)[off_first, off_last])
+let vbg_hold_v = mean(v(vbg)[off_first, off_last])
 
 * mirror headroom at the on operating point
 let mn0_margin_mv = (abs(@m.xdut.xmn0.msky130_fd_pr__nfet_01v8[vds][on_last]) - abs(@m.xdut.xmn0.msky130_fd_pr__nfet_01v8[vdsat][on_last])) * 1e3
 let mnc0_margin_mv = (abs(@m.xdut.xmnc0.msky130_fd_pr__nfet_01v8[vds][on_last]) - abs(@m.xdut.xmnc0.msky130_fd_pr__nfet_01v8[vdsat][on_last])) * 1e3
 let mnpl_margin_mv = (abs(@m.xdut.xmnpl.msky130_fd_pr__nfet_01v8[vds][on_last]) - abs(@m.xdut.xmnpl.msky130_fd_pr__nfet_01v8[vdsat][on_last])) * 1e3
-let mncpl_margin_mv = (abs(@m.xdut.xmncpl.msky130_fd_pr__nfet_01v8[vds][on_last]) - abs(@m.xdut.xmncpl.msky130_fd_pr__nfet_01v8[vdsat][on_last])) * 1e3
 let mnp_margin_mv = (abs(@m.xdut.xmnp.msky130_fd_pr__nfet_01v8[vds][on_last]) - abs(@m.xdut.xmnp.msky130_fd_pr__nfet_01v8[vdsat][on_last])) * 1e3
 let mnw_margin_mv = (abs(@m.xdut.xmnw.msky130_fd_pr__nfet_01v8[vds][on_last]) - abs(@m.xdut.xmnw.msky130_fd_pr__nfet_01v8[vdsat][on_last])) * 1e3
+let mnvc_margin_mv = (abs(@m.xdut.xmnvc.msky130_fd_pr__nfet_01v8[vds][on_last]) - abs(@m.xdut.xmnvc.msky130_fd_pr__nfet_01v8[vdsat][on_last])) * 1e3
+let mncvc_margin_mv = (abs(@m.xdut.xmncvc.msky130_fd_pr__nfet_01v8[vds][on_last]) - abs(@m.xdut.xmncvc.msky130_fd_pr__nfet_01v8[vdsat][on_last])) * 1e3
 let mp0_margin_mv = (abs(@m.xdut.xmp0.msky130_fd_pr__pfet_01v8[vds][on_last]) - abs(@m.xdut.xmp0.msky130_fd_pr__pfet_01v8[vdsat][on_last])) * 1e3
 let mpc0_margin_mv = (abs(@m.xdut.xmpc0.msky130_fd_pr__pfet_01v8[vds][on_last]) - abs(@m.xdut.xmpc0.msky130_fd_pr__pfet_01v8[vdsat][on_last])) * 1e3
 let mpt_margin_mv = (abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8[vds][on_last]) - abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8[vdsat][on_last])) * 1e3
@@ -170,7 +180,6 @@ let mpq_margin_mv = (abs(@m.xdut.xmpq.msky130_fd_pr__pfet_01v8[vds][on_last]) - 
 let mpf_margin_mv = (abs(@m.xdut.xmpf.msky130_fd_pr__pfet_01v8[vds][on_last]) - abs(@m.xdut.xmpf.msky130_fd_pr__pfet_01v8[vdsat][on_last])) * 1e3
 let mpw0_margin_mv = (abs(@m.xdut.xmpw0.msky130_fd_pr__pfet_01v8[vds][on_last]) - abs(@m.xdut.xmpw0.msky130_fd_pr__pfet_01v8[vdsat][on_last])) * 1e3
 let mpwg_margin_mv = (abs(@m.xdut.xmpwg.msky130_fd_pr__pfet_01v8[vds][on_last]) - abs(@m.xdut.xmpwg.msky130_fd_pr__pfet_01v8[vdsat][on_last])) * 1e3
-let mpwc_margin_mv = (abs(@m.xdut.xmpwc.msky130_fd_pr__pfet_01v8[vds][on_last]) - abs(@m.xdut.xmpwc.msky130_fd_pr__pfet_01v8[vdsat][on_last])) * 1e3
 
 * report
 if pad_fall gt 0
@@ -236,12 +245,15 @@ if pad_fall gt 0
   echo "kload_hold_v = $&kload_hold_v"
   echo "ksrcf_hold_v = $&ksrcf_hold_v"
   echo "vbf_hold_v = $&vbf_hold_v"
+  echo "vbq_hold_v = $&vbq_hold_v"
+  echo "vbg_hold_v = $&vbg_hold_v"
   echo "mn0_margin_mv = $&mn0_margin_mv"
   echo "mnc0_margin_mv = $&mnc0_margin_mv"
   echo "mnpl_margin_mv = $&mnpl_margin_mv"
-  echo "mncpl_margin_mv = $&mncpl_margin_mv"
   echo "mnp_margin_mv = $&mnp_margin_mv"
   echo "mnw_margin_mv = $&mnw_margin_mv"
+  echo "mnvc_margin_mv = $&mnvc_margin_mv"
+  echo "mncvc_margin_mv = $&mncvc_margin_mv"
   echo "mp0_margin_mv = $&mp0_margin_mv"
   echo "mpc0_margin_mv = $&mpc0_margin_mv"
   echo "mpt_margin_mv = $&mpt_margin_mv"
@@ -254,7 +266,6 @@ if pad_fall gt 0
   echo "mpf_margin_mv = $&mpf_margin_mv"
   echo "mpw0_margin_mv = $&mpw0_margin_mv"
   echo "mpwg_margin_mv = $&mpwg_margin_mv"
-  echo "mpwc_margin_mv = $&mpwc_margin_mv"
 else
   echo "error: the pad never fell, no figures printed"
 end
