@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise burst stability startup power headroom aiq
 CORNER ?= tt_1v80_27
 
-.PHONY: all netlist sim test headroom plots datasheet clean
+.PHONY: all netlist sim test headroom plots datasheet blocks clean
 
 all: netlist
 
@@ -49,6 +49,16 @@ plots: netlist
 		signoff sim signoff/kunara.toml $$bench --corner tt_1v80_27 > /dev/null || exit 1; \
 	done
 	tclsh meas/plots.tcl build/signoff doc tt_1v80_27
+
+# the leaves' own benches at the typical corner, with plain ngspice
+blocks: netlist
+	@mkdir -p build/blocks
+	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit build/blocks/.spiceinit
+	@for bench in cg buf bias; do \
+		echo "== $$bench"; \
+		SPICE_USERINIT_DIR=$(CURDIR)/build/blocks ngspice -b benches/blocks/$$bench.sp > build/blocks/$$bench.log 2>&1 || exit 1; \
+		grep -E '^[a-z0-9_]+ = ' build/blocks/$$bench.log; \
+	done
 
 # worst corner of each row from the last whole sign-off run
 datasheet:

@@ -10,7 +10,7 @@ Q-enhancement on M3 too weak
 
 The first kunara_ai had the RG-CN-CX network on M3 with M3 carrying M1's 0.14 mA. The aiq bench at
 tt_1v80_27 read a series resistance at 600 MHz of 456.7 ohm with the network and 458.2 ohm without
-it, a ratio of 0.997 against the 0.85 that the plan asks for.
+it, a ratio of 0.997 against the 0.85 of the project row q_enhancement.
 
 Cause: the network's negative conductance at y is at most about (gm3/8)(CN/Ct), where Ct is CN plus
 M3's gate capacitance, and it peaks where w CX/gm3 and w RG Ct are both near 1/sqrt(3). With gm3 of

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by xschem/gen/kunara_bias.py: change the generator, not this file} -400 -200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=IREF}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=PDIN}
 C {opin.sym} -400 80 0 0 {name=p3 lab=PD}
@@ -1046,7 +1047,7 @@ C {lab_pin.sym} 1060 4030 0 1 {name=l220 lab=pgm}
 C {lab_pin.sym} 1020 4000 0 0 {name=l221 lab=PDB}
 C {lab_pin.sym} 1060 3970 0 1 {name=l222 lab=KGATE}
 C {lab_pin.sym} 1060 4000 0 1 {name=l223 lab=VDD}
-T {precharge 0.69 VDD, 0.6 V under VDD} 1100 3960 0 0 0.2 0.2 {}
+T {precharge from the KGATE tap, 0.72 VDD, 0.5 V under VDD} 1100 3960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 4000 0 0 {name=MKP2
 L=0.15
 W=1

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by xschem/gen/kunara_cg.py: change the generator, not this file} -400 -200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=RFIN}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=load}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=VBT}

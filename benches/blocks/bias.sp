@@ -10,7 +10,7 @@ vpd npdin 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 2u 0 2.001u {vdd})
 rpd npdin pdin 200
 iref vdd iref pwl(0 0 1u 0 1.001u 50u 2u 50u 2.001u 0)
 
-xdut iref pdin pd pdb vbt vbg vbc vbpl vbs vbq vbf vbk ksrc kload ksrcf vdd 0 kunara_bias
+xdut iref pdin pd pdb vbt vbg vbc vbpl vbs vbq vbf vbk ksrc kgate kload ksrcf vdd 0 kunara_bias
 
 * leaf switch gates
 cpd pd 0 1p
@@ -24,8 +24,8 @@ cvbg vbg 0 2p
 vmvbg vbg dvbg 0
 xdvbg dvbg dvbg svbg 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xsvbg svbg pdb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* in power-down the leaf opens its VBG replica and holds the gate behind VBG at KLOAD through 21 kohm
-xhvbg kload pd hvbg 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* in power-down the leaf opens its VBG replica and holds the gate behind VBG at KGATE through 21 kohm
+xhvbg kgate pd hvbg 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 rhvbg hvbg vbg 21k
 * the cascode gate line is a sink, loaded by the leaf's 5 kohm from VDD
 cvbc vbc 0 2p
@@ -54,6 +54,7 @@ xdvbpl dvbpl dvbpl vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 
 * keep-alive lines see the leaf switches only
 cksrc ksrc 0 0.2p
 ckload kload 0 0.2p
+ckgate kgate 0 0.2p
 cksrcf ksrcf 0 0.2p
 
 .save v(pdin) v(ksrc) v(kload) v(ksrcf) v(vbt) v(vbg) v(vbc) v(vbpl) v(vbs) v(vbq) v(vbf) v(vbk) i(vdd) i(vmvbt) i(vmvbg) i(vmvbc) i(vmvbpl) i(vmvbs) i(vmvbq) i(vmvbf) i(vmvbk)

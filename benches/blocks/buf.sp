@@ -12,9 +12,9 @@ vload nld 0 dc 1.1 ac 1
 rload nld load 900
 
 * bias lines and keep-alive level
-ivbf vdd vbf 25u
+ivbf vdd vbf 100u
 ivbk vdd vbk 100u
-vkeep nkeep 0 0.33
+vkeep nkeep 0 0.30
 rkeep nkeep ksrcf 300k
 
 * enabled: PD low through 200 ohm
