@@ -24,7 +24,37 @@ fault to plant.
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's `spec/table.md` from `signoff run signoff/kunara.toml` (configuration
+kunara, kind models) on the schematic: the four leaves as xschem netlists with their junction areas,
+the top level with its estimated wire loads, at the corners tt_1v80_27, ss_1v62_m40, ss_1v62_85,
+ff_1v98_m40 and ff_1v98_85, with 20 mismatch samples for the mismatch rows. Its verdict is
+SIGNOFF OPEN: wake, nf, q_enhancement and model are not met and stand in `signoff/pending` with
+their reasons. No extracted layout exists yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| transient gain of a 300 MHz, -40 dBm tone after enable, typical corner alone | at least 12 | 16.26 | dB | tt_1v80_27 | 16.26 | 16.26 | met on the schematic |
+| transient gain of a 300 MHz, -40 dBm tone after enable | at least 12 | 13.592 | dB | ff_1v98_85 | 13.592 | 17.557 | met on the schematic |
+| S21 at 300 MHz | at least 12 | 13.682 | dB | ff_1v98_85 | 13.682 | 17.57 | met on the schematic |
+| upper -3 dB frequency, from the peak of S21 | at least 600 | 794.16 | MHz | ss_1v62_85 | 794.16 | 1084.5 | met on the schematic |
+| lower -3 dB frequency, from the peak of S21 | at most 50 | 25.671 | MHz | ff_1v98_m40 | 18.11 | 25.671 | met on the schematic |
+| worst S11 from 100 to 600 MHz | at most -10 | -13.867 | dB | ff_1v98_m40 | -16.21 | -13.867 | met on the schematic |
+| noise figure at 300 MHz from .noise, source at 290 K | at most 9 | 9.7089 | dB | ff_1v98_85 | 7.9108 | 9.7089 | missed on the schematic |
+| least Rollett K from 10 MHz to 10 GHz | at least 1 | 53.106 |  | ff_1v98_m40 | 53.106 | 113.19 | met on the schematic |
+| least Rollett K from 10 MHz to 10 GHz, every mismatch sample | at least 1 | 49.324 |  | ff_1v98_m40 sample 20 | 49.324 | 106.66 | met on the schematic |
+| output peak-to-peak 300 to 400 ns after enable, input terminated | at most 1 | 0.84694 | mV | ss_1v62_m40 | 0.047627 | 0.84694 | met on the schematic |
+| output peak-to-peak 300 to 400 ns after enable, input terminated, every mismatch sample | at most 1 | 0.26355 | mV | ff_1v98_m40 sample 11 | 0.015901 | 0.26355 | met on the schematic |
+| time from enable until the output stays within 1 dB of its settled amplitude | at most 100 | 170 | ns | ff_1v98_85 | 86.667 | 170 | missed on the schematic |
+| transient gain of a 300 MHz, -40 dBm tone after a supply ramp with PD low | at least 12 | 14.065 | dB | ff_1v98_85 | 14.065 | 18.747 | met on the schematic |
+| power enabled, VDD and IREF together | at most 30 | 12.12 | mW | tt_1v80_27 | 12.12 | 12.12 | met on the schematic |
+| supply current with PD asserted | at most 2 | 0.87777 | uA | ff_1v98_85 | 0.87777 | 0.87777 | met on the schematic |
+| supply drop below the corner's VDD at which S21 at 300 MHz first moves by 1 dB either way | at least 100 | 129.5 | mV | ss_1v62_85 | 129.5 | 400 | met on the schematic |
+| \|S21 of the SystemVerilog model - S21 of the transistors\| at 300 MHz | at most 0.5 |  | dB |  |  |  | not measured |
+| noise figure at 300 MHz, typical | at most 7 | 8.9499 | dB | tt_1v80_27 | 8.9499 | 8.9499 | missed on the schematic (stretch) |
+| upper -3 dB frequency | at least 900 | 794.16 | MHz | ss_1v62_85 | 794.16 | 1084.5 | missed on the schematic (stretch) |
+| series resistance of the active inductor at 600 MHz with the RG-CN network, over that with RG shorted and CN open | at most 0.85 | 1.0151 |  | ss_1v62_85 | 0.82497 | 1.0151 | missed on the schematic |
+| least net conductance at y from 10 MHz to 10 GHz, over gm1 | at least -0.5 | -0.16516 |  | ss_1v62_85 | -0.16516 | -0.067142 | met on the schematic |
+| largest difference between a held node just before the second enable and its level while on | at most 200 | 151.6 | mV | ff_1v98_85 | 51.49 | 151.6 | met on the schematic |
 
 ## Ports
 
@@ -62,7 +92,7 @@ with it gm2, R_AI and L.
 
 **Output buffer (kunara_buf).** CC (5 pF) couples load to the gate of MB, a 4 mA source follower
 that drives RFOUT through COUT. RB (5 kohm) biases the gate from VBF, which a replica of MB (at MB's
-current density, over a resistor that sets srcf) generates, so srcf sits near 0.35 V at every
+current density, over a resistor that sets srcf) generates, so srcf sits near 0.3 V at every
 corner. MSK sinks the follower's current, mirrored 40:1 from its reference.
 
 **Bias and power-down (kunara_bias).** IREF enters a cascoded nfet diode and is mirrored into
