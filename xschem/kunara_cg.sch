@@ -27,8 +27,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
+model=nfet_01v8
 }
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=VBC}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=load}
@@ -46,8 +46,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
+model=nfet_01v8
 }
 C {lab_pin.sym} -20 200 0 0 {name=l5 lab=cg_gate}
 C {lab_pin.sym} 20 170 0 1 {name=l6 lab=cg_drain}
@@ -65,8 +65,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
+model=nfet_01v8
 }
 C {lab_pin.sym} -20 400 0 0 {name=l9 lab=tail_gate}
 C {lab_pin.sym} 20 370 0 1 {name=l10 lab=src}
@@ -84,8 +84,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
+model=nfet_01v8
 }
 C {lab_pin.sym} -20 600 0 0 {name=l13 lab=PDB}
 C {lab_pin.sym} 20 570 0 1 {name=l14 lab=tail}
@@ -103,8 +103,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
+model=nfet_01v8
 }
 C {lab_pin.sym} -20 800 0 0 {name=l17 lab=PD}
 C {lab_pin.sym} 20 770 0 1 {name=l18 lab=src}
@@ -122,8 +122,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
+model=nfet_01v8
 }
 C {lab_pin.sym} 880 200 0 0 {name=l21 lab=VBT}
 C {lab_pin.sym} 920 170 0 1 {name=l22 lab=ref_drain}
@@ -141,8 +141,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
+model=nfet_01v8
 }
 C {lab_pin.sym} 880 400 0 0 {name=l25 lab=PDB}
 C {lab_pin.sym} 920 370 0 1 {name=l26 lab=ref_tail}
@@ -180,8 +180,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
+model=nfet_01v8
 }
 C {lab_pin.sym} 1680 200 0 0 {name=l35 lab=VBG}
 C {lab_pin.sym} 1720 170 0 1 {name=l36 lab=VBG}
@@ -209,8 +209,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
+model=nfet_01v8
 }
 C {lab_pin.sym} 1680 600 0 0 {name=l42 lab=VBT}
 C {lab_pin.sym} 1720 570 0 1 {name=l43 lab=vbg_tail}
@@ -228,8 +228,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
+model=nfet_01v8
 }
 C {lab_pin.sym} 1680 800 0 0 {name=l46 lab=PDB}
 C {lab_pin.sym} 1720 770 0 1 {name=l47 lab=vbg_switch}
@@ -271,8 +271,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
 spiceprefix=X
+model=pfet_01v8
 }
 C {lab_pin.sym} 2580 0 0 0 {name=l58 lab=PD}
 C {lab_pin.sym} 2620 -30 0 1 {name=l59 lab=VDD}
@@ -290,8 +290,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
+model=nfet_01v8
 }
 C {lab_pin.sym} 2580 500 0 0 {name=l62 lab=PD}
 C {lab_pin.sym} 2620 470 0 1 {name=l63 lab=VBC}
@@ -309,8 +309,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
+model=nfet_01v8
 }
 C {lab_pin.sym} 1980 500 0 0 {name=l66 lab=PD}
 C {lab_pin.sym} 2020 470 0 1 {name=l67 lab=cg_gate}
@@ -328,8 +328,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
 spiceprefix=X
+model=pfet_01v8
 }
 C {lab_pin.sym} 1980 700 0 0 {name=l70 lab=PDB}
 C {lab_pin.sym} 2020 670 0 1 {name=l71 lab=KGATE}

@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+from bias_writer import FET_TAIL
+
 out = []
 out.append("v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}")
 out.append("T {Written by xschem/gen/kunara_cg.py: change the generator, not this file} -400 -200 0 0 0.3 0.3 {}")
@@ -21,20 +23,7 @@ def text(x, y, s):
     out.append(f"T {{{s}}} {x} {y} 0 0 0.2 0.2 {{}}")
 
 def fet(kind, name, x, y, W, L, nf, d, g, s, b, note):
-    out.append(f"""C {{sky130_fd_pr/{kind}_01v8.sym}} {x} {y} 0 0 {{name={name}
-L={L}
-W={W}
-nf={nf}
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model={kind}_01v8
-spiceprefix=X
-}}""")
+    out.append(f"C {{sky130_fd_pr/{kind}_01v8.sym}} {x} {y} 0 0 {{name={name}\nL={L}\nW={W}\nnf={nf}\n{FET_TAIL}\nmodel={kind}_01v8\n}}")
     lab(x-20, y, g, 0); lab(x+20, y-30, d, 1); lab(x+20, y+30, s, 1); lab(x+20, y, b, 1)
     text(x+90, y-20, note)
 
