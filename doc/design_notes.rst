@@ -21,8 +21,8 @@ part of the inductor's series resistance moves with the conductance at y, about 
 Fix: MPX, a pfet mirrored from MPL's reference, pushes 0.73 mA into y, and MS sinks M1's current
 plus MPX's, so M3 carries 0.87 mA and gm3 is about 14 mS while M1 stays at 0.15 mA. CN is 42 fF,
 CX 1.35 pF and RG 620 ohm, and CY was removed because the device capacitance at y already sets L.
-The aiq bench reads 0.845 at tt_1v80_27 and 0.825 at ss_1v62_m40, but 0.91 to 1.02 at 85 C, where M2
-sits only 15 to 70 mV above its Vdsat; that row stays in signoff/pending. M1's current is now the
+The aiq bench reads 0.849 at tt_1v80_27 and 0.837 at ss_1v62_m40, but 0.91 to 1.02 at 85 C, where M2
+sits only 29 mV above its Vdsat at ss_1v62_85; that row stays in signoff/pending. M1's current is now the
 difference of MS's and MPX's, with a spread of 9.7% (1 sigma) in a 30-sample run of the cell alone.
 
 Follower gate bias close to VDD at the slow corner
@@ -48,7 +48,7 @@ Cause: with MCAS's body on VSS, MCAS's gate must sit a body-effect threshold abo
 Fix: MCAS's gate is a res_high_po from VDD that carries a 25 uA current which the bias block sinks.
 Load follows VDD through M2 and M1, so VBC does too. With 5 kohm (0.13 V below VDD) the headroom
 bench found MCG in triode at ss_1v62_85, so the resistor is now 1 kohm (30 mV) and MCAS is 180 um
-wide for a lower Vgs. MCG then keeps 108 mV at ss_1v62_85 and MCAS 290 mV at ff_1v98_m40. In
+wide for a lower Vgs. MCG then keeps 107 mV at ss_1v62_85 and MCAS 279 mV at ff_1v98_m40. In
 power-down a switch opens the resistor and another turns MCAS off.
 
 Noise figure of 12.4 dB
@@ -62,8 +62,8 @@ reached MPL's gate unfiltered and was multiplied by the 15:1 mirror ratio.
 
 Fix: MPL, its trim legs, MPX and MPQ take their gates from VBPL through 10 kohm, MS through 2 kohm
 and MSK through 10 kohm, each against the gate capacitance it drives. CGATE grew to 1.6 pF and CCAS
-to 1 pF. The noise bench then read 8.95 dB at tt_1v80_27 and 9.62 and 9.71 dB at ss_1v62_85 and
-ff_1v98_85, where nf stays in signoff/pending. MCG (1.86), MS (1.17), MPL (1.10) and MT (0.90) are
+to 1 pF. The noise bench then read 8.84 dB at tt_1v80_27 and 9.50 and 9.62 dB at ss_1v62_85 and
+ff_1v98_85, where nf stays in signoff/pending. MCG (1.87), MS (1.16), MPL (1.11) and MT (0.90) are
 the largest parts of F at tt, because the kit's effective gamma is near 2.
 
 Slow wake-up after power-down
@@ -81,8 +81,10 @@ Fix: MCG's gate is held near its on-level in power-down from the keep-alive divi
 MCAS is turned off in power-down so that nothing flows through the held gate's stage. The bias
 block holds VBG back until VBT is up, M3's gate (with its 9.8 pF) is held from the divider, and the
 VBF line carries 100 uA so that the follower's gate settles against a lower impedance. Wake-up now
-reads 86.7 to 93.3 ns at tt_1v80_27, ss_1v62_85 and ff_1v98_m40, but 110 ns at ss_1v62_m40 and
-170 ns at ff_1v98_85; the row stays in signoff/pending with its three attempts.
+In power-down M2 is now opened at its source instead of pulling y to VDD, so y rests near its
+on-level. Wake-up reads 83.3 to 90.0 ns at tt_1v80_27, ss_1v62_85 and ff_1v98_m40, but 113.3 ns at
+ss_1v62_m40 and 170 ns at ff_1v98_85; the row stays in signoff/pending with its attempts. At
+ff_1v98_85 MPX's current reaches y before MS's, lifts y to VDD and holds M2 off until 75 ns.
 
 Stability tail from the follower's bias
 ---------------------------------------
@@ -93,7 +95,7 @@ makes VBF, a time constant near 100 ns.
 
 Fix: the VBF line carries 100 uA into a replica four times wider over a resistor a quarter as long,
 and srcf sits near 0.3 V so that the line's source keeps 0.4 V at ss, 1.62 V. ring_mv is now at most
-0.85 mV over the five corners.
+0.93 mV over the five corners.
 
 Leakage of the follower's drain switch
 --------------------------------------

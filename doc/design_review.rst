@@ -25,34 +25,34 @@ that covers it and its status in this version of Kunara. A status names the run 
      - The inductor is a series branch from load to VDD (RL, then pfet M2 with follower M1); no
        source sits on load.
      - sparam s21_db at every corner; aiq z_load_300_ohm
-     - met: s21_db 13.7 to 17.6 dB over the five corners (signoff run signoff/kunara.toml, schematic)
+     - met: s21_db 14.1 to 18.0 dB over the five corners (signoff run signoff/kunara.toml, schematic)
    * - DR2
      - The gyrator's series resistance of 15 to 40 ohm made the load nearly a short at low frequency
        (f_low near 380 MHz).
      - blocks f_low
      - The mid-band resistance is RL plus R_AI; L only peaks the upper band.
      - sparam f_low_mhz; aiq impedance
-     - met: f_low_mhz 18.1 to 25.7 MHz (signoff run signoff/kunara.toml, schematic)
+     - met: f_low_mhz 18.0 to 25.5 MHz (signoff run signoff/kunara.toml, schematic)
    * - DR3
      - With body effect, the old M2 needed more Vgs than the window had at slow, 1.62 V, -40 C.
      - blocks headroom
      - y = VDD - Vsg2 and ind = y + Vgs1; M1 has its body on its source (deep n-well when drawn).
      - headroom margin_mv; ``make headroom``
-     - met: headroom margin_mv 129.5 mV at worst (ss_1v62_85); at ss_1v62_m40 every stacked device has at least 124 mV (make headroom)
+     - met: headroom margin_mv 138.2 mV at worst (ss_1v62_85); at ss_1v62_m40 every stacked device has at least 120 mV (make headroom)
    * - DR4
      - The follower gate's precharge was shorted through RB, and RB times CC was 105 ns.
      - blocks power_off, wake
      - VBF is held by the keep-alive divider while its generator is off, so RB carries nothing;
        RB is 5 kohm and CC 5 pF.
      - power off_ua; burst wake_ns; stability ring_mv
-     - met: off_ua 0.88 uA at ff_1v98_85; ring_mv at most 0.85 mV; wake open (below)
+     - met: off_ua 0.88 uA at ff_1v98_85; ring_mv at most 0.93 mV; wake open (below)
    * - DR5
      - The noise budget left out the current sources (MT and MPL), giving 6.8 dB typical and 8 dB
        at slow, hot.
      - risks nf
      - 1.5 mA stage current, MCG at gm/Id of about 13, MT and MPL with large overdrive.
      - noise nf_db and each device's part of F
-     - open: nf_db 7.9 to 9.7 dB, missed at ss_1v62_85 and ff_1v98_85; the kit gives an effective gamma near 2 (signoff/pending)
+     - open: nf_db 7.8 to 9.6 dB, missed at ss_1v62_85 and ff_1v98_85; the kit gives an effective gamma near 2 (signoff/pending)
    * - DR6
      - The RC-feedback negative conductance was booked against MPL's loss at load, which it cannot
        cancel.
@@ -60,13 +60,13 @@ that covers it and its status in this version of Kunara. A status names the run 
      - It is booked at y against g_y; aiq shows the real admittance at y, ind and load with and
        without RG and CN.
      - aiq; k, k_mismatch, stability, stability_mismatch
-     - met: aiq shows the admittance at y, ind and load both ways; k_min at least 49 over all mismatch samples
+     - met: aiq shows the admittance at y, ind and load both ways; k_min at least 46 over all mismatch samples
    * - DR7
      - f_low is taken 3 dB below the peak; 1.5 dB of peaking moved it to 54 MHz.
      - risks f_low
      - COUT 150 pF, the CC-RB pole at 6 MHz, peaking at most 1 dB.
      - sparam f_low_mhz and peaking_db at every corner
-     - met: f_low_mhz at most 25.7 MHz; peaking_db at most 0.05 dB
+     - met: f_low_mhz at most 25.5 MHz; peaking_db at most 0.04 dB
    * - DR8
      - CIN's bottom plate loads RFIN and can spoil S11 at 600 MHz.
      - risks s11
@@ -98,12 +98,12 @@ that covers it and its status in this version of Kunara. A status names the run 
      - risks CI time
      - Schematic estimate of 12 minutes on 8 cores; the extracted run is timed before it is added.
      - wall time of ``.ci/run``
-     - the whole sign-off run takes about 75 s on 8 cores
+     - .ci/run in a fresh clone took 1 min 30 s of wall time on 8 cores; the whole sign-off run is about 75 s of it
    * - DR13
      - Power-down left MB, MT and MPL conducting.
      - blocks power_off
      - In power-down every current path opens: mirror lines go to their rails, MB's drain and MT's
-       and MSK's sources are switched, y goes to VDD.
+       and MSK's sources are switched, and M2 is opened at its source (first with y pulled to VDD).
      - power off_ua at ff_1v98_85; burst wake_ns
      - met: off_ua 0.88 uA at ff_1v98_85; the follower drain switch is L 0.25 because an L 0.15 switch leaked 1.07 uA
    * - DR14
@@ -112,20 +112,20 @@ that covers it and its status in this version of Kunara. A status names the run 
      - Bias lines are not held; they recharge from their line currents. Only src, load, srcf and
        VBF are held, within about 0.2 V, and settle with time constants of 25 ns or less.
      - burst wake_ns at every corner; burst held_*_mv
-     - held levels within 152 mV (project row held_levels); wake open at ss_1v62_m40 and ff_1v98_85 (signoff/pending)
+     - held levels within 146 mV (project row held_levels); wake open at ss_1v62_m40 and ff_1v98_85 (signoff/pending)
    * - DR15
      - With CN larger than the node capacitance between MS and M3, the network adds loss.
      - technique in name only
      - CX is explicit and larger than CN; aiq must show the series resistance at 600 MHz at least 15%
        lower with the network.
      - project rows q_enhancement and y_conductance (aiq) at every corner
-     - open at the hot corners: rs_ratio 0.825 to 0.852 cold and at tt, 0.91 to 1.02 hot; gy_min_over_gm1 at least -0.17 (signoff/pending)
+     - open at the hot corners: rs_ratio 0.837 to 0.854 cold and at tt, 0.91 to 1.02 hot; gy_min_over_gm1 at least -0.17 (signoff/pending)
    * - DR16
      - The trim range moved load by 0.19 V, which left MCAS short of margin at code 111.
      - costs margin
      - I_R spans 0.24 to 0.36 mA, and MCAS's gate follows a replica.
      - ``make headroom``; aiq at codes 000 and 111
-     - met: MCG keeps 108 mV and MCAS 348 mV at ss_1v62_85, MCAS 290 mV at ff_1v98_m40; VBC follows VDD through a 1 kohm resistor
+     - met: MCG keeps 107 mV and MCAS 329 mV at ss_1v62_85, MCAS 279 mV at ff_1v98_m40; VBC follows VDD through a 1 kohm resistor
    * - R1
      - No row held the Q-enhancement, so an inert or reversed RG-CN network (CN equal to CX, say)
        would pass every binding row, because S21 has several dB of surplus.
@@ -141,4 +141,4 @@ that covers it and its status in this version of Kunara. A status names the run 
      - The burst bench enables, powers down for 1 us and enables again; wake_ns is the worse of the
        two wake-ups, and the held nodes are printed just before the second enable.
      - burst wake_ns, wake1_ns, wake2_ns at every corner; project row held_levels (held_max_mv at most 200 mV)
-     - built: wake_ns is the worse of two enables; held_levels met (at most 152 mV); wake open at two corners
+     - built: wake_ns is the worse of two enables; held_levels met (at most 146 mV); wake open at two corners

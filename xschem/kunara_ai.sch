@@ -193,7 +193,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1800 290 0 1 {name=l36 lab=VDD}
+C {lab_pin.sym} 1800 290 0 1 {name=l36 lab=s2}
 C {lab_pin.sym} 1760 320 0 0 {name=l37 lab=y}
 C {lab_pin.sym} 1800 350 0 1 {name=l38 lab=ind}
 C {lab_pin.sym} 1800 320 0 1 {name=l39 lab=VDD}
@@ -315,10 +315,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 840 0 0 {name=CQ model=cap_mim_m3_1 W=70 
 C {lab_pin.sym} 1780 810 0 1 {name=l69 lab=VBQ}
 C {lab_pin.sym} 1780 870 0 1 {name=l70 lab=VSS}
 T {9.8 pF AC ground for RG, recharged by about 120 uA in 80 ns} 1840 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=MPY
-W=1
-L=0.15
-nf=1
+C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=M2SW
+W=150
+L=0.25
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -330,10 +330,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 120 1070 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 80 1100 0 0 {name=l72 lab=PDB}
-C {lab_pin.sym} 120 1130 0 1 {name=l73 lab=y}
+C {lab_pin.sym} 80 1100 0 0 {name=l72 lab=PD}
+C {lab_pin.sym} 120 1130 0 1 {name=l73 lab=s2}
 C {lab_pin.sym} 120 1100 0 1 {name=l74 lab=VDD}
-T {pulls y to VDD in power-down, so M2 is off} 160 1040 0 0 0.2 0.2 {}
+T {opens M2 in power-down, so y can rest near its on-level and M2 conducts at once on wake; 15 mV at ss, L 0.25 for low leakage} 160 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1100 0 0 {name=MKP
 W=0.42
 L=0.15

@@ -1,8 +1,9 @@
 # Kunara
 
 Kunara is a 50 ohm broadband amplifier with no passive inductor, for the receive front end of a
-duty-cycled sub-GHz transceiver, built in SKY130 at 1.8 V. It gives about 16 dB of S21 from 50 to
-600 MHz on the schematic, powers down between bursts, and returns to full gain after enable. A
+duty-cycled sub-GHz transceiver, built in SKY130 at 1.8 V. On the schematic it gives 16.6 dB of S21
+at 300 MHz at the typical corner and at least 14.1 dB over the corners, with a band from about
+20 MHz to 760 MHz or more, and it powers down between bursts and returns to full gain after enable. A
 cascoded common-gate stage gives the 50 ohm input match. Its load is a current source in parallel
 with a resistor and a cascode active inductor, whose loss is cancelled by an RC-feedback cascode
 (Q-enhancement). An AC-coupled source follower drives the 50 ohm output, and a bias block mirrors
@@ -33,28 +34,28 @@ their reasons. No extracted layout exists yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transient gain of a 300 MHz, -40 dBm tone after enable, typical corner alone | at least 12 | 16.26 | dB | tt_1v80_27 | 16.26 | 16.26 | met on the schematic |
-| transient gain of a 300 MHz, -40 dBm tone after enable | at least 12 | 13.592 | dB | ff_1v98_85 | 13.592 | 17.557 | met on the schematic |
-| S21 at 300 MHz | at least 12 | 13.682 | dB | ff_1v98_85 | 13.682 | 17.57 | met on the schematic |
-| upper -3 dB frequency, from the peak of S21 | at least 600 | 794.16 | MHz | ss_1v62_85 | 794.16 | 1084.5 | met on the schematic |
-| lower -3 dB frequency, from the peak of S21 | at most 50 | 25.671 | MHz | ff_1v98_m40 | 18.11 | 25.671 | met on the schematic |
-| worst S11 from 100 to 600 MHz | at most -10 | -13.867 | dB | ff_1v98_m40 | -16.21 | -13.867 | met on the schematic |
-| noise figure at 300 MHz from .noise, source at 290 K | at most 9 | 9.7089 | dB | ff_1v98_85 | 7.9108 | 9.7089 | missed on the schematic |
-| least Rollett K from 10 MHz to 10 GHz | at least 1 | 53.106 |  | ff_1v98_m40 | 53.106 | 113.19 | met on the schematic |
-| least Rollett K from 10 MHz to 10 GHz, every mismatch sample | at least 1 | 49.324 |  | ff_1v98_m40 sample 20 | 49.324 | 106.66 | met on the schematic |
-| output peak-to-peak 300 to 400 ns after enable, input terminated | at most 1 | 0.84694 | mV | ss_1v62_m40 | 0.047627 | 0.84694 | met on the schematic |
-| output peak-to-peak 300 to 400 ns after enable, input terminated, every mismatch sample | at most 1 | 0.26355 | mV | ff_1v98_m40 sample 11 | 0.015901 | 0.26355 | met on the schematic |
-| time from enable until the output stays within 1 dB of its settled amplitude | at most 100 | 170 | ns | ff_1v98_85 | 86.667 | 170 | missed on the schematic |
-| transient gain of a 300 MHz, -40 dBm tone after a supply ramp with PD low | at least 12 | 14.065 | dB | ff_1v98_85 | 14.065 | 18.747 | met on the schematic |
+| transient gain of a 300 MHz, -40 dBm tone after enable, typical corner alone | at least 12 | 16.61 | dB | tt_1v80_27 | 16.61 | 16.61 | met on the schematic |
+| transient gain of a 300 MHz, -40 dBm tone after enable | at least 12 | 14.031 | dB | ff_1v98_85 | 14.031 | 17.998 | met on the schematic |
+| S21 at 300 MHz | at least 12 | 14.121 | dB | ff_1v98_85 | 14.121 | 18.009 | met on the schematic |
+| upper -3 dB frequency, from the peak of S21 | at least 600 | 763.59 | MHz | ss_1v62_85 | 763.59 | 1052.4 | met on the schematic |
+| lower -3 dB frequency, from the peak of S21 | at most 50 | 25.516 | MHz | ff_1v98_m40 | 18.003 | 25.516 | met on the schematic |
+| worst S11 from 100 to 600 MHz | at most -10 | -13.92 | dB | ff_1v98_m40 | -16.162 | -13.92 | met on the schematic |
+| noise figure at 300 MHz from .noise, source at 290 K | at most 9 | 9.617 | dB | ff_1v98_85 | 7.8382 | 9.617 | missed on the schematic |
+| least Rollett K from 10 MHz to 10 GHz | at least 1 | 50.068 |  | ff_1v98_m40 | 50.068 | 102.43 | met on the schematic |
+| least Rollett K from 10 MHz to 10 GHz, every mismatch sample | at least 1 | 46.439 |  | ff_1v98_m40 sample 20 | 46.439 | 99.902 | met on the schematic |
+| output peak-to-peak 300 to 400 ns after enable, input terminated | at most 1 | 0.92802 | mV | ss_1v62_m40 | 0.069643 | 0.92802 | met on the schematic |
+| output peak-to-peak 300 to 400 ns after enable, input terminated, every mismatch sample | at most 1 | 0.27696 | mV | ff_1v98_m40 sample 11 | 0.013723 | 0.27696 | met on the schematic |
+| time from enable until the output stays within 1 dB of its settled amplitude | at most 100 | 170 | ns | ff_1v98_85 | 83.333 | 170 | missed on the schematic |
+| transient gain of a 300 MHz, -40 dBm tone after a supply ramp with PD low | at least 12 | 14.483 | dB | ff_1v98_85 | 14.483 | 19.164 | met on the schematic |
 | power enabled, VDD and IREF together | at most 30 | 12.12 | mW | tt_1v80_27 | 12.12 | 12.12 | met on the schematic |
-| supply current with PD asserted | at most 2 | 0.87777 | uA | ff_1v98_85 | 0.87777 | 0.87777 | met on the schematic |
-| supply drop below the corner's VDD at which S21 at 300 MHz first moves by 1 dB either way | at least 100 | 129.5 | mV | ss_1v62_85 | 129.5 | 400 | met on the schematic |
+| supply current with PD asserted | at most 2 | 0.87776 | uA | ff_1v98_85 | 0.87776 | 0.87776 | met on the schematic |
+| supply drop below the corner's VDD at which S21 at 300 MHz first moves by 1 dB either way | at least 100 | 138.2 | mV | ss_1v62_85 | 138.2 | 400 | met on the schematic |
 | \|S21 of the SystemVerilog model - S21 of the transistors\| at 300 MHz | at most 0.5 |  | dB |  |  |  | not measured |
-| noise figure at 300 MHz, typical | at most 7 | 8.9499 | dB | tt_1v80_27 | 8.9499 | 8.9499 | missed on the schematic (stretch) |
-| upper -3 dB frequency | at least 900 | 794.16 | MHz | ss_1v62_85 | 794.16 | 1084.5 | missed on the schematic (stretch) |
-| series resistance of the active inductor at 600 MHz with the RG-CN network, over that with RG shorted and CN open | at most 0.85 | 1.0151 |  | ss_1v62_85 | 0.82497 | 1.0151 | missed on the schematic |
-| least net conductance at y from 10 MHz to 10 GHz, over gm1 | at least -0.5 | -0.16516 |  | ss_1v62_85 | -0.16516 | -0.067142 | met on the schematic |
-| largest difference between a held node just before the second enable and its level while on | at most 200 | 151.6 | mV | ff_1v98_85 | 51.49 | 151.6 | met on the schematic |
+| noise figure at 300 MHz, typical | at most 7 | 8.8423 | dB | tt_1v80_27 | 8.8423 | 8.8423 | missed on the schematic (stretch) |
+| upper -3 dB frequency | at least 900 | 763.59 | MHz | ss_1v62_85 | 763.59 | 1052.4 | missed on the schematic (stretch) |
+| series resistance of the active inductor at 600 MHz with the RG-CN network, over that with RG shorted and CN open | at most 0.85 | 1.0219 |  | ss_1v62_85 | 0.83711 | 1.0219 | missed on the schematic |
+| least net conductance at y from 10 MHz to 10 GHz, over gm1 | at least -0.5 | -0.16237 |  | ss_1v62_85 | -0.16237 | -0.065608 | met on the schematic |
+| largest difference between a held node just before the second enable and its level while on | at most 200 | 146.15 | mV | ff_1v98_85 | 51.77 | 146.15 | met on the schematic |
 
 ## Ports
 
@@ -99,7 +100,7 @@ corner. MSK sinks the follower's current, mirrored 40:1 from its reference.
 line currents. Each line feeds a diode or replica inside the leaf that it biases, next to the
 device it mirrors, so each mirror pair sits in one cell. With PD high every line current stops,
 the lines go to the rail that turns their devices off, IREF's path opens, and series switches open
-MT, MS, MSK and MB. A res_high_po divider of 2.6 Mohm holds the nodes that nothing drives in
+MT, MSK and MB at their sources or drains and M2 at its source. A res_high_po divider of 2.6 Mohm holds the nodes that nothing drives in
 power-down (src, load, srcf, VBF, MCG's gate and M3's gate), so that the coupling capacitors stay
 charged and the amplifier wakes from levels within about 0.2 V of its on-levels.
 
@@ -117,8 +118,9 @@ because the device capacitance at y already sets L. The fallback on MCAS was not
 
 VBC, MCAS's gate, is a resistor from VDD that carries a line current which the bias block sinks,
 not a replica, because a replica needed more than the supply at slow, 1.62 V with MCAS's body on
-VSS. MCG's gate and M3's gate are held near their on-levels in power-down, which needs series
-switches in MS's and MQ's sources and a switch that turns MCAS off.
+VSS. MCG's gate and M3's gate are held near their on-levels in power-down, which needs a series
+switch in MQ's source and a switch that turns MCAS off. M2 is opened at its source in power-down
+instead of having y pulled to VDD, so that y rests near its on-level for the next burst.
 
 ## Leaf cells
 
