@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan. Their findings DR1 to DR16 were fixed in the plan. Two more cases, R1 and R2, came from a
 second reading of the plan, with nothing simulated. The table keeps each case with the test or run
-that covers it and its status in this version of Kunara. A status names the run that showed it;
-"open" means that the covering run exists but its row is not met yet, and the row is in
-``signoff/pending``.
+that covers it and its status in this version of Kunara. A status comes from the whole run
+``signoff run signoff/kunara.toml`` on the schematic, the run behind the README's results, unless it
+names another run. "Open" means that the covering run exists but its row is not met yet, and the
+row is in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
