@@ -131,6 +131,11 @@ instead of having y pulled to VDD, so that y rests near its on-level for the nex
 | kunara_buf | xschem/kunara_buf.sch | CC, RB, follower MB with its drain switch, MSK, COUT |
 | kunara_bias | xschem/kunara_bias.sch | reference, mirrors, power-down buffer and keep-alive divider |
 
+The schematics of kunara_cg and kunara_bias are written by their generators,
+`python3 xschem/gen/kunara_cg.py` and `python3 xschem/gen/kunara_bias.py`, and say so in a text on
+the sheet: change the generator, not the schematic. The other two schematics are edited directly.
+The leaves' own benches under `benches/blocks` run with `make blocks`.
+
 Only sky130_fd_pr__nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 are used. Every MOSFET has
 its junction areas set. `spice/kunara_wl.spice` adds estimated wire loads and the MIM bottom
 plates (0.6% of each MIM) on the nets between the leaves; it is dropped once the amplifier is
