@@ -40,7 +40,7 @@ set instances {kunara_bias xbias kunara_cg xcg kunara_ai xai kunara_buf xbuf}
 
 # devices switched by power-down or trim are not stacked signal or bias devices
 proc is_switch {gate} {
-    regexp {^(pd|pdb|pdin|pdi|trim\d+)$|trim|^pd|pd$} $gate
+    regexp {^(pd|pdb|pdin|trim\d)$} $gate
 }
 
 set devices {}
