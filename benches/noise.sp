@@ -9,9 +9,9 @@ vpd npd 0 0
 rpd npd pd 200
 vterm rterm 0 0
 
-* 50 ohm source at 290 K; the fixture's load is the only other resistor outside the amplifier
+* 50 ohm source, noiseless: its 290 K noise is added in meas/noise.tcl
 vin p1 0 dc 0 ac 1
-rsrc p1 rfin 50 temp=16.85
+rsrc p1 rfin 50 noisy=0
 
 .control
 op

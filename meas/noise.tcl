@@ -2,64 +2,30 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here raw.tcl]
+source [file join $here nf.tcl]
 
 set folder [kunara::raw::run_folder]
 set plot [kunara::raw::plot [kunara::raw::read [file join $folder noise.raw]] "Noise Spectral*"]
 
 # output noise densities at 300 MHz
-set names [dict get $plot names]
-foreach name $names {
-    set density($name) [lindex [kunara::raw::vector $plot $name] 0]
+set densities [dict create]
+foreach name [dict get $plot names] {
+    dict set densities $name [lindex [kunara::raw::vector $plot $name] 0]
 }
-foreach needed {onoise_spectrum onoise_rsrc} {
-    if {![info exists density($needed)]} {
-        error "the noise run lists no $needed"
+foreach quiet {onoise_rsrc onoise_rload} {
+    if {[dict exists $densities $quiet]} {
+        error "the bench's [string range $quiet 7 end] makes noise; the source and load must be noiseless"
     }
 }
-if {[info exists density(onoise_rload)]} {
-    error "the fixture's load makes noise; it must be noiseless"
-}
-set total [expr {$density(onoise_spectrum) ** 2}]
-set source [expr {$density(onoise_rsrc) ** 2}]
-if {$source <= 0} {
-    error "the source resistor makes no noise"
-}
-puts [format "nf_db = %.4f" [expr {10.0 * log10($total / $source)}]]
 
-# a device's own entry is one that no shorter entry extends with a component suffix
-set devices {}
-foreach name $names {
-    if {![string match onoise* $name] || $name in {onoise_spectrum onoise_rsrc}} {
-        continue
-    }
-    set component 0
-    foreach other $names {
-        if {[string length $other] < [string length $name] && ([string match $other.* $name] || [string match ${other}_* $name])} {
-            set component 1
-            break
-        }
-    }
-    if {!$component} {
-        lappend devices $name
-    }
-}
+# the 50 ohm source at 290 K
+set result [kunara::noise::figure $densities 50.0]
+puts [format "nf_db = %.4f" [dict get $result nf_db]]
 
 # each device's part of the noise factor (F = 1 + the sum of the parts)
 set parts {}
-set sum 0.0
-foreach name $devices {
-    set part [expr {$density($name) ** 2 / $source}]
-    set sum [expr {$sum + $part}]
-    set words {}
-    foreach word [lrange [split [regsub {^onoise[._]} $name {}] .] 1 end] {
-        if {$word ne "xdut" && ![string match msky130* $word]} {
-            lappend words [regsub {^x} $word {}]
-        }
-    }
-    lappend parts [list [regsub -all {[^a-z0-9]+} [join $words _] _] $part]
-}
-if {abs(1.0 + $sum - $total / $source) > 1e-3 * $total / $source} {
-    error "the devices' parts do not add up to the total noise"
+foreach {name part} [dict get $result parts] {
+    lappend parts [list [kunara::noise::label $name] $part]
 }
 foreach entry [lsort -real -decreasing -index 1 $parts] {
     lassign $entry label part

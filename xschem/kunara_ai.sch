@@ -218,9 +218,9 @@ C {lab_pin.sym} 120 610 0 1 {name=l42 lab=y}
 C {lab_pin.sym} 120 580 0 1 {name=l43 lab=y}
 T {weak inversion keeps Vgs1 low, so M2 keeps its Vsd at 85 C; 4 um fingers keep the capacitance at ind small} 160 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 580 0 0 {name=M3
-W=144
+W=36
 L=0.15
-nf=36
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -235,11 +235,11 @@ C {lab_pin.sym} 960 550 0 1 {name=l46 lab=y}
 C {lab_pin.sym} 920 580 0 0 {name=l47 lab=g3}
 C {lab_pin.sym} 960 610 0 1 {name=l48 lab=x}
 C {lab_pin.sym} 960 580 0 1 {name=l49 lab=VSS}
-T {0.87 mA near gm/Id 16, gm3 about 14 mS sets the negative conductance} 1000 520 0 0 0.2 0.2 {}
+T {M1's 0.15 mA, wide for a high gm/Id: gm3 sets the negative conductance} 1000 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 580 0 0 {name=MS
-W=588
+W=100
 L=1
-nf=147
+nf=25
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -254,7 +254,7 @@ C {lab_pin.sym} 1380 550 0 1 {name=l50 lab=x}
 C {lab_pin.sym} 1340 580 0 0 {name=l51 lab=gms}
 C {lab_pin.sym} 1380 610 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 1380 580 0 1 {name=l53 lab=VSS}
-T {147 fingers to MSR's 8, 0.9 mA (M1's 0.15 plus MPX's 0.74); L 1 keeps x stiff for the network} 1420 520 0 0 0.2 0.2 {}
+T {25 fingers to MSR's 8, M1's 0.15 mA; no more, since any current through MS and M3 adds noise at y} 1420 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 580 0 0 {name=MSR
 W=32
 L=1
@@ -273,7 +273,7 @@ C {lab_pin.sym} 1800 550 0 1 {name=l54 lab=VBS}
 C {lab_pin.sym} 1760 580 0 0 {name=l55 lab=VBS}
 C {lab_pin.sym} 1800 610 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} 1800 580 0 1 {name=l57 lab=VSS}
-T {50 uA reference, 8 fingers against the 147 of MS} 1840 520 0 0 0.2 0.2 {}
+T {50 uA reference, 8 fingers against the 25 of MS} 1840 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 840 0 0 {name=MQ
 W=3.5
 L=0.5
@@ -295,22 +295,22 @@ C {lab_pin.sym} 120 840 0 1 {name=l61 lab=VSS}
 T {about 120 uA diode (VBQ plus MPQ), holds x near 0.25 V, so M3 and MS share the room at ss -40 C} 160 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 840 0 0 {name=RG
 W=1.41
-L=1.75
+L=5.25
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 520 810 0 1 {name=l62 lab=VBQ}
 C {lab_pin.sym} 520 870 0 1 {name=l63 lab=g3}
 C {lab_pin.sym} 500 840 0 0 {name=l64 lab=VSS}
-T {about 620 ohm, puts the gate corner near 600 MHz with CN and Cgs3} 580 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 840 0 0 {name=CN model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+T {about 1.9 kohm, puts the gate corner near 600 MHz with CN and Cgs3} 580 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 840 0 0 {name=CN model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 940 810 0 1 {name=l65 lab=g3}
 C {lab_pin.sym} 940 870 0 1 {name=l66 lab=y}
-T {about 42 fF, adds to Cgd3 and stays far below CX} 1000 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 840 0 0 {name=CX model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+T {about 85 fF, stays well below CX so the conductance is negative} 1000 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 840 0 0 {name=CX model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1360 810 0 1 {name=l67 lab=x}
 C {lab_pin.sym} 1360 870 0 1 {name=l68 lab=VSS}
-T {1.35 pF, with MS's drain puts the x corner near 0.6 gm3} 1420 780 0 0 0.2 0.2 {}
+T {0.72 pF, puts the x corner near gm3 at 600 MHz} 1420 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 840 0 0 {name=CQ model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1780 810 0 1 {name=l69 lab=VBQ}
 C {lab_pin.sym} 1780 870 0 1 {name=l70 lab=VSS}
@@ -372,25 +372,6 @@ C {lab_pin.sym} 920 1100 0 0 {name=l80 lab=PD}
 C {lab_pin.sym} 960 1130 0 1 {name=l81 lab=KLOAD}
 C {lab_pin.sym} 960 1100 0 1 {name=l82 lab=VSS}
 T {minimum size, pairs with MKP} 1000 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 580 0 0 {name=MPX
-W=80.5
-L=0.5
-nf=46
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 540 550 0 1 {name=l83 lab=VDD}
-C {lab_pin.sym} 500 580 0 0 {name=l84 lab=gpl}
-C {lab_pin.sym} 540 610 0 1 {name=l85 lab=y}
-C {lab_pin.sym} 540 580 0 1 {name=l86 lab=VDD}
-T {46 units of MPL (0.74 mA) into y, so M3 and MS carry more than M1} 580 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1360 0 0 {name=MPQ
 W=10.5
 L=0.5
@@ -449,3 +430,11 @@ C {lab_pin.sym} 1360 1330 0 0 {name=l207 lab=VBS}
 C {lab_pin.sym} 1360 1390 0 0 {name=l208 lab=gms}
 C {lab_pin.sym} 1340 1360 0 0 {name=l209 lab=VSS}
 T {2 kohm with MS's 5 pF gate: the VBS line's noise would reach y 18 times over} 1400 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1100 0 0 {name=CY model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1360 1070 0 1 {name=l90 lab=y}
+C {lab_pin.sym} 1360 1130 0 1 {name=l91 lab=VSS}
+T {about 0.1 pF at y sets L for at most 1 dB of peaking} 1420 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1360 0 0 {name=CPL model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1780 1330 0 1 {name=l92 lab=gpl}
+C {lab_pin.sym} 1780 1390 0 1 {name=l93 lab=VDD}
+T {1.25 pF from MPL's gate to its source: with RPLF a 13 MHz pole on the VBPL line's noise} 1840 1300 0 0 0.2 0.2 {}

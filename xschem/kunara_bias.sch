@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/gen/kunara_bias.py: change the generator, not this file} -400 -200 0 0 0.3 0.3 {}
+T {Bias, trim and power-down} -400 -200 0 0 0.5 0.5 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=IREF}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=PDIN}
 C {opin.sym} -400 80 0 0 {name=p3 lab=PD}

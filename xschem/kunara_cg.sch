@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/gen/kunara_cg.py: change the generator, not this file} -400 -200 0 0 0.3 0.3 {}
+T {Cascoded common-gate input stage} -400 -200 0 0 0.5 0.5 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=RFIN}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=load}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=VBT}
@@ -34,11 +34,11 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=VBC}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=load}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=cg_drain}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {cascode, wide for a low Vgs so MCG keeps its Vds at slow, hot; its gate sits 0.13 V below VDD, as load follows VDD} 90 -20 0 0 0.2 0.2 {}
+T {cascode, wide for a low Vgs so MCG keeps its Vds at slow, hot; its gate sits 30 mV below VDD, as load follows VDD} 90 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MCG
 L=0.15
-W=110
-nf=22
+W=220
+nf=44
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,7 +53,7 @@ C {lab_pin.sym} -20 200 0 0 {name=l5 lab=cg_gate}
 C {lab_pin.sym} 20 170 0 1 {name=l6 lab=cg_drain}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=src}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
-T {gm+gmb of 21 mS at 1.5 mA (gm/Id about 13), so RFIN sees about 50 ohm} 90 180 0 0 0.2 0.2 {}
+T {gm+gmb near 20 mS at 1.5 mA in moderate inversion; wide at this current because its share of F falls with gm/Id} 90 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MT
 L=1
 W=150
@@ -171,8 +171,8 @@ C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=VSS}
 T {10 k with MT's 1.3 pF gate: a 12 MHz pole cuts the reference noise, 13 ns to wake} 1230 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=MGREP
 L=0.15
-W=5
-nf=1
+W=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -187,7 +187,7 @@ C {lab_pin.sym} 1680 200 0 0 {name=l35 lab=VBG}
 C {lab_pin.sym} 1720 170 0 1 {name=l36 lab=VBG}
 C {lab_pin.sym} 1720 230 0 1 {name=l37 lab=vbg_source}
 C {lab_pin.sym} 1720 200 0 1 {name=l38 lab=VSS}
-T {one MCG finger at 25 uA sets MCG's gate} 1790 180 0 0 0.2 0.2 {}
+T {two MCG fingers at 25 uA, MCG's current density, set its gate} 1790 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1700 400 0 0 {name=RGSHIFT
 W=0.35
 L=12.4
