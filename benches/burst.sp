@@ -3,10 +3,12 @@ Kunara burst
 .include $ROOT/benches/fixture.spice
 .param vdd=1.8
 
-* enable at 20 ns, power down at 420 ns for 1 us, enable again at 1420 ns
-vpd npd 0 pwl(0 {vdd} 20n {vdd} 21n 0 420n 0 421n {vdd} 1420n {vdd} 1421n 0)
+* Start in power-down with IREF at 0, so that the operating point at t = 0 is the state after
+* an infinite sleep. Enable at 20 ns, sleep 40 ns from 425 ns, enable, sleep 1 us from 870 ns,
+* enable again; each enable is followed by 400 ns on.
+vpd npd 0 pwl(0 {vdd} 20n {vdd} 21n 0 425n 0 426n {vdd} 465n {vdd} 466n 0 870n 0 871n {vdd} 1870n {vdd} 1871n 0)
 rpd npd pd 200
-iref vdd iref pwl(0 0 20n 0 21n 50u 420n 50u 421n 0 1420n 0 1421n 50u)
+iref vdd iref pwl(0 0 20n 0 21n 50u 425n 50u 426n 0 465n 0 466n 50u 870n 50u 871n 0 1870n 0 1871n 50u)
 vterm rterm 0 0
 
 * -40 dBm available from 50 ohm at 300 MHz, running from time 0
@@ -14,8 +16,8 @@ vin p1 0 dc 0 sin(0 6.3246m 300meg 0)
 rsrc p1 rfin 50
 
 .control
-save v(rfout) v(pd) v(xdut.load) v(xdut.xcg.src) v(xdut.xbuf.srcf) v(xdut.xbuf.gate) v(xdut.vbf)
-tran 20p 1820n 0 20p
-write burst.raw v(rfout) v(pd) v(xdut.load) v(xdut.xcg.src) v(xdut.xbuf.srcf) v(xdut.xbuf.gate) v(xdut.vbf)
+save v(rfout) v(pd) v(xdut.load) v(xdut.xcg.src) v(xdut.xcg.cg_gate) v(xdut.xbuf.srcf) v(xdut.xbuf.gate) v(xdut.vbf) v(xdut.vbq) v(xdut.xai.x) v(xdut.xai.y)
+tran 20p 2275n 0 20p
+write burst.raw v(rfout) v(pd) v(xdut.load) v(xdut.xcg.src) v(xdut.xcg.cg_gate) v(xdut.xbuf.srcf) v(xdut.xbuf.gate) v(xdut.vbf) v(xdut.vbq) v(xdut.xai.x) v(xdut.xai.y)
 .endc
 .end

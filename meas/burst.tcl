@@ -107,6 +107,9 @@ proc kunara::burst::wake {args} {
     set band [dict get $options -band]
     set start [crossing $enable_times $enable_values [dict get $options -level] [dict get $options -edge] [dict get $options -after]]
     lassign [dict get $options -settle] from to
+    if {$start + $to > [lindex $times end]} {
+        error "the settling window ends after the waveform"
+    }
     set cycles [cycles $times $values $period $start [expr {$start + $to}]]
     set final [settled $cycles [expr {$start + $from}] [expr {$start + $to}]]
     if {$final <= 0} {
@@ -120,6 +123,18 @@ proc kunara::burst::wake {args} {
         }
     }
     dict create enable $start delay [expr {$last - $start}] settled $final
+}
+
+# mean of each whole cycle from a start time: {{start end mean} ...}
+proc kunara::burst::offsets {times values period start stop} {
+    set found {}
+    for {set begin $start} {$begin + $period <= $stop * (1 + 1e-12)} {set begin [expr {$begin + $period}]} {
+        lappend found [list $begin [expr {$begin + $period}] [mean $times $values $begin [expr {$begin + $period}]]]
+    }
+    if {[llength $found] == 0} {
+        error "no whole cycle lies between $start and $stop s"
+    }
+    return $found
 }
 
 # mean of a waveform's samples inside a window

@@ -1,4 +1,4 @@
-# Gain and wake-up delay from the burst bench
+# Gain, wake-up delays, held levels and the output step from the burst bench
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here raw.tcl]
@@ -15,27 +15,57 @@ set pd [kunara::raw::vector $plot v(pd)]
 set incident [expr {sqrt(2.0 * 50.0 * 1e-7)}]
 set period [expr {1.0 / 300e6}]
 
-# both enables; the settled amplitude is taken 300 to 400 ns after each
-set first [kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
-    -settle {300e-9 400e-9} -level [expr {$vdd / 2}] -edge fall -after 0]
-set second [kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
-    -settle {300e-9 400e-9} -level [expr {$vdd / 2}] -edge fall -after 1e-6]
-
-puts [format "gain_db = %.4f" [expr {20.0 * log10([dict get $first settled] / $incident)}]]
-puts [format "gain2_db = %.4f" [expr {20.0 * log10([dict get $second settled] / $incident)}]]
-puts [format "wake1_ns = %.3f" [expr {[dict get $first delay] * 1e9}]]
-puts [format "wake2_ns = %.3f" [expr {[dict get $second delay] * 1e9}]]
-puts [format "wake_ns = %.3f" [expr {max([dict get $first delay], [dict get $second delay]) * 1e9}]]
-
-# held nodes just before the second enable, against their levels while on (a mean over cycles)
-set enable2 [expr {[dict get $second enable]}]
-set worst 0.0
-foreach {label node} {load v(xdut.load) src v(xdut.xcg.src) srcf v(xdut.xbuf.srcf) gate v(xdut.xbuf.gate) vbf v(xdut.vbf)} {
-    set values [kunara::raw::vector $plot $node]
-    set on [kunara::burst::mean $times $values [expr {420e-9 - 10 * $period}] 419e-9]
-    set held [kunara::burst::mean $times $values [expr {$enable2 - 5e-9}] [expr {$enable2 - 1e-9}]]
-    set error [expr {($held - $on) * 1e3}]
-    set worst [expr {max($worst, abs($error))}]
-    puts [format "held_%s_mv = %.2f" $label $error]
+# each enable: after an infinite sleep, a 40 ns one and a 1 us one
+set bursts {}
+foreach {label after} {first 0 short 440e-9 long 1.5e-6} {
+    set burst [kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
+        -settle {300e-9 400e-9} -level [expr {$vdd / 2}] -edge fall -after $after]
+    dict set bursts $label $burst
 }
-puts [format "held_max_mv = %.2f" $worst]
+puts [format "gain_db = %.4f" [expr {20.0 * log10([dict get $bursts first settled] / $incident)}]]
+set worst 0.0
+foreach label {first short long} {
+    set delay [dict get $bursts $label delay]
+    puts [format "wake_%s_ns = %.3f" $label [expr {$delay * 1e9}]]
+    set worst [expr {max($worst, $delay)}]
+}
+puts [format "wake_ns = %.3f" [expr {$worst * 1e9}]]
+
+# output step at each enable: per-cycle mean against the settled mean
+set up 0.0
+set down 0.0
+dict for {label burst} $bursts {
+    set enable [dict get $burst enable]
+    set settled [kunara::burst::mean $times $out [expr {$enable + 300e-9}] [expr {$enable + 400e-9}]]
+    foreach cycle [kunara::burst::offsets $times $out $period $enable [expr {$enable + 300e-9}]] {
+        set step [expr {[lindex $cycle 2] - $settled}]
+        set up [expr {max($up, $step)}]
+        set down [expr {min($down, $step)}]
+    }
+}
+puts [format "rfout_step_up_mv = %.2f" [expr {$up * 1e3}]]
+puts [format "rfout_step_down_mv = %.2f" [expr {$down * 1e3}]]
+
+# held nodes against their on-levels: at t = 0 (an infinite sleep) and before each later enable
+set sleeps [list 0.0 [expr {[dict get $bursts short enable] - 5e-9}] [expr {[dict get $bursts long enable] - 5e-9}]]
+set before [list 420e-9 420e-9 865e-9]
+set largest 0.0
+foreach {label node} {load v(xdut.load) src v(xdut.xcg.src) cg_gate v(xdut.xcg.cg_gate) srcf v(xdut.xbuf.srcf) \
+        gate v(xdut.xbuf.gate) vbf v(xdut.vbf) vbq v(xdut.vbq) x v(xdut.xai.x) y v(xdut.xai.y)} {
+    set values [kunara::raw::vector $plot $node]
+    set error 0.0
+    foreach sleep $sleeps end $before {
+        set on [kunara::burst::mean $times $values [expr {$end - 10 * $period}] $end]
+        if {$sleep == 0.0} {
+            set held [lindex $values 0]
+        } else {
+            set held [kunara::burst::mean $times $values $sleep [expr {$sleep + 4e-9}]]
+        }
+        if {abs($held - $on) > abs($error)} {
+            set error [expr {$held - $on}]
+        }
+    }
+    set largest [expr {max($largest, abs($error))}]
+    puts [format "held_%s_mv = %.2f" $label [expr {$error * 1e3}]]
+}
+puts [format "held_max_mv = %.2f" [expr {$largest * 1e3}]]

@@ -9,7 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set step 0.01
-set steps 40
+set steps 80
 
 # read the leaves' MOSFETs from the netlist: {cell device gate}
 proc mosfets {path} {
@@ -167,8 +167,6 @@ foreach result $results {
 }
 puts [format "s21_start_db = %.4f" $start]
 if {$margin eq {}} {
-    # S21 held within 1 dB over the whole sweep: the margin is at least the sweep
-    set margin [expr {$steps * $step * 1e3}]
-    puts "headroom: S21 stayed within 1 dB down to [format %.3f [expr {$vdd - $steps * $step}]] V"
+    error "S21 stayed within 1 dB down to [format %.3f [expr {$vdd - $steps * $step}]] V, so the sweep shows only a bound"
 }
 puts [format "margin_mv = %.1f" $margin]

@@ -1,26 +1,9 @@
-# Measurement code cases
+# Raw file, S-parameter and worst-corner cases
 
-package require tcltest 2
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
-foreach part {raw rf burst pick} {
-    source [file join $root meas $part.tcl]
-}
-
-# run the pad deck once in a scratch folder
-set scratch [file join [tcltest::temporaryDirectory] kunara_meas_cases]
-file delete -force $scratch
-file mkdir $scratch
-file copy [file join $cases pad6db.sp] $scratch
-set here [pwd]
-cd $scratch
-set status [catch {exec ngspice -b pad6db.sp 2>@1} output]
-cd $here
-if {$status || ![file exists [file join $scratch pad_forward.raw]]} {
-    error "ngspice did not run the pad case: $output"
-}
+set scratch [run_case pad6db.sp]
+set twoport [run_case twoport.sp]
 
 # S-parameters of a T network between 50 ohm ports, worked out by hand
 proc pad_expected {ra rb rc} {
@@ -31,32 +14,42 @@ proc pad_expected {ra rb rc} {
     list $s11 $s21
 }
 
-proc pad_measured {first second} {
-    global scratch
-    set forward [kunara::raw::plot [kunara::raw::read [file join $scratch pad_forward.raw]] "AC*"]
-    set reverse [kunara::raw::plot [kunara::raw::read [file join $scratch pad_reverse.raw]] "AC*"]
-    kunara::rf::sparams [kunara::raw::vector $forward ${first}1f] [kunara::raw::vector $forward ${first}2f] \
-        [kunara::raw::vector $reverse ${first}1r] [kunara::raw::vector $reverse ${first}2r]
+proc measured {folder name prefix} {
+    set forward [kunara::raw::plot [kunara::raw::read [file join $folder ${name}_forward.raw]] "AC*"]
+    set reverse [kunara::raw::plot [kunara::raw::read [file join $folder ${name}_reverse.raw]] "AC*"]
+    kunara::rf::sparams [kunara::raw::vector $forward ${prefix}1f] [kunara::raw::vector $forward ${prefix}2f] \
+        [kunara::raw::vector $reverse ${prefix}1r] [kunara::raw::vector $reverse ${prefix}2r]
 }
 
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
+proc pad_measured {prefix} {
+    global scratch
+    measured $scratch pad $prefix
+}
+
+# S-parameters of a two-port from its admittances, with 50 ohm ports: S = (1 - 50 Y)(1 + 50 Y)^-1
+proc twoport_expected {y11 y12 y21 y22} {
+    lassign [list [expr {1 - 50 * $y11}] [expr {-50 * $y12}] [expr {-50 * $y21}] [expr {1 - 50 * $y22}]] a b c d
+    lassign [list [expr {1 + 50 * $y11}] [expr {50 * $y12}] [expr {50 * $y21}] [expr {1 + 50 * $y22}]] e f g h
+    set det [expr {$e * $h - $f * $g}]
+    lassign [list [expr {$h / $det}] [expr {-$f / $det}] [expr {-$g / $det}] [expr {$e / $det}]] p q r u
+    dict create s11 [expr {$a * $p + $b * $r}] s12 [expr {$a * $q + $b * $u}] \
+        s21 [expr {$c * $p + $d * $r}] s22 [expr {$c * $q + $d * $u}]
 }
 
 test pad-s21 {a matched 6 dB pad reads its S21 of -6.0 dB both ways} -body {
-    set s [pad_measured v {}]
+    set s [pad_measured v]
     set expected [expr {20 * log10([lindex [pad_expected 16.61 66.93 16.61] 1])}]
     list [near [kunara::rf::db [lindex [dict get $s s21] 0]] $expected 0.002] \
          [near [kunara::rf::db [lindex [dict get $s s12] end]] $expected 0.002] [near $expected -6.0 0.01]
 } -result {1 1 1}
 
 test pad-s11 {a matched 6 dB pad reads an S11 below -40 dB} -body {
-    set s [pad_measured v {}]
+    set s [pad_measured v]
     expr {[kunara::rf::db [lindex [dict get $s s11] 0]] < -40 && [kunara::rf::db [lindex [dict get $s s22] 0]] < -40}
 } -result 1
 
 test pad-unmatched {an unmatched pad reads its known signed S11 and S21} -body {
-    set s [pad_measured u {}]
+    set s [pad_measured u]
     lassign [pad_expected 40 60 5] s11 s21
     lassign [pad_expected 5 60 40] s22 s12
     list [near [lindex [dict get $s s11] 2 0] $s11 1e-4] [near [lindex [dict get $s s21] 2 0] $s21 1e-4] \
@@ -69,12 +62,40 @@ test k-stable {the matched pad is unconditionally stable, K = 2.125} -body {
     list [near $k 2.125 1e-9] [near $delta 0.25 1e-9]
 } -result {1 1}
 
-test k-stable-measured {the measured pad falls above K = 1} -body {
-    set s [pad_measured v {}]
+test k-stable-measured {the measured pad falls above K = 1, at its K of 2.116} -body {
+    set s [pad_measured v]
     lassign [kunara::rf::rollett [lindex [dict get $s s11] 0] [lindex [dict get $s s21] 0] \
         [lindex [dict get $s s12] 0] [lindex [dict get $s s22] 0]] k
-    expr {$k > 2.0 && $k < 2.25}
+    set gain [lindex [pad_expected 16.61 66.93 16.61] 1]
+    near $k [expr {(1 + $gain ** 4) / (2 * $gain ** 2)}] 1e-3
 } -result 1
+
+test twoport-direction {a non-reciprocal two-port reads its own S21 and S12, not each other's} -body {
+    set s [measured $twoport twoport v]
+    set expected [twoport_expected 0.025 0.002 0.1 [expr {1 / 60.0}]]
+    set found {}
+    foreach name {s11 s21 s12 s22} {
+        lassign [lindex [dict get $s $name] 0] real imaginary
+        lappend found [expr {[near $real [dict get $expected $name] 1e-6] && abs($imaginary) < 1e-9}]
+    }
+    lappend found [expr {[dict get $expected s21] < -1.0 && abs([dict get $expected s12]) < 0.1}]
+} -result {1 1 1 1 1}
+
+test at-log {a value between points is interpolated on a log frequency axis} -body {
+    list [near [kunara::rf::at {100e6 200e6 400e6 800e6} {4 10 20 26} 300e6] [expr {10 + 10 * log(1.5) / log(2)}] 1e-9] \
+         [kunara::rf::at {100e6 200e6 400e6 800e6} {4 10 20 26} 400e6]
+} -result {1 20}
+
+test at-outside {a frequency outside the sweep fails} -body {
+    kunara::rf::at {100e6 200e6 400e6} {4 10 20} 500e6
+} -returnCodes error -match glob -result {*outside the sweep}
+
+test extreme-band {the worst value inside a band includes its edges and ignores points outside} -body {
+    set frequencies {50e6 100e6 300e6 600e6 700e6}
+    list [kunara::rf::extreme $frequencies {-3 -12 -20 -11 -2} 100e6 600e6 max] \
+         [kunara::rf::extreme $frequencies {-3 -9 -20 -11 -2} 100e6 600e6 max] \
+         [kunara::rf::extreme $frequencies {0.5 3 2 1.5 0.2} 100e6 600e6 min]
+} -result {{-11 600e6} {-9 100e6} {1.5 600e6}}
 
 test k-unstable {a two-port with too much feedback falls below K = 1} -body {
     # S11 = S22 = 0.6, S21 = 2, S12 = 0.2: delta = 0.36 - 0.4 = -0.04, K = (1 - 0.72 + 0.0016) / 0.8
@@ -105,53 +126,6 @@ test edges {the -3 dB edges of a known band-pass are found from its peak} -body 
     list [near [expr {[dict get $band low_hz] / 1e6}] 18.989 0.05] [near [expr {[dict get $band high_hz] / 1e6}] 737.28 1] \
          [near [dict get $band peak_db] 14.755 0.01]
 } -result {1 1 1}
-
-# a synthetic burst: PD falls at 20 ns with a 1 ns edge, the tone is at 0.3 of its final
-# amplitude until 56.8 ns after PD's 50% point, so the last cycle outside 1 dB ends 17 periods after it
-proc synthetic_burst {} {
-    set period [expr {1.0 / 300e6}]
-    set enable 20.5e-9
-    set times {}
-    set pd {}
-    set out {}
-    for {set i 0} {$i <= 40000} {incr i} {
-        set t [expr {$i * 10e-12}]
-        lappend times $t
-        lappend pd [expr {$t < 20e-9 ? 1.8 : ($t < 21e-9 ? 1.8 * (21e-9 - $t) / 1e-9 : 0.0)}]
-        set amplitude [expr {$t < $enable + 56.8e-9 ? 0.3e-3 : 1e-3}]
-        lappend out [expr {0.5 + $amplitude * sin(2 * acos(-1) * ($t - $enable) / $period)}]
-    }
-    list $times $pd $out $period
-}
-
-test wake-known {the synthetic burst gives its known wake-up delay of 17 periods} -body {
-    lassign [synthetic_burst] times pd out period
-    set found [kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
-        -settle {200e-9 350e-9} -level 0.9]
-    list [near [dict get $found delay] [expr {17 * $period}] 1e-12] [near [dict get $found settled] 1e-3 2e-6]
-} -result {1 1}
-
-test wake-order {the two inputs given in the other order give the same delay} -body {
-    lassign [synthetic_burst] times pd out period
-    set first [kunara::burst::wake -output [list $times $out] -enable [list $times $pd] -level 0.9 \
-        -settle {200e-9 350e-9} -period $period]
-    near [dict get $first delay] [expr {17 * $period}] 1e-12
-} -result 1
-
-test wake-edge {a rising edge that the burst does not have is an error, not a delay} -body {
-    lassign [synthetic_burst] times pd out period
-    kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
-        -settle {200e-9 350e-9} -level 0.9 -edge rise
-} -returnCodes error -match glob -result {no rise crossing*}
-
-test mean-window {the mean over whole cycles of the synthetic burst is its 0.5 V offset} -body {
-    lassign [synthetic_burst] times pd out period
-    near [kunara::burst::mean $times $out 200e-9 [expr {200e-9 + 30 * $period}]] 0.5 1e-5
-} -result 1
-
-test mean-empty {a window with no sample fails} -body {
-    kunara::burst::mean {0 1e-9 2e-9} {0 1 2} 5e-9 6e-9
-} -returnCodes error -match glob -result {no sample lies*}
 
 test worst-min {the worst of unequal values under a minimum limit, in either order} -body {
     list [kunara::pick::worst {tt 14.2 ss 12.6 ff 15.1} min] [kunara::pick::worst {ff 15.1 ss 12.6 tt 14.2} min]
@@ -184,5 +158,5 @@ test raw-both {the binary and the ASCII file of one sweep read alike} -body {
          [near [lindex [kunara::raw::vector $forward frequency] 0 0] [lindex [kunara::raw::vector $reverse frequency] 0 0] 1e-3]
 } -result {16 16 1}
 
-file delete -force $scratch
+file delete -force $scratch $twoport
 cleanupTests

@@ -1,5 +1,5 @@
 Kunara test case, resistive pads between two 50 ohm ports
-* a matched 6 dB T pad (K = 1.9953) and an unmatched one
+* a matched 6 dB T pad (K = 2.116) and an unmatched one
 
 v1 p1 0 dc 0 ac 2
 r1 p1 a1 50

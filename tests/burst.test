@@ -1,0 +1,137 @@
+# Burst and wake-up cases
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# A synthetic burst: PD falls at 20 ns with a 1 ns edge, the tone is at 0.3 of its final
+# amplitude until 56.8 ns after PD's 50% point, so the last cycle outside 1 dB ends 17 periods after it
+proc synthetic_burst {} {
+    set period [expr {1.0 / 300e6}]
+    set enable 20.5e-9
+    set times {}
+    set pd {}
+    set out {}
+    for {set i 0} {$i <= 40000} {incr i} {
+        set t [expr {$i * 10e-12}]
+        lappend times $t
+        lappend pd [expr {$t < 20e-9 ? 1.8 : ($t < 21e-9 ? 1.8 * (21e-9 - $t) / 1e-9 : 0.0)}]
+        set amplitude [expr {$t < $enable + 56.8e-9 ? 0.3e-3 : 1e-3}]
+        lappend out [expr {0.5 + $amplitude * sin(2 * acos(-1) * ($t - $enable) / $period)}]
+    }
+    list $times $pd $out $period
+}
+
+# PD's level at time t for a list of {fall rise fall ...} edge starts, each edge 1 ns long
+proc pd_level {t edges} {
+    set level 1.8
+    set high 1
+    foreach edge $edges {
+        if {$t < $edge} {
+            break
+        }
+        set share [expr {min(1.0, ($t - $edge) / 1e-9)}]
+        set level [expr {$high ? 1.8 * (1 - $share) : 1.8 * $share}]
+        set high [expr {!$high}]
+    }
+    return $level
+}
+
+# A stepped burst with two enables. The first (PD's 50% point at 20.5 ns) starts at 0.3 mV,
+# overshoots to 1.2 mV (1.6 dB, outside 1 dB but inside it in 10 log10) from 20 to 26 periods,
+# then holds 1 mV: its delay is 26 periods. A sleep from 500 ns ends with a second enable at
+# 800.5 ns, which starts at 0.5 mV and holds 0.8 mV from 12 periods: its delay is 12 periods,
+# and its settled amplitude differs from the first's.
+proc stepped_burst {} {
+    set period [expr {1.0 / 300e6}]
+    set first 20.5e-9
+    set second 800.5e-9
+    set times {}
+    set pd {}
+    set out {}
+    for {set i 0} {$i <= 60500} {incr i} {
+        set t [expr {$i * 20e-12}]
+        lappend times $t
+        lappend pd [pd_level $t {20e-9 500e-9 800e-9}]
+        if {$t < 500e-9} {
+            set age [expr {($t - $first) / $period}]
+            set amplitude [expr {$age < 20 ? 0.3e-3 : ($age < 26 ? 1.2e-3 : 1e-3)}]
+            set phase [expr {$t - $first}]
+        } elseif {$t < $second} {
+            set amplitude 0.02e-3
+            set phase [expr {$t - $first}]
+        } else {
+            set age [expr {($t - $second) / $period}]
+            set amplitude [expr {$age < 12 ? 0.5e-3 : 0.8e-3}]
+            set phase [expr {$t - $second}]
+        }
+        lappend out [expr {0.6 + $amplitude * sin(2 * acos(-1) * $phase / $period)}]
+    }
+    list $times $pd $out $period
+}
+
+test wake-known {the synthetic burst gives its known wake-up delay of 17 periods} -body {
+    lassign [synthetic_burst] times pd out period
+    set found [kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
+        -settle {200e-9 350e-9} -level 0.9]
+    list [near [dict get $found delay] [expr {17 * $period}] 1e-12] [near [dict get $found settled] 1e-3 2e-6]
+} -result {1 1}
+
+test wake-order {the two inputs given in the other order give the same delay} -body {
+    lassign [synthetic_burst] times pd out period
+    set first [kunara::burst::wake -output [list $times $out] -enable [list $times $pd] -level 0.9 \
+        -settle {200e-9 350e-9} -period $period]
+    near [dict get $first delay] [expr {17 * $period}] 1e-12
+} -result 1
+
+test wake-edge {a rising edge that the burst does not have is an error, not a delay} -body {
+    lassign [synthetic_burst] times pd out period
+    kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
+        -settle {200e-9 350e-9} -level 0.9 -edge rise
+} -returnCodes error -match glob -result {no rise crossing*}
+
+test wake-overshoot {an overshoot of 1.6 dB counts as outside the 1 dB band} -body {
+    lassign [stepped_burst] times pd out period
+    set found [kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
+        -settle {300e-9 400e-9} -level 0.9]
+    list [near [dict get $found enable] 20.5e-9 1e-12] [near [dict get $found delay] [expr {26 * $period}] 1e-12] \
+        [near [dict get $found settled] 1e-3 5e-6]
+} -result {1 1 1}
+
+test wake-second {the second enable, found after -after, has its own delay and settled amplitude} -body {
+    lassign [stepped_burst] times pd out period
+    set found [kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
+        -settle {300e-9 400e-9} -level 0.9 -after 600e-9]
+    list [near [dict get $found enable] 800.5e-9 1e-12] [near [dict get $found delay] [expr {12 * $period}] 1e-12] \
+        [near [dict get $found settled] 0.8e-3 5e-6]
+} -result {1 1 1}
+
+test wake-short-run {a settling window past the end of the run fails} -body {
+    lassign [stepped_burst] times pd out period
+    kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
+        -settle {300e-9 500e-9} -level 0.9 -after 600e-9
+} -returnCodes error -match glob -result {the settling window ends after the waveform}
+
+test offsets-step {per-cycle means show a 50 mV step that decays within 10 periods} -body {
+    set period [expr {1.0 / 300e6}]
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 20000} {incr i} {
+        set t [expr {$i * 10e-12}]
+        lappend times $t
+        set offset [expr {$t < 10 * $period ? 0.05 : 0.0}]
+        lappend values [expr {0.3 + $offset + 1e-3 * sin(2 * acos(-1) * $t / $period)}]
+    }
+    set cycles [kunara::burst::offsets $times $values $period 0.0 [expr {20 * $period}]]
+    list [llength $cycles] [near [lindex $cycles 0 2] 0.35 1e-5] [near [lindex $cycles 9 2] 0.35 1e-5] \
+        [near [lindex $cycles 10 2] 0.3 1e-5]
+} -result {20 1 1 1}
+
+test mean-window {the mean over whole cycles of the synthetic burst is its 0.5 V offset} -body {
+    lassign [synthetic_burst] times pd out period
+    near [kunara::burst::mean $times $out 200e-9 [expr {200e-9 + 30 * $period}]] 0.5 1e-5
+} -result 1
+
+test mean-empty {a window with no sample fails} -body {
+    kunara::burst::mean {0 1e-9 2e-9} {0 1 2} 5e-9 6e-9
+} -returnCodes error -match glob -result {no sample lies*}
+
+cleanupTests
