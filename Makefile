@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise burst stability startup power headroom aiq
 CORNER ?= tt_1v80_27
 
-.PHONY: all netlist sim test headroom plots datasheet blocks clean
+.PHONY: all netlist sim test headroom crossings plots datasheet blocks clean
 
 all: netlist
 
@@ -42,6 +42,10 @@ test: netlist
 headroom: netlist
 	signoff sim signoff/kunara.toml headroom --corner ss_1v62_m40 --schematic
 	tclsh meas/headroom_table.tcl build/signoff/kunara.sim.headroom/spec/headroom/ss_1v62_m40/command.log build/headroom.md
+
+# the short benches at the crossings of the corners, outside CI
+crossings: netlist
+	tclsh sweeps/crossings.tcl build/crossings.md
 
 # the datasheet's curves at the typical corner (doc/*.png are made here)
 plots: netlist
