@@ -11,7 +11,7 @@ a reference current, trims the inductor's bias with a 3-bit word and powers ever
 
 ```
                               kunara_ai
-                  VDD ─ MPL ─┐      ┌─ RL ─ ind ─ active inductor (M2, M1, M3, MS, MPX, CX, RG, CN) ─ VDD
+                  VDD ─ MPL ─┐      ┌─ RL ─ ind ─ active inductor (M2, M1, M3, MS, CX, CY, RG, CN) ─ VDD
                              │      │
  RFIN ─┤CIN├─ src ─ MCG ─ MCAS ─ load ─┤CC├─ gate ─ MB ─ srcf ─┤COUT├─ RFOUT
         kunara_cg   │                          │ RB          │  kunara_buf
@@ -82,14 +82,16 @@ line current, because load follows VDD.
 
 **Load and Q-enhancement (kunara_ai).** MPL supplies about 1.2 mA of the stage current into load.
 The remaining 0.3 mA (I_R) flows through RL and the active inductor: M2 (pfet from VDD into ind,
-gate at y) and M1 (nfet follower from ind to y). Node ind then looks like R_AI + sL with
-R_AI = (1/gm2)(1 + g_y/gm1) and L = C_y/(gm1 gm2). The conductance g_y at y is the inductor's loss.
-M3 is the gain-boosting cascode between y and the sink MS. RG in series with M3's gate, CN from
-its gate to y, and CX at its source make a negative conductance at y that cancels part of g_y in
-the upper band and lowers the inductor's series resistance. The network can give at most about
-(gm3/8)(CN/Ct), so MPX pushes 0.73 mA into y that flows through M3 and MS but not M1, which raises
-gm3 to about 14 mS while M1 stays at 0.15 mA. TRIM switches binary legs of MPL, which moves I_R and
-with it gm2, R_AI and L.
+gate at y) and M1 (nfet follower from ind to y, body on its source in deep n-well). Node ind then
+looks like R_AI + sL with R_AI = (1/gm2)(1 + g_y/gm1) and L = C_y/(gm1 gm2). The conductance g_y at
+y is the inductor's loss. MS sinks M1's current (0.15 mA) from y through M3, the gain-boosting
+cascode. RG in series with M3's gate, CN from its gate to y, and CX at its source (node x) make a
+negative conductance at y that grows with frequency, so it cancels part of g_y in the upper band
+and lowers the inductor's series resistance there. M3 runs at M1's own current and is wide for a
+high gm/Id, because any current pushed into y to raise gm3 costs more noise than the network
+saves. CY at y sets L for at most 1 dB of peaking. TRIM switches binary legs of MPL, which moves
+I_R from about 0.27 to 0.36 mA and with it gm2, R_AI and L. MPL's gate line is filtered by RPLF
+and CPL (1.25 pF), because the line's own noise would otherwise reach load 15 times over.
 
 **Output buffer (kunara_buf).** CC (5 pF) couples load to the gate of MB, a 4 mA source follower
 that drives RFOUT through COUT. RB (5 kohm) biases the gate from VBF, which a replica of MB (at MB's
@@ -104,17 +106,40 @@ MT, MSK and MB at their sources or drains and M2 at its source. A res_high_po di
 power-down (src, load, srcf, VBF, MCG's gate and M3's gate), so that the coupling capacitors stay
 charged and the amplifier wakes from levels within about 0.2 V of its on-levels.
 
-## Architecture changes from the plan
+## Architecture
 
-The plan ("Kunara architecture", section Blocks) had the bias block deliver gate
-voltages. Each line is instead a current that a diode or replica in the leaf turns into a gate
-voltage, so that each mirror and its reference sit in one cell and can be drawn common-centroid.
-For the same reason the held nodes' switches sit in the leaves, which gives kunara_cg the ports
+The input stage, load, buffer and bias block are those of the plan ("Kunara architecture",
+section Blocks), with the changes below. Operating points are from the schematic runs named.
+
+Each bias line is a current that a diode or replica in the leaf turns into a gate voltage, not a
+gate voltage from the bias block, so that each mirror and its reference sit in one cell and can be
+drawn common-centroid. The held nodes' switches sit in the leaves, which gives kunara_cg the ports
 KSRC and KGATE, kunara_ai the port KLOAD and kunara_buf the port KSRCF.
 
-The RC-feedback network on M3 alone reached a series-resistance ratio of 0.997 at 600 MHz ("Design
-notes", section "Q-enhancement on M3 too weak"). MPX now raises M3's current, and CY was removed
-because the device capacitance at y already sets L. The fallback on MCAS was not used.
+The load runs without a boost current into y. The first version pushed 0.73 mA into y through a
+pfet (MPX) so that M3 carried 0.87 mA and gm3 was about 14 mS while M1 kept 0.15 mA as the
+difference of two large currents. That current and MS's cost about 1.5 of F, and M1's current
+spread 9.7% (1 sigma). Now MS sinks exactly M1's current, mirrored 25:8 from MSR on the 50 uA VBS
+line, and M3 (36/9 at L 0.15) carries the same 0.15 mA. The network is CX 0.72 pF, CN 85 fF and
+RG 1.9 kohm, and CY (0.1 pF) is back at y. MCG is twice as wide (220/44 at L 0.15) at the same
+1.5 mA, a higher gm/Id, which was the strongest single lever on noise.
+
+| Quantity | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 at 1.62 V |
+|---|---|---|---|
+| Vds - Vdsat of MT, MCG, MCAS (mV) | 129, 378, 335 | 140, 184, 325 | 75, 284, 357 |
+| Vds - Vdsat of MPL, M2, M3, MS (mV) | 176, 122, 347, 188 | 294, 223, 110, 139 | 45, 38, 253, 213 |
+| Vds - Vdsat of MB, MSK (mV) | 1364, 158 | 1186, 179 | 1192, 123 |
+| Noise figure (dB) | 7.64 | 6.60 | 8.67 |
+
+At tt_1v80_27 I_R is 318 uA, gm1 2.01 mS and gm2 3.08 mS, with y at 0.72 V, ind 1.48 V, load
+1.29 V and x 0.30 V (aiq bench). The largest parts of F are MCG 1.52, MPL 1.05, MT 0.99, M1 0.20, MS 0.16, RL 0.11,
+M2 0.07, RG 0.05 and M3 0.04 (noise bench). The figures come from `signoff sim` of the aiq,
+headroom and noise benches on the schematic; the last column is the crossing of fast transistors,
+85 C and 1.62 V.
+
+The technique is judged on the whole amplifier: f_high with the network over f_high with RG
+shorted and CN open must be at least 1.15 at every corner. The same network on MCAS was tried in a
+scratch copy and lowered f_high in every size tried, so it is not used.
 
 VBC, MCAS's gate, is a resistor from VDD that carries a line current which the bias block sinks,
 not a replica, because a replica needed more than the supply at slow, 1.62 V with MCAS's body on
