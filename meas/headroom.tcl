@@ -11,50 +11,112 @@ set vdd $env(SIGNOFF_VDD)
 set step 0.01
 set steps 80
 
-# read the leaves' MOSFETs from the netlist: {cell device gate}
-proc mosfets {path} {
+# read each subcircuit of a netlist: cell -> {ports {...} lines {{word ...} ...}}
+proc subcircuits {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
     regsub -all {\n\+} $text " " text
-    set found {}
+    set found [dict create]
     set cell ""
     foreach line [split $text "\n"] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $words 0] eq ".subckt"} {
             set cell [lindex $words 1]
+            dict set found $cell ports [lmap word [lrange $words 2 end] {if {[string match *=* $word]} break; set word}]
+            dict set found $cell lines {}
         } elseif {[lindex $words 0] eq ".ends"} {
             set cell ""
-        } elseif {$cell ne "" && [regexp {^x} [lindex $words 0]]} {
-            set model [lsearch -inline -regexp $words {^sky130_fd_pr__[np]fet_01v8$}]
-            if {$model ne ""} {
-                lappend found [list $cell [lindex $words 0] [lindex $words 2] $model]
+        } elseif {$cell ne "" && [llength $words] > 0} {
+            dict with found $cell {
+                lappend lines $words
             }
         }
     }
     return $found
 }
 
-# the top level's instances of each leaf
-set instances {kunara_bias xbias kunara_cg xcg kunara_ai xai kunara_buf xbuf}
+# the MOSFETs of a list of instance lines: {{name drain gate source body model} ...}
+proc mosfets {lines} {
+    set found {}
+    foreach words $lines {
+        set model [lsearch -inline -regexp $words {^sky130_fd_pr__[np]fet_01v8$}]
+        if {[regexp {^x} [lindex $words 0]] && $model ne ""} {
+            lappend found [list {*}[lrange $words 0 4] $model]
+        }
+    }
+    return $found
+}
 
 # devices switched by power-down or trim are not stacked signal or bias devices
 proc is_switch {gate} {
     regexp {^(pd|pdb|pdin|trim\d)$} $gate
 }
 
+# the leaves' MOSFETs with their nets named as in the flat top cell (xcg_src, load, vss)
+set leaves [dict create]
+foreach cell {kunara_bias kunara_cg kunara_ai kunara_buf} {
+    set leaves [dict merge $leaves [subcircuits [file join $root build netlist $cell.spice]]]
+}
+set top [dict get [subcircuits [file join $root spice kunara.spice]] kunara]
 set devices {}
-foreach entry [mosfets $env(SIGNOFF_NETLIST)] {
-    lassign $entry cell device gate model
-    if {![dict exists $instances $cell] || [is_switch $gate]} {
+foreach words [dict get $top lines] {
+    set instance [lindex $words 0]
+    set cell [lindex $words end]
+    if {![dict exists $leaves $cell]} {
         continue
     }
-    set path "m.xdut.[dict get $instances $cell].$device.m$model"
-    set label "[string range [dict get $instances $cell] 1 end]_[regsub -all {[^a-z0-9]+} [string range $device 1 end] _]"
-    lappend devices [list $label $path]
+    set outside [dict create]
+    foreach port [dict get $leaves $cell ports] net [lrange $words 1 end-1] {
+        dict set outside $port $net
+    }
+    foreach device [mosfets [dict get $leaves $cell lines]] {
+        lassign $device name drain gate source body model
+        if {[is_switch $gate]} {
+            continue
+        }
+        set nets {}
+        foreach net [list $drain $gate $source $body] {
+            lappend nets [expr {[dict exists $outside $net] ? [dict get $outside $net] : "${instance}_$net"}]
+        }
+        set label "[string range $instance 1 end]_[regsub -all {[^a-z0-9]+} [string range $name 1 end] _]"
+        lappend devices [list $label "m.xdut.$instance.$name.m$model" $nets $model]
+    }
 }
 if {[llength $devices] == 0} {
-    error "no stacked device was found in $env(SIGNOFF_NETLIST)"
+    error "no leaf device was found in the schematic netlists"
+}
+
+# an extracted top cell renumbers its devices: find each stacked device by its nets
+set stacked {cg_mt cg_mcg cg_mcas ai_mpl ai_m2 ai_m1 ai_m3 ai_ms buf_mb buf_msk}
+set netlist [subcircuits $env(SIGNOFF_NETLIST)]
+set extracted [dict exists $netlist kunara]
+if {$extracted} {
+    set flat [mosfets [dict get $netlist kunara lines]]
+    set found {}
+    foreach device $devices {
+        lassign $device label path nets model
+        if {$label ni $stacked} {
+            continue
+        }
+        lassign $nets drain gate source body
+        set paths {}
+        foreach candidate $flat {
+            lassign $candidate name d g s b m
+            if {$m eq $model && $g eq $gate && $b eq $body && [lsort [list $d $s]] eq [lsort [list $drain $source]]} {
+                lappend paths "m.xdut.$name.m$model"
+            }
+        }
+        if {[llength $paths] == 0} {
+            error "the stacked device $label ($nets) is not in the extracted netlist"
+        }
+        foreach path $paths {
+            lappend found [list $label $path]
+        }
+    }
+    set devices $found
+} else {
+    set devices [lmap device $devices {lrange $device 0 1}]
 }
 
 # write the deck: one operating point and one AC point for each supply step
@@ -63,7 +125,9 @@ set channel [open $deck w]
 puts $channel "* Kunara headroom at $env(SIGNOFF_CORNER)"
 puts $channel ".include \"$env(SIGNOFF_HEADER)\""
 puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
-puts $channel ".include \"[file join $root spice kunara.spice]\""
+if {!$extracted} {
+    puts $channel ".include \"[file join $root spice kunara.spice]\""
+}
 puts $channel ".include \"[file join $root benches fixture.spice]\""
 puts $channel "iref vdd iref 50u"
 puts $channel "vpd npd 0 0"
@@ -127,8 +191,12 @@ for {set index 0} {$index <= $steps} {incr index} {
             if {![string is double -strict $value]} {
                 error "device $label has no Vds - Vdsat"
             }
+            if {![dict exists $margins $label] || $value < [dict get $margins $label]} {
+                dict set margins $label $value
+            }
+        }
+        dict for {label value} $margins {
             puts [format "vdsm_%s_mv = %.1f" $label [expr {$value * 1e3}]]
-            lappend margins $label $value
         }
     }
 }
@@ -138,7 +206,7 @@ set start [lindex $results 0 1]
 if {$start eq "fallback"} {
     error "the operating point at the corner's supply fell back to a transient one"
 }
-foreach label {cg_mt cg_mcg cg_mcas ai_mpl ai_m2 ai_m1 ai_m3 ai_ms buf_mb buf_msk} {
+foreach label $stacked {
     if {![dict exists $margins $label]} {
         error "the stacked device $label is not in the netlist"
     }
