@@ -1,41 +1,22 @@
-Kunara active-inductor Q-enhancement bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/netlist/kunara_ai.spice
-
+Kunara active-inductor Q-enhancement in the amplifier
+.include $ROOT/spice/kunara.spice
+.include $ROOT/benches/fixture.spice
 .param vdd=1.8
-.param trim2=1 trim1=0 trim0=0
 
-* drive supply, power-down and trim
-vdd vdd 0 {vdd}
-vpd pd 0 0
-vpdb pdb 0 {vdd}
-vtrim2 trim2 0 {trim2*vdd}
-vtrim1 trim1 0 {trim1*vdd}
-vtrim0 trim0 0 {trim0*vdd}
-
-* feed the bias lines as the bias block would
-ibpl vbpl 0 80u
-ibs vdd vbs 50u
-ibq vdd vbq 25u
-
-* hold the keep-alive tap through about 300 kohm
-vkeep keep 0 {0.61*vdd}
-rkeep keep kload 300k
-
-* stand in for the input stage and the follower at load
-istage load 0 1.5m
-cstage load 0 30f
-cfollow load 0 180f
+* enabled, reference on, both ports terminated
+iref vdd iref 50u
+vpd npd 0 0
+rpd npd pd 200
+rsrc rfin 0 50 noisy=0
+vterm rterm 0 0
 
 * add probe currents, all off until a run turns one on
-iprobe_load 0 load dc 0 ac 0
-iprobe_ind 0 xdut.ind dc 0 ac 0
-iprobe_y 0 xdut.y dc 0 ac 0
+iprobe_load 0 xdut.load dc 0 ac 0
+iprobe_ind 0 xdut.xai.ind dc 0 ac 0
+iprobe_y 0 xdut.xai.y dc 0 ac 0
 
 * short ind for AC when y alone is probed, which opens the gyrator loop
-cshort xdut.ind 0 1e-18
-
-xdut load vbpl vbs vbq kload trim2 trim1 trim0 pd pdb vdd 0 kunara_ai
+cshort xdut.xai.ind 0 1e-18
 
 .control
 set num_threads=1
@@ -45,19 +26,20 @@ option numdgt=6
 
 * find the operating point
 op
-let i_r = abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8[id])
-let i_1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id]
-let i_3 = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[id]
-let gm1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
-let gm2 = @m.xdut.xm2.msky130_fd_pr__pfet_01v8[gm]
-let v_load = v(load)
-let v_ind = v(xdut.ind)
-let v_y = v(xdut.y)
-let v_x = v(xdut.x)
-let hr_m2 = abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8[vdsat])
-let hr_m3 = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let hr_ms = @m.xdut.xms.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xms.msky130_fd_pr__nfet_01v8[vdsat]
-let hr_mpl = abs(@m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vdsat])
+let i_r = abs(@m.xdut.xai.xm2.msky130_fd_pr__pfet_01v8[id])
+let i_1 = @m.xdut.xai.xm1.msky130_fd_pr__nfet_01v8[id]
+let i_3 = @m.xdut.xai.xm3.msky130_fd_pr__nfet_01v8[id]
+let gm1 = @m.xdut.xai.xm1.msky130_fd_pr__nfet_01v8[gm]
+let gm2 = @m.xdut.xai.xm2.msky130_fd_pr__pfet_01v8[gm]
+let gm3 = @m.xdut.xai.xm3.msky130_fd_pr__nfet_01v8[gm]
+let v_load = v(xdut.load)
+let v_ind = v(xdut.xai.ind)
+let v_y = v(xdut.xai.y)
+let v_x = v(xdut.xai.x)
+let hr_m2 = abs(@m.xdut.xai.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xai.xm2.msky130_fd_pr__pfet_01v8[vdsat])
+let hr_m3 = @m.xdut.xai.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xai.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let hr_ms = @m.xdut.xai.xms.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xai.xms.msky130_fd_pr__nfet_01v8[vdsat]
+let hr_mpl = abs(@m.xdut.xai.xmpl.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xai.xmpl.msky130_fd_pr__pfet_01v8[vdsat])
 echo "aiq: operating point, I_R $&i_r A, y $&v_y V, ind $&v_ind V, load $&v_load V"
 
 * stop on an operating point outside its window
@@ -85,7 +67,8 @@ let i_1_ua = i_1*1e6
 let i_3_ua = i_3*1e6
 let gm1_ms = gm1*1e3
 let gm2_ms = gm2*1e3
-set op_values = ( $&i_r_ua $&gm1_ms $&gm2_ms $&v_y $&v_ind $&v_load $&v_x $&hr_m2 $&hr_m3 $&hr_ms $&hr_mpl $&i_1_ua $&i_3_ua )
+let gm3_ms = gm3*1e3
+set op_values = ( $&i_r_ua $&gm1_ms $&gm2_ms $&v_y $&v_ind $&v_load $&v_x $&hr_m2 $&hr_m3 $&hr_ms $&hr_mpl $&i_1_ua $&i_3_ua $&gm3_ms )
 
 * probe ind, load and y in turn with the network, then y with ind shorted
 echo "aiq: AC runs with RG and CN"
@@ -104,11 +87,11 @@ alter iprobe_y acmag=0
 
 * short RG and open CN, then probe again
 echo "aiq: AC runs with RG shorted and CN open"
-alter r.xdut.xrg.rbody resistance=1m
-alter r.xdut.xrg.rhead resistance=1m
-alter c.xdut.xcn.c1 capacitance=1e-21
-show r.xdut.xrg.rbody : resistance
-show c.xdut.xcn.c1 : capacitance
+alter r.xdut.xai.xrg.rbody resistance=1m
+alter r.xdut.xai.xrg.rhead resistance=1m
+alter c.xdut.xai.xcn.c1 capacitance=1e-21
+show r.xdut.xai.xrg.rbody : resistance
+show c.xdut.xai.xcn.c1 : capacitance
 alter iprobe_ind acmag=1
 ac dec 100 10meg 10g
 alter iprobe_ind acmag=0
@@ -121,17 +104,17 @@ ac dec 100 10meg 10g
 
 * collect the runs in the last plot
 let gm1 = $op_values[2]*1e-3
-let z_ind_on = ac1.v(xdut.ind)
-let z_load_on = ac2.v(load)
-let y_y_on = 1/ac3.v(xdut.y)
-let y_yopen_on = 1/ac4.v(xdut.y)
-let z_ind_off = ac5.v(xdut.ind)
-let y_yopen_off = 1/ac7.v(xdut.y)
+let z_ind_on = ac1.v(xdut.xai.ind)
+let z_load_on = ac2.v(xdut.load)
+let y_y_on = 1/ac3.v(xdut.xai.y)
+let y_yopen_on = 1/ac4.v(xdut.xai.y)
+let z_ind_off = ac5.v(xdut.xai.ind)
+let y_yopen_off = 1/ac7.v(xdut.xai.y)
 
 * strip RL and the load node from the impedance at ind
 * Only RL joins ind to load, so the inductor's own admittance is Y11 + Y12 of the two-port.
-let z_ai_on = (ac1.v(xdut.ind)*ac2.v(load) - ac2.v(xdut.ind)*ac1.v(load))/(ac2.v(load) - ac2.v(xdut.ind))
-let z_ai_off = (ac5.v(xdut.ind)*ac6.v(load) - ac6.v(xdut.ind)*ac5.v(load))/(ac6.v(load) - ac6.v(xdut.ind))
+let z_ai_on = (ac1.v(xdut.xai.ind)*ac2.v(xdut.load) - ac2.v(xdut.xai.ind)*ac1.v(xdut.load))/(ac2.v(xdut.load) - ac2.v(xdut.xai.ind))
+let z_ai_off = (ac5.v(xdut.xai.ind)*ac6.v(xdut.load) - ac6.v(xdut.xai.ind)*ac5.v(xdut.load))/(ac6.v(xdut.load) - ac6.v(xdut.xai.ind))
 
 let re_z_ai_on = real(z_ai_on)
 let re_z_ai_off = real(z_ai_off)
@@ -206,6 +189,7 @@ let z_load_peaking_db = 20*log10(z_peak/z10)
 echo "i_r_ua = $op_values[1]"
 echo "gm1_ms = $op_values[2]"
 echo "gm2_ms = $op_values[3]"
+echo "gm3_ms = $op_values[14]"
 echo "v_y = $op_values[4]"
 echo "v_ind = $op_values[5]"
 echo "v_load = $op_values[6]"

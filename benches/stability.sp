@@ -1,4 +1,4 @@
-Kunara stability after enable
+Kunara stability after enable and after a kick into y
 .include $ROOT/spice/kunara.spice
 .include $ROOT/benches/fixture.spice
 .param vdd=1.8
@@ -10,11 +10,34 @@ iref vdd iref pwl(0 0 20n 0 21n 50u)
 vterm rterm 0 0
 rsrc rfin 0 50
 
+* kick y with 100 fC once the amplifier has settled, because the ports cannot see the M1 to M2 loop
+ikick 0 xdut.xai.y pwl(0 0 422n 0 422.2n 100u 423.2n 100u 423.4n 0)
+
 .control
-save v(rfout)
-tran 50p 420n
+save v(rfout) v(xdut.xai.y)
+tran 50p 520n
+
+* ring at the output after enable
 meas tran ring_pp pp v(rfout) from=320n to=420n
 let ring_mv = ring_pp*1e3
 echo "ring_mv = $&ring_mv"
+
+* kick: remove the settling tail, a line through y from 400 to 420 ns, then read what is left
+meas tran y400 avg v(xdut.xai.y) from=398n to=402n
+meas tran y420 avg v(xdut.xai.y) from=418n to=422n
+let slope = (y420 - y400)/20n
+let residue = v(xdut.xai.y) - (y420 + slope*(time - 420n))
+meas tran kick_pp pp residue from=422n to=432n
+meas tran kick_ring_pp pp residue from=442n to=520n
+let kick_mv = kick_pp*1e3
+let kick_ring_mv = kick_ring_pp*1e3
+echo "kick_mv = $&kick_mv"
+
+* print no ring when the kick did not reach y, because a kick that moved nothing proves nothing
+if kick_mv < 5
+  echo "stability: the kick moved y by $&kick_mv mV only"
+else
+  echo "kick_ring_mv = $&kick_ring_mv"
+end
 .endc
 .end
