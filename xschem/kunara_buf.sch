@@ -18,8 +18,8 @@ C {lab_pin.sym} 0 -30 0 0 {name=l_CC_2_0_t lab=gate}
 C {lab_pin.sym} 0 30 0 0 {name=l_CC_2_0_b lab=load}
 T {coupling, 5 pF with RB gives 6 MHz; bottom plate on load} 30 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RB
-W=1
-L=14
+W=0.69
+L=9.35
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -161,8 +161,8 @@ C {lab_pin.sym} 1320 30 0 1 {name=l_MBR_s lab=nfr}
 C {lab_pin.sym} 1320 0 0 1 {name=l_MBR_b lab=VSS}
 T {follower replica at its 20 uA/um, 100 uA} 1360 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 200 0 0 {name=RF
-W=1
-L=6.5
+W=0.69
+L=4.17
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -251,8 +251,8 @@ C {lab_pin.sym} 2000 170 0 0 {name=l53 lab=cg_gate}
 C {lab_pin.sym} 2000 230 0 0 {name=l54 lab=VSS}
 T {1.6 pF: AC ground for MCG's gate; held near its on-level in power-down, so the line need not charge it} 2030 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 200 0 0 {name=RVBC
-W=1
-L=2.8
+W=0.69
+L=1.62
 model=res_high_po
 spiceprefix=X
 mult=1}
