@@ -60,7 +60,7 @@ proc tie {ring net} {
     set y [expr {($y1 + $y2) / 2.0}]
     rect viali [expr {$x1 - 0.085}] [expr {$y - 0.3}] [expr {$x1 + 0.085}] [expr {$y + 0.3}]
     set ty [dict get $track $net]
-    rect metal1 [expr {$x1 - 0.13}] [expr {min($y + 0.36, $ty)}] [expr {$x1 + 0.13}] [expr {max($y + 0.36, $ty)}]
+    rect metal1 [expr {$x1 - 0.13}] [expr {min($y - 0.36, $ty)}] [expr {$x1 + 0.13}] [expr {max($y + 0.36, $ty)}]
     via1 $x1 $ty
     dict lappend reach $net $x1
 }

@@ -1,0 +1,287 @@
+# Kunara output buffer layout
+
+source fingers.tcl
+file delete -force kunara_buf.mag
+load kunara_buf
+
+# via stacks, centred on (x, y), w wide
+proc via1 {x y {w 0.26}} {
+    rect metal1 [expr {$x - $w / 2 - 0.09}] [expr {$y - 0.22}] [expr {$x + $w / 2 + 0.09}] [expr {$y + 0.22}]
+    rect metal2 [expr {$x - $w / 2 - 0.09}] [expr {$y - 0.22}] [expr {$x + $w / 2 + 0.09}] [expr {$y + 0.22}]
+    rect via1 [expr {$x - $w / 2}] [expr {$y - 0.13}] [expr {$x + $w / 2}] [expr {$y + 0.13}]
+}
+proc via2 {x y {w 0.28}} {
+    rect metal2 [expr {$x - $w / 2 - 0.1}] [expr {$y - 0.24}] [expr {$x + $w / 2 + 0.1}] [expr {$y + 0.24}]
+    rect metal3 [expr {$x - $w / 2 - 0.11}] [expr {$y - 0.25}] [expr {$x + $w / 2 + 0.11}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - $w / 2}] [expr {$y - 0.14}] [expr {$x + $w / 2}] [expr {$y + 0.14}]
+}
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
+    rect metal4 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# metal2 tracks: one channel below the device row and one above it
+set track [dict create nkr 2.0 nfr 3.2 KSRCF 4.4 dmb 5.8 nsk 7.2 ground 8.6 \
+    PD 18.3 PDB 19.5 gate 20.7 gsk 21.9 nfs 23.1 VBK 24.3 VBF 25.5 VSS 26.7 VDD 28.1 srcf 29.9]
+set track_width [dict create dmb 1.0 nsk 1.0 ground 1.0 VDD 1.0 srcf 1.6]
+set reach [dict create]
+
+# metal3 from a via2 at (x, y) to the net's track
+proc drop3 {net x y {w 0.28}} {
+    global track reach
+    set ty [dict get $track $net]
+    via2 $x $y $w
+    rect metal3 [expr {$x - 0.2}] [expr {min($y, $ty)}] [expr {$x + 0.2}] [expr {max($y, $ty)}]
+    via2 $x $ty $w
+    dict lappend reach $net $x
+}
+
+# metal1 from a gate bar or resistor head at (x, y) to the net's track
+proc drop1 {net x y} {
+    global track reach
+    set ty [dict get $track $net]
+    rect metal1 [expr {$x - 0.15}] [expr {min($y, $ty)}] [expr {$x + 0.15}] [expr {max($y, $ty)}]
+    via1 $x $ty
+    dict lappend reach $net $x
+}
+
+# middle of a bar from the dict that mos returns
+proc mid {rect} {
+    lassign $rect x1 y1 x2 y2
+    expr {($y1 + $y2) / 2.0}
+}
+
+# tie a ring's left side to a track with metal1
+proc tie {ring net} {
+    global track reach
+    lassign $ring x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect viali [expr {$x1 - 0.085}] [expr {$y - 0.3}] [expr {$x1 + 0.085}] [expr {$y + 0.3}]
+    set ty [dict get $track $net]
+    rect metal1 [expr {$x1 - 0.13}] [expr {min($y - 0.36, $ty)}] [expr {$x1 + 0.13}] [expr {max($y + 0.36, $ty)}]
+    via1 $x1 $ty
+    dict lappend reach $net $x1
+}
+
+# resistor centred on (x, y); returns the centres of its bottom and top heads
+proc res {name width l x y} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_$width $name l $l
+    select cell $name
+    lassign [box values] llx lly urx ury
+    move [expr {$x - ($llx + $urx) / 2.0}]um [expr {$y - ($lly + $ury) / 2.0}]um
+    select clear
+    list [expr {$y - $l / 2.0 - 1.0}] [expr {$y + $l / 2.0 + 1.0}]
+}
+
+# MIM array with its bounding box's lower left at (x, y)
+proc mim {name w l nx ny x y} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l nx $nx ny $ny
+    select cell $name
+    lassign [box values] llx lly urx ury
+    move [expr {$x - $llx}]um [expr {$y - $lly}]um
+    select clear
+}
+
+units microns
+
+# CC, three units in a row at the lower left, bottom plates on load
+set cc_y 1.5
+mim cc 30 28 3 1 0 $cc_y
+for {set i 0} {$i < 2} {incr i} {
+    set x [expr {0.2 + $i * 33.06}]
+    rect metal3 [expr {$x + 31.6}] [expr {$cc_y + 0.4}] [expr {$x + 32.9}] [expr {$cc_y + 28.0}]
+}
+
+# join the top plates above CC and bring them down to the gate track
+for {set i 0} {$i < 3} {incr i} {
+    set x [expr {0.2 + $i * 33.06 + 15}]
+    rect metal4 [expr {$x - 0.26}] [expr {$cc_y + 27.7}] [expr {$x + 0.26}] [expr {$cc_y + 30.2}]
+}
+rect metal4 14.94 [expr {$cc_y + 29.2}] 99.86 [expr {$cc_y + 30.2}]
+rect metal4 99.34 [dict get $track gate] 99.86 [expr {$cc_y + 30.2}]
+via3 99.6 [dict get $track gate]
+via2 99.6 [dict get $track gate]
+dict lappend reach gate 99.6
+
+# device row
+set y 13.5
+set srcf_columns {}
+
+# MB, the follower
+set xc 111.67
+set d [mos MB nfet 5 0.15 40 $xc $y]
+drop1 gate $xc [mid [dict get $d gate_top]]
+foreach offset {-6 0 6} {
+    set x [expr {$xc + $offset}]
+    drop3 srcf $x [mid [dict get $d even]] 0.8
+    drop3 dmb $x [mid [dict get $d odd]] 0.8
+    lappend srcf_columns $x
+}
+tie [dict get $d ring] ground
+
+# MBSW, the power-down switch in MB's drain
+set xc 151.87
+set d [mos MBSW pfet 5 0.25 98 $xc $y]
+drop1 PD $xc [mid [dict get $d gate_top]]
+foreach offset {-22 -11 0 11 22} {
+    set x [expr {$xc + $offset}]
+    drop3 VDD $x [mid [dict get $d even]] 0.8
+    drop3 dmb $x [mid [dict get $d odd]] 0.8
+}
+tie [dict get $d ring] VDD
+
+# MSK, the follower's current sink
+set xc 204.07
+set d [mos MSK nfet 6 0.25 80 $xc $y]
+drop1 gsk $xc [mid [dict get $d gate_top]]
+foreach offset {-16 -8 0 8 16} {
+    set x [expr {$xc + $offset}]
+    drop3 srcf $x [mid [dict get $d even]] 0.8
+    drop3 nsk $x [mid [dict get $d odd]] 0.8
+    lappend srcf_columns $x
+}
+tie [dict get $d ring] ground
+
+# MKR, MSK's reference
+set xc 228.35
+set d [mos MKR nfet 6 0.25 2 $xc $y]
+drop1 VBK $xc [mid [dict get $d gate_top]]
+drop3 VBK $xc [mid [dict get $d even]]
+drop3 nkr $xc [mid [dict get $d odd]]
+tie [dict get $d ring] ground
+
+# MSKSW, MSK's power-down switch
+set xc 237.79
+set d [mos MSKSW nfet 5 0.15 24 $xc $y]
+drop1 PDB $xc [mid [dict get $d gate_top]]
+drop3 nsk [expr {$xc - 3}] [mid [dict get $d even]] 0.8
+drop3 nsk [expr {$xc + 3}] [mid [dict get $d even]] 0.8
+drop3 ground $xc [mid [dict get $d odd]] 0.8
+tie [dict get $d ring] ground
+
+# single fingers: gate up, even strip up, odd strip down
+proc single {name w x gate even odd} {
+    global y
+    set d [mos $name nfet $w 0.15 1 $x $y]
+    drop1 $gate $x [mid [dict get $d gate_top]]
+    drop3 $even $x [mid [dict get $d even]]
+    drop3 $odd $x [mid [dict get $d odd]]
+    tie [dict get $d ring] ground
+}
+single MKRSW 3 246.12 PDB VSS nkr
+single MBR 5 248.74 VBF VBF nfr
+single RFSW 4 251.36 PDB nfs ground
+
+# HS holds srcf in power-down; its narrow finger leaves on stubs
+set xc 254.5
+set d [mos HS nfet 0.42 0.15 1 $xc $y]
+drop1 PD $xc [mid [dict get $d gate_top]]
+lassign [dict get $d even] x1 y1 x2 y2
+drop3 srcf [expr {$xc - 0.24}] [expr {$y2 - 0.24}]
+lassign [dict get $d odd] x1 y1 x2 y2
+drop3 KSRCF [expr {$xc + 0.24}] [expr {$y1 + 0.24}]
+tie [dict get $d ring] ground
+
+# resistors with their bottom heads just above the lower channel
+lassign [res RB 0p69 9.35 259.0 16.175] bottom top
+drop1 VBF 259.0 $top
+via1 259.0 $bottom
+drop3 gate 259.0 $bottom
+
+lassign [res RKF 0p35 9 262.5 16.0] bottom top
+drop1 VBK 262.5 $top
+via1 262.5 $bottom
+drop3 gsk 262.5 $bottom
+
+lassign [res RF 0p69 4.17 266.0 13.585] bottom top
+drop1 nfs 266.0 $top
+via1 266.0 $bottom
+drop3 nfr 266.0 $bottom
+
+# COUT, 11 columns of 7 units and one of 6, above the devices
+set cout_y 35.6
+mim cout 30 30 11 7 0 [expr {$cout_y - 0.8}]
+mim cout_end 30 30 1 6 363.66 [expr {$cout_y - 0.8}]
+
+# join the columns' bottom plates on metal3
+for {set i 0} {$i < 11} {incr i} {
+    set x [expr {0.2 + $i * 33.06}]
+    set rows [expr {$i < 10 ? 7 : 6}]
+    rect metal3 [expr {$x + 31.6}] [expr {$cout_y - 0.2}] [expr {$x + 32.9}] [expr {$cout_y + ($rows - 1) * 31.6 + 30.2}]
+}
+
+# join the top plates on a metal4 bar below the array
+for {set i 0} {$i < 12} {incr i} {
+    set x [expr {0.2 + $i * 33.06 + 15}]
+    rect metal4 [expr {$x - 0.26}] [expr {$cout_y - 3.2}] [expr {$x + 0.26}] [expr {$cout_y - 0.7}]
+}
+rect metal4 14.94 [expr {$cout_y - 3.2}] [expr {$x + 0.26}] [expr {$cout_y - 1.2}]
+
+# carry the follower's current on the bar as well as on the srcf track
+foreach x $srcf_columns {
+    via3 $x [dict get $track srcf]
+    rect metal4 [expr {$x - 0.26}] [dict get $track srcf] [expr {$x + 0.26}] [expr {$cout_y - 3.2}]
+}
+
+# RFOUT strip from the bottom plates to both edges
+set right 395.52
+rect metal3 [expr {$right - 5}] 0 $right [expr {$cout_y + 1}]
+
+# pins on the bottom edge, each with a riser to its track
+proc pin {name x width {track_name ""}} {
+    global track reach
+    if {$track_name eq ""} {
+        set track_name $name
+    }
+    set ty [dict get $track $track_name]
+    set half [expr {$width / 2.0}]
+    rect metal3 [expr {$x - $half}] 0 [expr {$x + $half}] 1.5
+    set riser [expr {min($half, 0.5)}]
+    rect metal3 [expr {$x - $riser}] 0 [expr {$x + $riser}] $ty
+    via2 $x $ty [expr {2 * $riser - 0.2}]
+    dict lappend reach $track_name $x
+    box [format %.3fum [expr {$x - $half}]] 0 [format %.3fum [expr {$x + $half}]] 1.5um
+    label $name c metal3
+    port make
+}
+
+# load is CC's bottom plate, straight below it
+rect metal3 13.0 0 18.0 [expr {$cc_y + 0.1}]
+box 13um 0 18um 1.5um
+label load c metal3
+port make
+
+pin VBF 272.0 1.0
+pin VBK 275.0 1.0
+pin KSRCF 278.0 1.0
+pin PD 281.0 1.0
+pin PDB 284.0 1.0
+pin VDD 289.5 5.0
+pin VSS 297.5 5.0
+via2 297.5 [dict get $track ground] 0.8
+dict lappend reach ground 297.5
+
+# RFOUT pin at the corner, along both edges
+box [format %.3fum [expr {$right - 5}]] 0 [format %.3fum $right] [format %.3fum $cout_y]
+label RFOUT c metal3
+port make
+
+# tracks over the span of their drops
+dict for {net xs} $reach {
+    set ty [dict get $track $net]
+    set half [expr {[dict exists $track_width $net] ? [dict get $track_width $net] / 2.0 : 0.2}]
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.45}] [expr {$ty - $half}] [expr {[tcl::mathfunc::max {*}$xs] + 0.45}] [expr {$ty + $half}]
+}
+
+# internal nets for the headroom bench
+foreach net {gate srcf dmb nsk gsk} {
+    set x [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 0.43}]
+    box [format %.3fum $x] [format %.3fum [dict get $track $net]] [format %.3fum $x] [format %.3fum [dict get $track $net]]
+    label $net c metal2
+}
+
+writeall force
+quit -noprompt
