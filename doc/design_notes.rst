@@ -80,7 +80,7 @@ nothing to take it, load went to VDD.
 Fix: MCG's gate is held near its on-level in power-down from the keep-alive divider (KGATE), and
 MCAS is turned off in power-down so that nothing flows through the held gate's stage. The bias
 block holds VBG back until VBT is up, M3's gate (with its 9.8 pF) is held from the divider, and the
-VBF line carries 100 uA so that the follower's gate settles against a lower impedance. Wake-up now
+VBF line carries 100 uA so that the follower's gate settles against a lower impedance.
 In power-down M2 is now opened at its source instead of pulling y to VDD, so y rests near its
 on-level. Wake-up reads 83.3 to 90.0 ns at tt_1v80_27, ss_1v62_85 and ff_1v98_m40, but 113.3 ns at
 ss_1v62_m40 and 170 ns at ff_1v98_85; the row stays in signoff/pending with its attempts. At
@@ -122,3 +122,68 @@ The headroom bench's first run found 40 of its 41 step markers. ngspice writes i
 and the markers on stdout, and one note landed in the middle of a marker line.
 
 Fix: the bench runs ngspice with ``-o``, which writes both streams to the log in order.
+
+Noise figure against a 290 K source
+-----------------------------------
+
+The noise bench of the first cut gave its 50 ohm source ``temp=16.85``, which ngspice reads 27 K
+high in noise, so the reference was a 317 K source. Against a true 290 K source (noiseless source
+and load resistors, with 4kTR|H|^2 of the source added in meas/noise.tcl) the first cut read
+9.18 dB at tt_1v80_27, over the 9 dB limit.
+
+Cause: the boost current that MPX pushed into y, and MS sinking it, cost about 1.5 of F, and MCG at
+a moderate gm/Id was the largest single part (2.04).
+
+Fix: MPX is gone and MS sinks exactly M1's current (100/25 at L 1, mirrored 25:8 from MSR). M3
+(36/9) carries the same 0.15 mA, CY (7x7 um) is back at y, a 25x25 um MIM (CPL) filters MPL's gate
+line, and MCG is 220/44 at L 0.15 at the same 1.5 mA. ``signoff sim signoff/kunara.toml noise`` on
+the schematic reads 7.64 dB at tt_1v80_27, 8.06 at ss_1v62_85, 8.48 at ff_1v98_85, 6.60 at
+ss_1v62_m40, 6.81 at ff_1v98_m40 and 8.67 at the crossing ff_1v62_85. The largest parts of F at tt
+are now MCG 1.52, MPL 1.05 and MT 0.99.
+
+Technique ratio without the boost current
+-----------------------------------------
+
+With MPX removed, the whole amplifier's f_high with the RG-CN network over f_high with RG shorted
+and CN open (``signoff sim signoff/kunara_schematic.toml technique``) reads 1.152 at tt_1v80_27,
+1.165 at ss_1v62_m40 and 1.152 at ff_1v98_m40, but 1.131 at ss_1v62_85 and 1.109 at ff_1v98_85,
+under the 1.15 of the project row.
+
+Cause: M3 at 0.15 mA has a gm3 of about 2.6 mS, and the network's negative conductance at y is
+bounded by gm3 (see "Q-enhancement on M3 too weak"). Hot, M2 sits nearest its Vdsat and the loop's
+gain fades. About a third of the rise comes from CN alone loading y (1.05 with RG shorted and CN
+kept).
+
+Attempts, each run at tt_1v80_27, ss_1v62_85 and ff_1v98_85 in a scratch netlist: M3 72/18 (a
+higher gm/Id) read 1.137, 1.114 and 1.093; M3 18/9 read 1.148, 1.127 and 1.113; RG twice as long
+1.141, 1.117 and 1.096; RG half as long 1.142, 1.130 and 1.107; CN 8x8 um 1.153, 1.126 and 1.106;
+CX 25x25 um 1.148, 1.126 and 1.104. None beat the sizes in use, and the boost current that reached
+1.22 at tt costs the nf row (above). The row stays in signoff/pending with its best figures.
+
+The aiq bench on the amplifier's own operating point (lines from the bias block) reads a series
+resistance ratio of 1.110 at tt_1v80_27 and 0.98 to 1.33 over the corners, so at 600 MHz the network
+now raises the inductor's series resistance while it lifts f_high. q_enhancement stays in
+signoff/pending.
+
+Wake-up races, for the next attempt
+-----------------------------------
+
+The burst bench now starts in power-down with IREF at 0, so its operating point at t = 0 is the
+state after an infinite sleep, and it enables after that, after a 40 ns sleep and after a 1 us
+sleep. At tt_1v80_27 wake_ns is 60 ns, but held_levels reads 524 mV: x and y sit 524 and 490 mV
+above their on-levels after the infinite sleep, and load, the follower's gate and VBF about 300 mV
+high after the 40 ns sleep, because the lines have not reached their sleep levels by then. These are
+the races to remove in the next attempt:
+
+- A line driven to a rail while its neighbours come up pins the node between them: VBS grounded in
+  power-down let MPX (now removed) lift y to VDD; any line that pushes current into y must return
+  after MS's line.
+- CIN's recharge flows through MCG into load. An error of dV at src or at MCG's gate settling with
+  tau moves load by about dV CIN 900 ohm / tau, so 0.2 V with 25 ns gives 0.72 V against load's
+  0.15 V window. src and MCG's gate must start within about 15 mV of their on-levels, held from a
+  replica of MCG's source, or load must be clamped to its replica level while src settles.
+- MCG's gate settles through RGF and CGATE (about 70 ns), and MT's gate and the follower's gate
+  (RB with CC) are slow at ss_1v62_m40, so each needs a fast path for the first tens of
+  nanoseconds.
+- x and y have no holder in power-down, so they drift to where leakage puts them; a hold from a
+  replica of their on-levels, or a switch that keeps M1 and MS's cascode biased, is needed.
