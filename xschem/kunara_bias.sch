@@ -510,7 +510,7 @@ C {lab_pin.sym} 3660 1600 0 1 {name=l107 lab=VDD}
 T {VBK cascode} 3700 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MPQ
 L=1
-W=6.63
+W=6.64
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -526,10 +526,10 @@ C {lab_pin.sym} 20 1830 0 1 {name=l108 lab=VBQ}
 C {lab_pin.sym} -20 1800 0 0 {name=l109 lab=pgm}
 C {lab_pin.sym} 20 1770 0 1 {name=l110 lab=VDD}
 C {lab_pin.sym} 20 1800 0 1 {name=l111 lab=VDD}
-T {VBQ source, 25 uA, uncascoded for 1.1 V} 60 1760 0 0 0.2 0.2 {}
+T {VBQ source, 25 uA, uncascoded for 1.1 V, 2 fingers of 3.32 um on the layout grid} 60 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1800 0 0 {name=MPF
 L=1
-W=26.52
+W=26.56
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -545,7 +545,7 @@ C {lab_pin.sym} 540 1830 0 1 {name=l112 lab=VBF}
 C {lab_pin.sym} 500 1800 0 0 {name=l113 lab=pgm}
 C {lab_pin.sym} 540 1770 0 1 {name=l114 lab=VDD}
 C {lab_pin.sym} 540 1800 0 1 {name=l115 lab=VDD}
-T {VBF source, 100 uA, uncascoded for 1.3 V; the follower gate's DC settles through RB against this line's impedance} 580 1760 0 0 0.2 0.2 {}
+T {VBF source, 100 uA, uncascoded for 1.3 V; the follower gate's DC settles through RB against this line's impedance. 8 fingers of 3.32 um, on the layout grid} 580 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1800 0 0 {name=MPW0
 L=0.5
 W=10
@@ -567,7 +567,7 @@ C {lab_pin.sym} 1060 1800 0 1 {name=l119 lab=VDD}
 T {low-overdrive reference, 5 uA} 1100 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 1800 0 0 {name=MPWG
 L=0.5
-W=52
+W=52.03
 nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -583,7 +583,7 @@ C {lab_pin.sym} 1580 1830 0 1 {name=l120 lab=xg}
 C {lab_pin.sym} 1540 1800 0 0 {name=l121 lab=pw}
 C {lab_pin.sym} 1580 1770 0 1 {name=l122 lab=VDD}
 C {lab_pin.sym} 1580 1800 0 1 {name=l123 lab=VDD}
-T {VBG source, 25 uA, Vdsat below 0.1 V} 1620 1760 0 0 0.2 0.2 {}
+T {VBG source, 25 uA, Vdsat below 0.1 V, 11 fingers of 4.73 um on the layout grid} 1620 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 1800 0 0 {name=MSG
 L=0.15
 W=4
@@ -820,7 +820,7 @@ C {lab_pin.sym} 2100 2600 0 1 {name=l175 lab=VSS}
 T {boost switch} 2140 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 2600 0 0 {name=MBQ
 L=1
-W=14.5
+W=14.49
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -836,7 +836,7 @@ C {lab_pin.sym} 2620 2630 0 1 {name=l176 lab=xbq}
 C {lab_pin.sym} 2580 2600 0 0 {name=l177 lab=pgm}
 C {lab_pin.sym} 2620 2570 0 1 {name=l178 lab=VDD}
 C {lab_pin.sym} 2620 2600 0 1 {name=l179 lab=VDD}
-T {boost leg, 50 uA} 2660 2560 0 0 0.2 0.2 {}
+T {boost leg, 50 uA, 3 fingers of 4.83 um on the layout grid} 2660 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3120 2600 0 0 {name=MSQ
 L=0.15
 W=4
@@ -858,7 +858,7 @@ C {lab_pin.sym} 3140 2600 0 1 {name=l183 lab=VDD}
 T {boost switch} 3180 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3640 2600 0 0 {name=MBF
 L=1
-W=14.5
+W=14.49
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -874,7 +874,7 @@ C {lab_pin.sym} 3660 2630 0 1 {name=l184 lab=xbf}
 C {lab_pin.sym} 3620 2600 0 0 {name=l185 lab=pgm}
 C {lab_pin.sym} 3660 2570 0 1 {name=l186 lab=VDD}
 C {lab_pin.sym} 3660 2600 0 1 {name=l187 lab=VDD}
-T {boost leg, 50 uA} 3700 2560 0 0 0.2 0.2 {}
+T {boost leg, 50 uA, 3 fingers of 4.83 um on the layout grid} 3700 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MSF
 L=0.15
 W=4
@@ -896,7 +896,7 @@ C {lab_pin.sym} 20 2800 0 1 {name=l191 lab=VDD}
 T {boost switch} 60 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 2800 0 0 {name=MBS
 L=1
-W=14.5
+W=14.49
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -912,7 +912,7 @@ C {lab_pin.sym} 540 2830 0 1 {name=l192 lab=xbs}
 C {lab_pin.sym} 500 2800 0 0 {name=l193 lab=pgm}
 C {lab_pin.sym} 540 2770 0 1 {name=l194 lab=VDD}
 C {lab_pin.sym} 540 2800 0 1 {name=l195 lab=VDD}
-T {boost leg, 50 uA} 580 2760 0 0 0.2 0.2 {}
+T {boost leg, 50 uA, 3 fingers of 4.83 um on the layout grid} 580 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 2800 0 0 {name=MSS
 L=0.15
 W=4
