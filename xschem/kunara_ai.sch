@@ -311,10 +311,55 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 840 0 0 {name=CX model=cap_mim_m3_1 W=19 
 C {lab_pin.sym} 1360 810 0 1 {name=l67 lab=x}
 C {lab_pin.sym} 1360 870 0 1 {name=l68 lab=VSS}
 T {0.72 pF, puts the x corner near gm3 at 600 MHz} 1420 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 840 0 0 {name=CQ model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1780 810 0 1 {name=l69 lab=VBQ}
-C {lab_pin.sym} 1780 870 0 1 {name=l70 lab=VSS}
-T {9.8 pF AC ground for RG, recharged by about 120 uA in 80 ns} 1840 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 840 0 0 {name=CQ1 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1780 810 0 1 {name=l300 lab=VBQ}
+C {lab_pin.sym} 1780 870 0 1 {name=l301 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 840 0 0 {name=CQ2 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1840 810 0 1 {name=l302 lab=VBQ}
+C {lab_pin.sym} 1840 870 0 1 {name=l303 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 840 0 0 {name=CQ3 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 810 0 1 {name=l304 lab=VBQ}
+C {lab_pin.sym} 1900 870 0 1 {name=l305 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 840 0 0 {name=CQ4 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1960 810 0 1 {name=l306 lab=VBQ}
+C {lab_pin.sym} 1960 870 0 1 {name=l307 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 840 0 0 {name=CQ5 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2020 810 0 1 {name=l308 lab=VBQ}
+C {lab_pin.sym} 2020 870 0 1 {name=l309 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 840 0 0 {name=CQ6 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2080 810 0 1 {name=l310 lab=VBQ}
+C {lab_pin.sym} 2080 870 0 1 {name=l311 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 840 0 0 {name=CQ7 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2140 810 0 1 {name=l312 lab=VBQ}
+C {lab_pin.sym} 2140 870 0 1 {name=l313 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 840 0 0 {name=CQ8 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 810 0 1 {name=l314 lab=VBQ}
+C {lab_pin.sym} 2200 870 0 1 {name=l315 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 840 0 0 {name=CQ9 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2260 810 0 1 {name=l316 lab=VBQ}
+C {lab_pin.sym} 2260 870 0 1 {name=l317 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 840 0 0 {name=CQ10 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2320 810 0 1 {name=l318 lab=VBQ}
+C {lab_pin.sym} 2320 870 0 1 {name=l319 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 840 0 0 {name=CQ11 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2380 810 0 1 {name=l320 lab=VBQ}
+C {lab_pin.sym} 2380 870 0 1 {name=l321 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 840 0 0 {name=CQ12 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2440 810 0 1 {name=l322 lab=VBQ}
+C {lab_pin.sym} 2440 870 0 1 {name=l323 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 840 0 0 {name=CQ13 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2500 810 0 1 {name=l324 lab=VBQ}
+C {lab_pin.sym} 2500 870 0 1 {name=l325 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 840 0 0 {name=CQ14 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2560 810 0 1 {name=l326 lab=VBQ}
+C {lab_pin.sym} 2560 870 0 1 {name=l327 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 840 0 0 {name=CQ15 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2620 810 0 1 {name=l328 lab=VBQ}
+C {lab_pin.sym} 2620 870 0 1 {name=l329 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 840 0 0 {name=CQ16 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2680 810 0 1 {name=l330 lab=VBQ}
+C {lab_pin.sym} 2680 870 0 1 {name=l331 lab=VSS}
+T {9.8 pF AC ground for RG, recharged by about 120 uA in 80 ns; 16 units of 17.5 x 17.5 um, the area of one 70 x 70 um plate, because the MIM generator stops at 30 um} 1780 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=M2SW
 W=150
 L=0.25
@@ -431,7 +476,7 @@ C {lab_pin.sym} 1360 1390 0 0 {name=l208 lab=gms}
 C {lab_pin.sym} 1340 1360 0 0 {name=l209 lab=VSS}
 T {2 kohm with MS's 5 pF gate: the VBS line's noise would reach y 18 times over} 1400 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1100 0 0 {name=CY model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1360 1070 0 1 {name=l90 lab=y}
+C {lab_pin.sym} 1360 1070 0 1 {name=l94 lab=y}
 C {lab_pin.sym} 1360 1130 0 1 {name=l91 lab=VSS}
 T {about 0.1 pF at y sets L for at most 1 dB of peaking} 1420 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1360 0 0 {name=CPL model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
