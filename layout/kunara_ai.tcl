@@ -1,0 +1,371 @@
+# Kunara active-inductor load layout
+
+source fingers.tcl
+file delete -force kunara_ai.mag
+load kunara_ai
+units microns
+
+# channel tracks, bottom to top, with their widths
+set track [dict create]
+set level 17.0
+set previous 0
+foreach {net width} {
+    load 1.0 leg2 0.5 leg1 0.5 leg0 0.5 ind 0.5 s2 0.5 nqs 0.5 KLOAD 0.5 TRIM2 0.5 TRIM1 0.5
+    TRIM0 0.5 PD 0.5 PDB 0.5 VBPL 0.5 VBS 0.5 gms 0.5 VBQ 0.5 g3 0.5 x 0.5 y 0.5 gpl 0.5
+    VDD 1.6 VSS 1.6
+} {
+    set level [expr {$level + ($previous + $width) / 2.0 + 0.6}]
+    dict set track $net [list $level $width]
+    set previous $width
+}
+set reach [dict create]
+set wires {}
+
+proc level {net} {
+    global track
+    lindex [dict get $track $net] 0
+}
+
+proc mid {rect} {
+    lassign $rect x1 y1 x2 y2
+    expr {($y1 + $y2) / 2.0}
+}
+
+proc ongrid {value} {
+    expr {round($value * 100) / 100.0}
+}
+
+# keep a wire's outline, pads included, for the clash check
+proc keep {layer net x1 y1 x2 y2} {
+    global wires
+    lappend wires [list $layer $net $x1 $y1 $x2 $y2]
+}
+
+# paint a wire and keep it
+proc wire {layer net x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    keep $layer $net $x1 $y1 $x2 $y2
+}
+
+# via stacks centred on (x, y)
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect metal2 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2 {x y {top 0.5}} {
+    rect metal2 [expr {$x - 0.24}] [expr {$y - 0.24}] [expr {$x + 0.24}] [expr {$y + 0.24}]
+    rect metal3 [expr {$x - $top / 2.0}] [expr {$y - 0.25}] [expr {$x + $top / 2.0}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
+    rect metal4 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# metal3 from a metal2 bar (or a metal3 plate) at (x, y) to the net's track
+proc drop3 {net x y {width 0.5} {bar 1}} {
+    global reach
+    set to [level $net]
+    if {$bar} {
+        via2 $x $y $width
+    }
+    via2 $x $to $width
+    wire metal3 $net [expr {$x - $width / 2.0}] [expr {min($y, $to) - 0.25}] [expr {$x + $width / 2.0}] [expr {max($y, $to) + 0.25}]
+    dict lappend reach $net $x
+}
+
+# metal1 from a gate bar at (x, y) to the net's track
+proc drop1 {net x y} {
+    global reach
+    set to [level $net]
+    rect metal1 [expr {$x - 0.15}] [expr {min($y, $to)}] [expr {$x + 0.15}] [expr {max($y, $to)}]
+    via1 $x $to
+    keep metal1 $net [expr {$x - 0.22}] [expr {min($y, $to) - 0.22}] [expr {$x + 0.22}] [expr {max($y, $to) + 0.22}]
+    dict lappend reach $net $x
+}
+
+# metal4 from a top plate at (x, y) down to the net's track
+proc drop4 {net x y} {
+    global reach
+    set to [level $net]
+    wire metal4 $net [expr {$x - 0.26}] [expr {$to - 0.26}] [expr {$x + 0.26}] $y
+    via3 $x $to
+    via2 $x $to 0.52
+    keep metal3 $net [expr {$x - 0.26}] [expr {$to - 0.26}] [expr {$x + 0.26}] [expr {$to + 0.26}]
+    dict lappend reach $net $x
+}
+
+# tie a guard ring's top side at x to the net's track
+proc tie {top x net} {
+    global reach
+    set to [level $net]
+    rect viali [expr {$x - 0.085}] [expr {$top - 0.085}] [expr {$x + 0.085}] [expr {$top + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$top - 0.145}] [expr {$x + 0.145}] $to
+    via1 $x $to
+    keep metal1 $net [expr {$x - 0.22}] [expr {$top - 0.145}] [expr {$x + 0.22}] [expr {$to + 0.22}]
+    dict lappend reach $net $x
+}
+
+# place a device at the cursor and drop its gate, strips and ring to their tracks
+proc device {name type w l nf gate even odd body} {
+    global cursor row last
+
+    # rings of unequal height don't share their contacts
+    if {$last ne "" && $last != $w} {
+        set cursor [expr {$cursor + 0.8}]
+    }
+    set last $w
+    set pitch [expr {max($l + 0.29, 0.48)}]
+    set span [expr {$nf * $pitch}]
+    set x [expr {$cursor + $span / 2.0 + 0.57}]
+    set d [mos $name $type $w $l $nf $x $row]
+    set cursor [expr {$cursor + $span + 1.14}]
+
+    drop1 $gate $x [mid [dict get $d gate_top]]
+    tie [lindex [dict get $d ring] 3] [expr {$x + 0.6}] $body
+
+    # alternate the strips' drops along the bars
+    set count [expr {min(8, int(($span - 0.5) / 0.8) + 1)}]
+    if {$count < 2} {
+        drop3 $even [expr {$x - 0.35}] [mid [dict get $d even]] 0.36
+        drop3 $odd [expr {$x + 0.35}] [mid [dict get $d odd]] 0.36
+        return $x
+    }
+    set step [expr {($span - 0.5) / ($count - 1)}]
+    for {set i 0} {$i < $count} {incr i} {
+        set at [ongrid [expr {$x - $span / 2.0 + 0.25 + $i * $step}]]
+        if {$i % 2} {
+            drop3 $odd $at [mid [dict get $d odd]]
+        } else {
+            drop3 $even $at [mid [dict get $d even]]
+        }
+    }
+    return $x
+}
+
+# a minimum device: its lower stub turns right past the ring
+proc narrow {name type gate even odd body} {
+    global cursor row last
+    set last ""
+    set x [expr {$cursor + 0.81}]
+    set d [mos $name $type 0.42 0.15 1 $x $row]
+    drop1 $gate $x [mid [dict get $d gate_top]]
+    tie [lindex [dict get $d ring] 3] [expr {$x + 0.6}] $body
+    lassign [dict get $d even] x1 y1 x2 y2
+    drop3 $even [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.25}] 0.36
+    lassign [dict get $d odd] x1 y1 x2 y2
+    set jog [expr {$x + 1.7}]
+    rect metal2 $x1 $y1 [expr {$jog + 0.24}] [expr {$y1 + 0.48}]
+    drop3 $odd $jog [expr {$y1 + 0.24}]
+    set cursor [expr {$jog + 0.6}]
+}
+
+# resistor at the cursor; the bottom head turns right on metal2
+proc resistor {name size l bottom top} {
+    global cursor row
+    set half [dict get {0p35 0.74 0p69 0.91 1p41 1.27 2p85 1.99} $size]
+    set x [expr {$cursor + $half}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_$size $name l $l
+    select cell $name
+    lassign [box values] llx lly urx ury
+    move [expr {$x - ($llx + $urx) / 2.0}]um [expr {$row - ($lly + $ury) / 2.0}]um
+    select clear
+    set head [expr {$l / 2.0 + 1.0}]
+    via1 $x [expr {$row + $head}]
+    drop3 $top $x [expr {$row + $head}]
+    set low [expr {$row - $head}]
+    via1 $x $low
+    set jog [expr {$x + $half + 0.9}]
+    rect metal2 $x [expr {$low - 0.24}] $jog [expr {$low + 0.24}]
+    drop3 $bottom $jog $low
+    set cursor [expr {$jog + 0.8}]
+}
+
+# MIM array with its lower-left corner at (x, y); returns the centres of its bottom row
+proc mim {name w nx ny x y} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w nx $nx ny $ny
+    select cell $name
+    lassign [box values] llx lly urx ury
+    move [expr {$x - $llx}]um [expr {$y - $lly}]um
+    select clear
+    set centres {}
+    for {set i 0} {$i < $nx} {incr i} {
+        lappend centres [expr {$x + $w / 2.0 + 0.93 + $i * ($w + 3.06)}]
+    }
+    return $centres
+}
+
+# nearest x to a start where a metal3 stretch of width 0.52 stays clear of other nets
+proc seek {net x y1 y2 limit} {
+    global wires
+    for {set k 0} {$k <= 10 * $limit} {incr k} {
+        foreach sign {1 -1} {
+            set at [expr {$x + $sign * $k * 0.1}]
+            set clear 1
+            foreach wire $wires {
+                lassign $wire layer other x1 b1 x2 b2
+                if {$layer eq "metal3" && $other ne $net && $x1 - $at < 0.56 && $at - $x2 < 0.56 && $b1 - $y2 < 0.3 && $y1 - $b2 < 0.3} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} {
+                return $at
+            }
+        }
+    }
+    error "no clear column for $net near $x"
+}
+
+# single MIM unit: top plate down on metal4, bottom plate on metal3, each where the channel is clear
+proc capacitor {name w x y top bottom} {
+    set centre [lindex [mim $name $w 1 1 $x $y] 0]
+    set to [level $top]
+    set limit [expr {$w / 2.0 - 0.6}]
+    drop4 $top [seek $top [expr {$centre - 0.73}] [expr {$to - 0.3}] [expr {$to + 0.3}] $limit] [expr {$y + 1.0}]
+    set to [level $bottom]
+    drop3 $bottom [seek $bottom [expr {$centre + $w / 2.0 - 0.2}] $to $y $limit] [expr {$y + 0.25}] 0.5 0
+}
+
+set row 7.6
+set last ""
+
+# PMOS row: MPL halves around MPLR, then trim legs, switches and M2
+set cursor 47.0
+set pmos_start $cursor
+device DPL1 pfet 1.75 0.5 2 VDD VDD VDD VDD
+device MPLA pfet 1.75 0.5 38 gpl VDD load VDD
+device MPLR pfet 1.75 0.5 5 VBPL VDD VBPL VDD
+device MPLB pfet 1.75 0.5 38 gpl VDD load VDD
+device DPL2 pfet 1.75 0.5 2 VDD VDD VDD VDD
+device MPT2 pfet 1.75 0.5 4 gpl VDD leg2 VDD
+device MPT1 pfet 1.75 0.5 2 gpl VDD leg1 VDD
+device MPT0 pfet 1.75 0.5 1 gpl VDD leg0 VDD
+device MPQ pfet 1.75 0.5 6 gpl VDD VBQ VDD
+device DPL3 pfet 1.75 0.5 2 VDD VDD VDD VDD
+device MST2 pfet 4 0.15 2 TRIM2 leg2 load VDD
+device MST1 pfet 4 0.15 1 TRIM1 leg1 load VDD
+device MST0 pfet 2 0.15 1 TRIM0 leg0 load VDD
+narrow MKP pfet PDB KLOAD load VDD
+device M2SW pfet 5 0.25 30 PD VDD s2 VDD
+device M2 pfet 5 0.25 16 y s2 ind VDD
+rect nwell [expr {$pmos_start - 0.4}] [expr {$row - 3.75}] [expr {$cursor + 0.4}] [expr {$row + 3.75}]
+
+# resistors
+set cursor [expr {$cursor + 2.5}]
+resistor RL 2p85 4 ind load
+resistor RPLF 0p35 9 gpl VBPL
+resistor RG 1p41 5.25 g3 VBQ
+resistor RMSF 0p35 1.8 gms VBS
+
+# NMOS row: holds, the VBQ diode, M1 in its own well, M3, then MS around MSR
+set cursor [expr {$cursor + 1.0}]
+narrow MKN nfet PD KLOAD load VSS
+device MQSW nfet 2 0.15 1 PDB VSS nqs VSS
+device MQ nfet 3.5 0.5 1 VBQ nqs VBQ VSS
+
+# M1 sits in deep n-well, its p-well body on y
+set cursor [expr {$cursor + 3.5}]
+set m1 [device M1 nfet 4 0.15 3 ind y VDD y]
+box [format %.3fum [expr {$m1 - 2.89}]] [format %.3fum [expr {$row - 4.385}]] [format %.3fum [expr {$m1 + 2.89}]] [format %.3fum [expr {$row + 4.385}]]
+
+# the kit's procedure reads the box in internal units
+units internal
+sky130::deep_nwell_draw
+units microns
+tie [expr {$row + 4.415}] [expr {$m1 - 2.0}] VDD
+set cursor [expr {$cursor + 3.5}]
+
+device M3 nfet 4 0.15 9 g3 y x VSS
+set cursor [expr {$cursor + 1.0}]
+device DMS1 nfet 4 1 2 VSS VSS VSS VSS
+device MSA nfet 4 1 6 gms VSS x VSS
+device MSRA nfet 4 1 4 VBS VSS VBS VSS
+device MSB nfet 4 1 13 gms VSS x VSS
+device MSRB nfet 4 1 4 VBS VSS VBS VSS
+device MSC nfet 4 1 6 gms VSS x VSS
+device DMS2 nfet 4 1 2 VSS VSS VSS VSS
+set width [expr {$cursor + 1.0}]
+
+# MIM row above the channel
+set base [expr {[level VSS] + 3.0}]
+
+# CQ: 16 units; columns joined on metal3, top plates on a metal4 bar below
+set w 17.5
+set centres [mim CQ $w 8 2 1.0 $base]
+foreach centre $centres {
+    rect metal4 [expr {$centre - 0.99}] [expr {$base - 1.5}] [expr {$centre - 0.47}] $base
+}
+foreach left [lrange $centres 0 end-1] {
+    rect metal3 [expr {$left + $w / 2.0 + 0.9}] [expr {$base + 0.6}] [expr {$left + $w / 2.0 + 2.16}] [expr {$base + 2 * $w + 2.6}]
+}
+rect metal4 [expr {[lindex $centres 0] - 0.99}] [expr {$base - 1.5}] [expr {[lindex $centres end] - 0.47}] [expr {$base - 0.9}]
+drop4 VBQ 43.5 [expr {$base - 0.9}]
+drop3 VSS 42.0 [expr {$base + 0.85}] 0.5 0
+
+capacitor CPL 25 166.5 $base gpl VDD
+capacitor CX 19 195.5 $base x VSS
+capacitor CY 7 218.5 $base y VSS
+capacitor CN 6.5 229.5 $base g3 y
+
+# pins on the bottom edge, each with a riser to its track
+proc pin {name x width} {
+    global reach
+    set to [level $name]
+    set half [expr {$width / 2.0}]
+    set riser [expr {min($half, 0.5)}]
+    if {$width > 2} {
+        set riser $half
+    }
+    rect metal3 [expr {$x - $half}] 0 [expr {$x + $half}] 1.5
+    wire metal3 $name [expr {$x - $riser}] 0 [expr {$x + $riser}] [expr {$to + 0.25}]
+    rect metal2 [expr {$x - $riser - 0.1}] [expr {$to - 0.3}] [expr {$x + $riser + 0.1}] [expr {$to + 0.3}]
+    rect via2 [expr {$x - $riser + 0.1}] [expr {$to - 0.14}] [expr {$x + $riser - 0.1}] [expr {$to + 0.14}]
+    dict lappend reach $name [expr {$x - $riser}] [expr {$x + $riser}]
+    box [format %.3fum [expr {$x - $half}]] 0 [format %.3fum [expr {$x + $half}]] 1.5um
+    label $name c metal3
+    port make
+}
+pin VSS 3.5 5.0
+pin VDD 10.0 5.0
+set x 14.5
+foreach name {PDB PD TRIM0 TRIM1 TRIM2 KLOAD VBS VBPL VBQ load} {
+    pin $name $x 1.0
+    set x [expr {$x + 2.5}]
+}
+
+# tracks over the span of their drops, internal nets labelled
+dict for {net xs} $reach {
+    lassign [dict get $track $net] y h
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+    rect metal2 $x1 [expr {$y - $h / 2.0}] $x2 [expr {$y + $h / 2.0}]
+    if {$net in {ind y x g3 gms s2 gpl leg0 leg1 leg2}} {
+        box [format %.3fum $x1] [format %.3fum [expr {$y - $h / 2.0}]] [format %.3fum [expr {$x1 + 1.0}]] [format %.3fum [expr {$y + $h / 2.0}]]
+        label $net c metal2
+    }
+}
+
+# report wires of different nets that come too close on one layer
+set clearance {metal1 0.14 metal3 0.3 metal4 0.3}
+set clashes 0
+for {set i 0} {$i < [llength $wires]} {incr i} {
+    lassign [lindex $wires $i] layer net ax1 ay1 ax2 ay2
+    set gap [dict get $clearance $layer]
+    foreach other [lrange $wires [expr {$i + 1}] end] {
+        lassign $other layer2 net2 bx1 by1 bx2 by2
+        if {$layer2 ne $layer || $net2 eq $net} continue
+        if {$bx1 - $ax2 < $gap && $ax1 - $bx2 < $gap && $by1 - $ay2 < $gap && $ay1 - $by2 < $gap} {
+            puts "clash: $layer $net [format %.2f $ax1]..[format %.2f $ax2] with $net2 [format %.2f $bx1]..[format %.2f $bx2]"
+            incr clashes
+        }
+    }
+}
+puts "kunara_ai: [llength $wires] wires, $clashes clashes, width [format %.2f $width] um"
+
+writeall force
+quit -noprompt
