@@ -10,7 +10,7 @@ set track [dict create]
 set level 17.0
 set previous 0
 foreach {net width} {
-    load 1.0 leg2 0.5 leg1 0.5 leg0 0.5 ind 0.5 s2 0.5 nqs 0.5 KLOAD 0.5 TRIM2 0.5 TRIM1 0.5
+    leg2 0.5 leg1 0.5 leg0 0.5 ind 0.5 s2 0.5 nqs 0.5 KLOAD 0.5 TRIM2 0.5 TRIM1 0.5
     TRIM0 0.5 PD 0.5 PDB 0.5 VBPL 0.5 VBS 0.5 gms 0.5 VBQ 0.5 g3 0.5 x 0.5 y 0.5 gpl 0.5
     VDD 1.6 VSS 1.6
 } {
@@ -18,6 +18,9 @@ foreach {net width} {
     dict set track $net [list $level $width]
     set previous $width
 }
+
+# load runs on a rail under the PMOS row, away from the channel
+dict set track load {2.0 0.6}
 set reach [dict create]
 set wires {}
 
@@ -145,7 +148,7 @@ proc device {name type w l nf gate even odd body} {
     return $x
 }
 
-# a minimum device: its lower stub turns right past the ring
+# a minimum device: its stubs leave upward and downward
 proc narrow {name type gate even odd body} {
     global cursor row last
     set last ""
@@ -156,13 +159,11 @@ proc narrow {name type gate even odd body} {
     lassign [dict get $d even] x1 y1 x2 y2
     drop3 $even [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.25}] 0.36
     lassign [dict get $d odd] x1 y1 x2 y2
-    set jog [expr {$x + 1.7}]
-    rect metal2 $x1 $y1 [expr {$jog + 0.24}] [expr {$y1 + 0.48}]
-    drop3 $odd $jog [expr {$y1 + 0.24}]
-    set cursor [expr {$jog + 0.6}]
+    drop3 $odd [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.25}] 0.36
+    set cursor [expr {$x + 0.81}]
 }
 
-# resistor at the cursor; the bottom head turns right on metal2
+# resistor at the cursor; a bottom head bound for the channel turns right on metal2
 proc resistor {name size l bottom top} {
     global cursor row
     set half [dict get {0p35 0.74 0p69 0.91 1p41 1.27 2p85 1.99} $size]
@@ -178,6 +179,11 @@ proc resistor {name size l bottom top} {
     drop3 $top $x [expr {$row + $head}]
     set low [expr {$row - $head}]
     via1 $x $low
+    if {[level $bottom] < $row} {
+        drop3 $bottom $x $low
+        set cursor [expr {$x + $half}]
+        return
+    }
     set jog [expr {$x + $half + 0.9}]
     rect metal2 $x [expr {$low - 0.24}] $jog [expr {$low + 0.24}]
     drop3 $bottom $jog $low
@@ -199,8 +205,9 @@ proc mim {name w nx ny x y} {
     return $centres
 }
 
-# nearest x to a start where a metal3 stretch of width 0.52 stays clear of other nets
-proc seek {net x y1 y2 limit} {
+# nearest x to a start where a metal3 stretch of width 0.52 stays clear of every wire,
+# since even a wire of its own net would leave a notch
+proc seek {x y1 y2 limit} {
     global wires
     for {set k 0} {$k <= 10 * $limit} {incr k} {
         foreach sign {1 -1} {
@@ -208,7 +215,7 @@ proc seek {net x y1 y2 limit} {
             set clear 1
             foreach wire $wires {
                 lassign $wire layer other x1 b1 x2 b2
-                if {$layer eq "metal3" && $other ne $net && $x1 - $at < 0.56 && $at - $x2 < 0.56 && $b1 - $y2 < 0.3 && $y1 - $b2 < 0.3} {
+                if {$layer eq "metal3" && $x1 - $at < 0.56 && $at - $x2 < 0.56 && $b1 - $y2 < 0.3 && $y1 - $b2 < 0.3} {
                     set clear 0
                     break
                 }
@@ -218,7 +225,7 @@ proc seek {net x y1 y2 limit} {
             }
         }
     }
-    error "no clear column for $net near $x"
+    error "no clear column near $x"
 }
 
 # single MIM unit: top plate down on metal4, bottom plate on metal3, each where the channel is clear
@@ -226,15 +233,15 @@ proc capacitor {name w x y top bottom} {
     set centre [lindex [mim $name $w 1 1 $x $y] 0]
     set to [level $top]
     set limit [expr {$w / 2.0 - 0.6}]
-    drop4 $top [seek $top [expr {$centre - 0.73}] [expr {$to - 0.3}] [expr {$to + 0.3}] $limit] [expr {$y + 1.0}]
+    drop4 $top [seek [expr {$centre - 0.73}] [expr {$to - 0.3}] [expr {$to + 0.3}] $limit] [expr {$y + 1.0}]
     set to [level $bottom]
-    drop3 $bottom [seek $bottom [expr {$centre + $w / 2.0 - 0.2}] $to $y $limit] [expr {$y + 0.25}] 0.5 0
+    drop3 $bottom [seek [expr {$centre + $w / 4.0}] $to $y [expr {$w / 4.0}]] [expr {$y + 0.25}] 0.5 0
 }
 
 set row 7.6
 set last ""
 
-# PMOS row: MPL halves around MPLR, then trim legs, switches and M2
+# PMOS row: MPL halves around MPLR, trim legs and their switches
 set cursor 47.0
 set pmos_start $cursor
 device DPL1 pfet 1.75 0.5 2 VDD VDD VDD VDD
@@ -250,21 +257,33 @@ device DPL3 pfet 1.75 0.5 2 VDD VDD VDD VDD
 device MST2 pfet 4 0.15 2 TRIM2 leg2 load VDD
 device MST1 pfet 4 0.15 1 TRIM1 leg1 load VDD
 device MST0 pfet 2 0.15 1 TRIM0 leg0 load VDD
+set cursor [expr {$cursor + 0.8}]
 narrow MKP pfet PDB KLOAD load VDD
+rect nwell [expr {$pmos_start - 0.4}] [expr {$row - 3.3}] [expr {$cursor + 0.4}] [expr {$row + 3.3}]
+
+# RL and MKN close the load rail
+set cursor [expr {$cursor + 2.5}]
+resistor RL 2p85 4 load ind
+set cursor [expr {$cursor + 1.5}]
+narrow MKN nfet PD KLOAD load VSS
+
+# M2 and its power-down switch
+set cursor [expr {$cursor + 2.5}]
+set last ""
+set pmos_start $cursor
 device M2SW pfet 5 0.25 30 PD VDD s2 VDD
 device M2 pfet 5 0.25 16 y s2 ind VDD
 rect nwell [expr {$pmos_start - 0.4}] [expr {$row - 3.75}] [expr {$cursor + 0.4}] [expr {$row + 3.75}]
 
-# resistors
+# filter and gate resistors
 set cursor [expr {$cursor + 2.5}]
-resistor RL 2p85 4 ind load
 resistor RPLF 0p35 9 gpl VBPL
 resistor RG 1p41 5.25 g3 VBQ
 resistor RMSF 0p35 1.8 gms VBS
 
-# NMOS row: holds, the VBQ diode, M1 in its own well, M3, then MS around MSR
+# VBQ diode and its switch
 set cursor [expr {$cursor + 1.0}]
-narrow MKN nfet PD KLOAD load VSS
+set last ""
 device MQSW nfet 2 0.15 1 PDB VSS nqs VSS
 device MQ nfet 3.5 0.5 1 VBQ nqs VBQ VSS
 
@@ -280,14 +299,19 @@ units microns
 tie [expr {$row + 4.415}] [expr {$m1 - 2.0}] VDD
 set cursor [expr {$cursor + 3.5}]
 
-device M3 nfet 4 0.15 9 g3 y x VSS
-set cursor [expr {$cursor + 1.0}]
+# MS (12 + 13 fingers) and MSR (4 + 4) around M3, dummies at the ends.
+# The 12-finger half stands off by a gap, so that both halves of MS weigh
+# out at M3's centre.
+set long 1.29
+set inner [expr {4.32 / 2.0 + 0.57 + 4 * $long + 1.14 + 0.57}]
+set offset [expr {round((13.0 / 12.0 * ($inner + 6.5 * $long) - ($inner + 6.0 * $long)) * 200) / 200.0}]
 device DMS1 nfet 4 1 2 VSS VSS VSS VSS
-device MSA nfet 4 1 6 gms VSS x VSS
+device MSA nfet 4 1 12 gms VSS x VSS
+set cursor [expr {$cursor + $offset}]
 device MSRA nfet 4 1 4 VBS VSS VBS VSS
-device MSB nfet 4 1 13 gms VSS x VSS
+set m3 [device M3 nfet 4 0.15 9 g3 y x VSS]
 device MSRB nfet 4 1 4 VBS VSS VBS VSS
-device MSC nfet 4 1 6 gms VSS x VSS
+device MSB nfet 4 1 13 gms VSS x VSS
 device DMS2 nfet 4 1 2 VSS VSS VSS VSS
 set width [expr {$cursor + 1.0}]
 
@@ -307,10 +331,14 @@ rect metal4 [expr {[lindex $centres 0] - 0.99}] [expr {$base - 1.5}] [expr {[lin
 drop4 VBQ 43.5 [expr {$base - 0.9}]
 drop3 VSS 42.0 [expr {$base + 0.85}] 0.5 0
 
+# CX over MS, CY and CN over M1 and M3, CPL beside CQ
+set x [expr {$width - 20.86}]
+capacitor CX 19 $x $base x VSS
+set x [expr {$x - 10.86}]
+capacitor CY 7 $x $base y VSS
+set x [expr {$x - 10.36}]
+capacitor CN 6.5 $x $base g3 y
 capacitor CPL 25 166.5 $base gpl VDD
-capacitor CX 19 195.5 $base x VSS
-capacitor CY 7 218.5 $base y VSS
-capacitor CN 6.5 229.5 $base g3 y
 
 # pins on the bottom edge, each with a riser to its track
 proc pin {name x width} {
@@ -333,10 +361,11 @@ proc pin {name x width} {
 pin VSS 3.5 5.0
 pin VDD 10.0 5.0
 set x 14.5
-foreach name {PDB PD TRIM0 TRIM1 TRIM2 KLOAD VBS VBPL VBQ load} {
+foreach name {PDB PD TRIM0 TRIM1 TRIM2 KLOAD VBS VBPL VBQ} {
     pin $name $x 1.0
     set x [expr {$x + 2.5}]
 }
+pin load 86.0 1.0
 
 # tracks over the span of their drops, internal nets labelled
 dict for {net xs} $reach {
