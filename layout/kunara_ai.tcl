@@ -5,7 +5,7 @@ file delete -force kunara_ai.mag
 load kunara_ai
 units microns
 
-# channel tracks, bottom to top, with their widths
+# stack the channel tracks, bottom to top
 set track [dict create]
 set level 17.0
 set previous 0
@@ -19,21 +19,24 @@ foreach {net width} {
     set previous $width
 }
 
-# load runs on a rail under the PMOS row, away from the channel
+# put load on a rail under the PMOS row, away from the channel's crossings
 dict set track load {2.0 0.6}
 set reach [dict create]
 set wires {}
 
+# look up a net's track
 proc level {net} {
     global track
     lindex [dict get $track $net] 0
 }
 
+# find the middle of a bar
 proc mid {rect} {
     lassign $rect x1 y1 x2 y2
     expr {($y1 + $y2) / 2.0}
 }
 
+# round to the manufacturing grid
 proc ongrid {value} {
     expr {round($value * 100) / 100.0}
 }
@@ -50,7 +53,7 @@ proc wire {layer net x1 y1 x2 y2} {
     keep $layer $net $x1 $y1 $x2 $y2
 }
 
-# via stacks centred on (x, y)
+# draw via stacks centred on (x, y)
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
     rect metal2 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
@@ -67,7 +70,7 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# metal3 from a metal2 bar (or a metal3 plate) at (x, y) to the net's track
+# drop metal3 from a metal2 bar (or a metal3 plate) at (x, y) to the net's track
 proc drop3 {net x y {width 0.5} {bar 1}} {
     global reach
     set to [level $net]
@@ -79,7 +82,7 @@ proc drop3 {net x y {width 0.5} {bar 1}} {
     dict lappend reach $net $x
 }
 
-# metal1 from a gate bar at (x, y) to the net's track
+# drop metal1 from a gate bar at (x, y) to the net's track
 proc drop1 {net x y} {
     global reach
     set to [level $net]
@@ -89,7 +92,7 @@ proc drop1 {net x y} {
     dict lappend reach $net $x
 }
 
-# metal4 from a top plate at (x, y) down to the net's track
+# drop metal4 from a top plate at (x, y) to the net's track
 proc drop4 {net x y} {
     global reach
     set to [level $net]
@@ -115,7 +118,7 @@ proc tie {top x net} {
 proc device {name type w l nf gate even odd body} {
     global cursor row last
 
-    # rings of unequal height don't share their contacts
+    # leave a gap between rings of unequal height, whose contacts would not line up
     if {$last ne "" && $last != $w} {
         set cursor [expr {$cursor + 0.8}]
     }
@@ -148,7 +151,7 @@ proc device {name type w l nf gate even odd body} {
     return $x
 }
 
-# a minimum device: its stubs leave upward and downward
+# place a minimum device, its stubs leaving upward and downward
 proc narrow {name type gate even odd body} {
     global cursor row last
     set last ""
@@ -163,7 +166,7 @@ proc narrow {name type gate even odd body} {
     set cursor [expr {$x + 0.81}]
 }
 
-# resistor at the cursor; a bottom head bound for the channel turns right on metal2
+# place a resistor at the cursor; a bottom head bound for the channel turns right on metal2
 proc resistor {name size l bottom top} {
     global cursor row
     set half [dict get {0p35 0.74 0p69 0.91 1p41 1.27 2p85 1.99} $size]
@@ -190,7 +193,7 @@ proc resistor {name size l bottom top} {
     set cursor [expr {$jog + 0.8}]
 }
 
-# MIM array with its lower-left corner at (x, y); returns the centres of its bottom row
+# place a MIM array with its lower-left corner at (x, y) and return its column centres
 proc mim {name w nx ny x y} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w nx $nx ny $ny
@@ -205,8 +208,8 @@ proc mim {name w nx ny x y} {
     return $centres
 }
 
-# nearest x to a start where a metal3 stretch of width 0.52 stays clear of every wire,
-# since even a wire of its own net would leave a notch
+# find the nearest x where a metal3 stretch stays clear of every wire, its own net's too,
+# because two close wires of one net leave a notch that DRC flags
 proc seek {x y1 y2 limit} {
     global wires
     for {set k 0} {$k <= 10 * $limit} {incr k} {
@@ -228,7 +231,7 @@ proc seek {x y1 y2 limit} {
     error "no clear column near $x"
 }
 
-# single MIM unit: top plate down on metal4, bottom plate on metal3, each where the channel is clear
+# place a single MIM unit and drop its plates where the channel is clear
 proc capacitor {name w x y top bottom} {
     set centre [lindex [mim $name $w 1 1 $x $y] 0]
     set to [level $top]
@@ -241,8 +244,8 @@ proc capacitor {name w x y top bottom} {
 set row 7.6
 set last ""
 
-# PMOS row: MPL halves around MPLR, trim legs and their switches
-set cursor 47.0
+# place MPL's halves around MPLR, then the trim legs and their switches
+set cursor 31.0
 set pmos_start $cursor
 device DPL1 pfet 1.75 0.5 2 VDD VDD VDD VDD
 device MPLA pfet 1.75 0.5 38 gpl VDD load VDD
@@ -261,13 +264,13 @@ set cursor [expr {$cursor + 0.8}]
 narrow MKP pfet PDB KLOAD load VDD
 rect nwell [expr {$pmos_start - 0.4}] [expr {$row - 3.3}] [expr {$cursor + 0.4}] [expr {$row + 3.3}]
 
-# RL and MKN close the load rail
+# close the load rail with RL and MKN
 set cursor [expr {$cursor + 2.5}]
 resistor RL 2p85 4 load ind
 set cursor [expr {$cursor + 1.5}]
 narrow MKN nfet PD KLOAD load VSS
 
-# M2 and its power-down switch
+# place M2 and its power-down switch
 set cursor [expr {$cursor + 2.5}]
 set last ""
 set pmos_start $cursor
@@ -275,33 +278,33 @@ device M2SW pfet 5 0.25 30 PD VDD s2 VDD
 device M2 pfet 5 0.25 16 y s2 ind VDD
 rect nwell [expr {$pmos_start - 0.4}] [expr {$row - 3.75}] [expr {$cursor + 0.4}] [expr {$row + 3.75}]
 
-# filter and gate resistors
+# place the filter and gate resistors
 set cursor [expr {$cursor + 2.5}]
 resistor RPLF 0p35 9 gpl VBPL
 resistor RG 1p41 5.25 g3 VBQ
 resistor RMSF 0p35 1.8 gms VBS
 
-# VBQ diode and its switch
+# place the VBQ diode and its switch
 set cursor [expr {$cursor + 1.0}]
 set last ""
 device MQSW nfet 2 0.15 1 PDB VSS nqs VSS
 device MQ nfet 3.5 0.5 1 VBQ nqs VBQ VSS
 
-# M1 sits in deep n-well, its p-well body on y
+# put M1 in deep n-well, its p-well body on y
 set cursor [expr {$cursor + 3.5}]
 set m1 [device M1 nfet 4 0.15 3 ind y VDD y]
 box [format %.3fum [expr {$m1 - 2.89}]] [format %.3fum [expr {$row - 4.385}]] [format %.3fum [expr {$m1 + 2.89}]] [format %.3fum [expr {$row + 4.385}]]
 
-# the kit's procedure reads the box in internal units
+# switch to internal units, because the kit's procedure reads the box in them
 units internal
 sky130::deep_nwell_draw
 units microns
 tie [expr {$row + 4.415}] [expr {$m1 - 2.0}] VDD
 set cursor [expr {$cursor + 3.5}]
 
-# MS (12 + 13 fingers) and MSR (4 + 4) around M3, dummies at the ends.
-# The 12-finger half stands off by a gap, so that both halves of MS weigh
-# out at M3's centre.
+# place MS (12 + 13 fingers) and MSR (4 + 4) around M3, dummies at the ends.
+# The 12-finger half of MS stands off by a gap, which puts the centroid of MS
+# on M3's centre, where MSR's already is.
 set long 1.29
 set inner [expr {4.32 / 2.0 + 0.57 + 4 * $long + 1.14 + 0.57}]
 set offset [expr {round((13.0 / 12.0 * ($inner + 6.5 * $long) - ($inner + 6.0 * $long)) * 200) / 200.0}]
@@ -309,16 +312,17 @@ device DMS1 nfet 4 1 2 VSS VSS VSS VSS
 device MSA nfet 4 1 12 gms VSS x VSS
 set cursor [expr {$cursor + $offset}]
 device MSRA nfet 4 1 4 VBS VSS VBS VSS
-set m3 [device M3 nfet 4 0.15 9 g3 y x VSS]
+device M3 nfet 4 0.15 9 g3 y x VSS
 device MSRB nfet 4 1 4 VBS VSS VBS VSS
 device MSB nfet 4 1 13 gms VSS x VSS
 device DMS2 nfet 4 1 2 VSS VSS VSS VSS
 set width [expr {$cursor + 1.0}]
+puts "kunara_ai: devices placed"
 
-# MIM row above the channel
+# start the MIM row above the channel
 set base [expr {[level VSS] + 3.0}]
 
-# CQ: 16 units; columns joined on metal3, top plates on a metal4 bar below
+# place CQ's 16 units, join the columns on metal3 and the top plates on a metal4 bar
 set w 17.5
 set centres [mim CQ $w 8 2 1.0 $base]
 foreach centre $centres {
@@ -328,10 +332,10 @@ foreach left [lrange $centres 0 end-1] {
     rect metal3 [expr {$left + $w / 2.0 + 0.9}] [expr {$base + 0.6}] [expr {$left + $w / 2.0 + 2.16}] [expr {$base + 2 * $w + 2.6}]
 }
 rect metal4 [expr {[lindex $centres 0] - 0.99}] [expr {$base - 1.5}] [expr {[lindex $centres end] - 0.47}] [expr {$base - 0.9}]
-drop4 VBQ 43.5 [expr {$base - 0.9}]
-drop3 VSS 42.0 [expr {$base + 0.85}] 0.5 0
+drop4 VBQ 29.2 [expr {$base - 0.9}]
+drop3 VSS 28.0 [expr {$base + 0.85}] 0.5 0
 
-# CX over MS, CY and CN over M1 and M3, CPL beside CQ
+# place CX over MS, CY and CN over M1 and M3, CPL beside CQ
 set x [expr {$width - 20.86}]
 capacitor CX 19 $x $base x VSS
 set x [expr {$x - 10.86}]
@@ -339,8 +343,9 @@ capacitor CY 7 $x $base y VSS
 set x [expr {$x - 10.36}]
 capacitor CN 6.5 $x $base g3 y
 capacitor CPL 25 166.5 $base gpl VDD
+puts "kunara_ai: capacitors placed"
 
-# pins on the bottom edge, each with a riser to its track
+# make the pins on the bottom edge, each with a riser to its track
 proc pin {name x width} {
     global reach
     set to [level $name]
@@ -359,15 +364,15 @@ proc pin {name x width} {
     port make
 }
 pin VSS 3.5 5.0
-pin VDD 10.0 5.0
-set x 14.5
+pin VDD 9.5 5.0
+set x 13.5
 foreach name {PDB PD TRIM0 TRIM1 TRIM2 KLOAD VBS VBPL VBQ} {
     pin $name $x 1.0
-    set x [expr {$x + 2.5}]
+    set x [expr {$x + 1.6}]
 }
-pin load 86.0 1.0
+pin load 70.0 1.0
 
-# tracks over the span of their drops, internal nets labelled
+# paint the tracks over the span of their drops and label the internal nets
 dict for {net xs} $reach {
     lassign [dict get $track $net] y h
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
