@@ -8,11 +8,28 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise burst stability startup power headroom aiq
 CORNER ?= tt_1v80_27
 
-.PHONY: all netlist sim test headroom crossings plots datasheet blocks clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+.PHONY: all netlist layout sim test headroom crossings plots datasheet blocks clean
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/kunara.spice
+
+# the drawn top cell's netlist: the leaves, then the top level without its wire loads
+build/netlist/kunara.spice: $(NETLISTS) spice/kunara.spice
+	@for cell in $(CELLS); do grep -v -i '^\.end$$' build/netlist/$$cell.spice; done > $@
+	grep -v -e '^\.include kunara_wl.spice' -e '^xwl ' -e '^\* wire loads' spice/kunara.spice >> $@
+
+# each leaf in Magic, then the top cell that places and joins them
+layout: netlist
+	@for cell in $(CELLS) kunara; do \
+		echo "== layout $$cell"; \
+		(cd layout && $(MAGIC) $$cell.tcl > ../build/layout_$$cell.log 2>&1) || { tail -20 build/layout_$$cell.log; exit 1; }; \
+		grep -q "^Error" build/layout_$$cell.log && { grep "^Error" build/layout_$$cell.log; exit 1; }; \
+		test -f layout/$$cell.mag || { echo "no layout/$$cell.mag"; exit 1; }; \
+	done; true
 
 # netlist a leaf with its .subckt lines live, so that plain decks can use it
 build/netlist/%.spice: xschem/%.sch
@@ -29,7 +46,7 @@ sim: netlist
 	done
 
 # the measurement cases, then the whole sign-off of each configuration
-test: netlist
+test: netlist layout
 	tclsh tests/run.tcl
 	@echo "== signoff/pending"
 	@cat signoff/pending

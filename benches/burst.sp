@@ -16,8 +16,8 @@ vin p1 0 dc 0 sin(0 6.3246m 300meg 0)
 rsrc p1 rfin 50
 
 .control
-save v(rfout) v(pd) v(xdut.load) v(xdut.xcg.src) v(xdut.xcg.cg_gate) v(xdut.xbuf.srcf) v(xdut.xbuf.gate) v(xdut.vbf) v(xdut.vbq) v(xdut.xai.x) v(xdut.xai.y)
+save v(rfout) v(pd) v(xdut.load) v(xdut.xcg_src) v(xdut.xcg_cg_gate) v(xdut.xbuf_srcf) v(xdut.xbuf_gate) v(xdut.vbf) v(xdut.vbq) v(xdut.xai_x) v(xdut.xai_y)
 tran 20p 2275n 0 20p
-write burst.raw v(rfout) v(pd) v(xdut.load) v(xdut.xcg.src) v(xdut.xcg.cg_gate) v(xdut.xbuf.srcf) v(xdut.xbuf.gate) v(xdut.vbf) v(xdut.vbq) v(xdut.xai.x) v(xdut.xai.y)
+write burst.raw v(rfout) v(pd) v(xdut.load) v(xdut.xcg_src) v(xdut.xcg_cg_gate) v(xdut.xbuf_srcf) v(xdut.xbuf_gate) v(xdut.vbf) v(xdut.vbq) v(xdut.xai_x) v(xdut.xai_y)
 .endc
 .end

@@ -11,10 +11,10 @@ vterm rterm 0 0
 rsrc rfin 0 50
 
 * kick y with 100 fC once the amplifier has settled, because the ports cannot see the M1 to M2 loop
-ikick 0 xdut.xai.y pwl(0 0 422n 0 422.2n 100u 423.2n 100u 423.4n 0)
+ikick 0 xdut.xai_y pwl(0 0 422n 0 422.2n 100u 423.2n 100u 423.4n 0)
 
 .control
-save v(rfout) v(xdut.xai.y)
+save v(rfout) v(xdut.xai_y)
 tran 50p 520n
 
 * ring at the output after enable
@@ -23,10 +23,10 @@ let ring_mv = ring_pp*1e3
 echo "ring_mv = $&ring_mv"
 
 * kick: remove the settling tail, a line through y from 400 to 420 ns, then read what is left
-meas tran y400 avg v(xdut.xai.y) from=398n to=402n
-meas tran y420 avg v(xdut.xai.y) from=418n to=422n
+meas tran y400 avg v(xdut.xai_y) from=398n to=402n
+meas tran y420 avg v(xdut.xai_y) from=418n to=422n
 let slope = (y420 - y400)/20n
-let residue = v(xdut.xai.y) - (y420 + slope*(time - 420n))
+let residue = v(xdut.xai_y) - (y420 + slope*(time - 420n))
 meas tran kick_pp pp residue from=422n to=432n
 meas tran kick_ring_pp pp residue from=442n to=520n
 let kick_mv = kick_pp*1e3

@@ -50,8 +50,8 @@ puts [format "rfout_step_down_mv = %.2f" [expr {$down * 1e3}]]
 set sleeps [list 0.0 [expr {[dict get $bursts short enable] - 5e-9}] [expr {[dict get $bursts long enable] - 5e-9}]]
 set before [list 420e-9 420e-9 865e-9]
 set largest 0.0
-foreach {label node} {load v(xdut.load) src v(xdut.xcg.src) cg_gate v(xdut.xcg.cg_gate) srcf v(xdut.xbuf.srcf) \
-        gate v(xdut.xbuf.gate) vbf v(xdut.vbf) vbq v(xdut.vbq) x v(xdut.xai.x) y v(xdut.xai.y)} {
+foreach {label node} {load v(xdut.load) src v(xdut.xcg_src) cg_gate v(xdut.xcg_cg_gate) srcf v(xdut.xbuf_srcf) \
+        gate v(xdut.xbuf_gate) vbf v(xdut.vbf) vbq v(xdut.vbq) x v(xdut.xai_x) y v(xdut.xai_y)} {
     set values [kunara::raw::vector $plot $node]
     set error 0.0
     foreach sleep $sleeps end $before {
