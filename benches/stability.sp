@@ -22,11 +22,17 @@ meas tran ring_pp pp v(rfout) from=320n to=420n
 let ring_mv = ring_pp*1e3
 echo "ring_mv = $&ring_mv"
 
-* kick: remove the settling tail, a line through y from 400 to 420 ns, then read what is left
-meas tran y400 avg v(xdut.xai_y) from=398n to=402n
-meas tran y420 avg v(xdut.xai_y) from=418n to=422n
-let slope = (y420 - y400)/20n
-let residue = v(xdut.xai_y) - (y420 + slope*(time - 420n))
+* kick: fit the settling tail of y from 400 to 420 ns with one exponential, then read what is left
+meas tran y400 avg v(xdut.xai_y) from=399n to=401n
+meas tran y410 avg v(xdut.xai_y) from=409n to=411n
+meas tran y420 avg v(xdut.xai_y) from=419n to=421n
+let ratio = (y420 - y410)/(y410 - y400 + 1e-15)
+if ratio > 0 and ratio < 0.98
+  let scale = (y410 - y400)/(ratio - 1)
+  let residue = v(xdut.xai_y) - (y400 - scale + scale*exp(ln(ratio)*(time - 400n)/10n))
+else
+  let residue = v(xdut.xai_y) - (y420 + (y420 - y400)*(time - 420n)/20n)
+end
 meas tran kick_pp pp residue from=422n to=432n
 meas tran kick_ring_pp pp residue from=442n to=520n
 let kick_mv = kick_pp*1e3
