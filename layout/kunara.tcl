@@ -29,17 +29,27 @@ if {[dict size $instances] != 4} {
     error "spice/kunara.spice must hold the four leaf instances, found [dict keys $instances]"
 }
 
-# read each leaf's size and the rectangle of each port pin
+# read each leaf's size and its port pins, from the lower left of its bounding box
+# The input stage is mirrored so that its load pin faces the load's, which shortens load.
+set mirrored {xcg}
 foreach instance [dict keys $instances] {
     set cell [dict get $instances $instance cell]
     load $cell
     select top cell
-    dict set instances $instance size [box values]
+    lassign [box values] llx lly urx ury
+    set width [expr {$urx - $llx}]
+    dict set instances $instance size [list 0.0 0.0 $width [expr {$ury - $lly}]]
     foreach port [dict get $instances $instance ports] {
         if {[catch {findlabel $port} message] || [lindex [box size] 0] == 0} {
             error "$cell has no pin labelled $port"
         }
-        dict set instances $instance pins $port [box values]
+        lassign [box values] x1 y1 x2 y2
+        if {$instance in $mirrored} {
+            lassign [list [expr {$urx - $x2}] [expr {$urx - $x1}]] x1 x2
+        } else {
+            lassign [list [expr {$x1 - $llx}] [expr {$x2 - $llx}]] x1 x2
+        }
+        dict set instances $instance pins $port [list $x1 [expr {$y1 - $lly}] $x2 [expr {$y2 - $lly}]]
     }
     select clear
 }
@@ -60,7 +70,7 @@ dict for {instance data} $instances {
         }
     }
 }
-set signals [lsearch -all -inline -not -regexp $nets {^(VDD|VSS|RFIN|RFOUT)$}]
+set signals [lsearch -all -inline -not -regexp $nets {^(VDD|VSS|RFIN|RFOUT|load)$}]
 lassign [dict get $instances xbias size] -> -> bias_width bias_height
 set track_y [dict create]
 set y [expr {$bias_height + 6.0}]
@@ -72,6 +82,10 @@ foreach net $signals {
     dict set track_y $net $y
     set y [expr {$y + $pitch}]
 }
+
+# load runs alone on metal4, nearest the row, because every femtofarad on it costs bandwidth
+set y [expr {$y + 4.0}]
+dict set track_y load $y
 set row_y [expr {$y + 6.0}]
 
 # metal3 stubs of one cell placed at (ox, oy): label, net, x1, x2, from, to
@@ -140,6 +154,9 @@ dict for {instance data} $instances {
     box ${ox}um ${oy}um ${ox}um ${oy}um
     getcell [dict get $data cell]
     identify $instance
+    if {$instance in $mirrored} {
+        sideways
+    }
 }
 
 # via stack metal2 to metal3, w wide
@@ -160,6 +177,10 @@ foreach stub $stubs {
         set h [expr {$supply_width / 2.0 - 0.2}]
         rect metal2 $x1 [expr {$ty - $h - 0.1}] $x2 [expr {$ty + $h + 0.1}]
         rect via2 [expr {$x1 + 0.2}] [expr {$ty - $h}] [expr {$x2 - 0.2}] [expr {$ty + $h}]
+    } elseif {$net eq "load"} {
+        rect metal3 [expr {$xc - 0.3}] [expr {$ty - 0.3}] [expr {$xc + 0.3}] [expr {$ty + 0.3}]
+        rect metal4 [expr {$xc - 0.3}] [expr {$ty - 0.3}] [expr {$xc + 0.3}] [expr {$ty + 0.3}]
+        rect via3 [expr {$xc - 0.16}] [expr {$ty - 0.16}] [expr {$xc + 0.16}] [expr {$ty + 0.16}]
     } else {
         via23 $xc $ty [expr {$x2 - $x1 - 0.32}]
     }
@@ -174,14 +195,15 @@ dict for {port net} $outside {
 }
 
 # draw the tracks
-foreach net [concat VSS VDD $signals] {
+foreach net [concat VSS VDD $signals load] {
     set ty [dict get $track_y $net]
     set xs [lsort -real [dict get $reach $net]]
-    set h [expr {$net in {VDD VSS} ? $supply_width / 2.0 : 0.2}]
-    rect metal2 [expr {[lindex $xs 0] - 1.0}] [expr {$ty - $h}] [expr {[lindex $xs end] + 1.0}] [expr {$ty + $h}]
+    set h [expr {$net in {VDD VSS} ? $supply_width / 2.0 : $net eq "load" ? 0.3 : 0.2}]
+    set layer [expr {$net eq "load" ? "metal4" : "metal2"}]
+    rect $layer [expr {[lindex $xs 0] - 1.0}] [expr {$ty - $h}] [expr {[lindex $xs end] + 1.0}] [expr {$ty + $h}]
     if {$net ni [dict keys $outside]} {
         box [expr {[lindex $xs 0] - 0.5}]um [expr {$ty - 0.1}]um [expr {[lindex $xs 0] - 0.3}]um [expr {$ty + 0.1}]um
-        label $net c metal2
+        label $net c $layer
     }
 }
 
