@@ -5,22 +5,22 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := kunara_cg kunara_ai kunara_buf kunara_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise burst stability startup power headroom aiq
+BENCHES := sparam noise burst stability startup power headroom
 CORNER ?= tt_1v80_27
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all netlist layout sim test headroom crossings plots datasheet blocks clean
+.PHONY: all netlist layout sim test headroom crossings schematic plots datasheet blocks clean
 
 all: netlist
 
 netlist: $(NETLISTS) build/netlist/kunara.spice
 
-# the drawn top cell's netlist: the leaves, then the top level without its wire loads
-build/netlist/kunara.spice: $(NETLISTS) spice/kunara.spice
-	@for cell in $(CELLS); do grep -v -i '^\.end$$' build/netlist/$$cell.spice; done > $@
-	grep -v -e '^\.include kunara_wl.spice' -e '^xwl ' -e '^\* wire loads' spice/kunara.spice >> $@
+# the drawn top cell's netlist: flat like its extraction, and without the wire loads
+build/netlist/kunara.spice: $(NETLISTS) spice/kunara.spice spice/flatten.tcl
+	grep -v -e '^\.include kunara_wl.spice' -e '^xwl ' spice/kunara.spice > build/netlist/kunara_top.spice
+	tclsh spice/flatten.tcl build/netlist/kunara_top.spice $@ $(NETLISTS)
 
 # each leaf in Magic, then the top cell that places and joins them
 layout: netlist
@@ -61,14 +61,22 @@ headroom: netlist
 	tclsh meas/headroom_table.tcl build/signoff/kunara.sim.headroom/spec/headroom/ss_1v62_m40/command.log build/headroom.md
 
 # the short benches at the crossings of the corners, outside CI
-crossings: netlist
-	tclsh sweeps/crossings.tcl build/crossings.md
+crossings: netlist layout
+	tclsh sweeps/rows.tcl sweeps/crossings.toml build/crossings.md extracted \
+		"sparam noise headroom stability" \
+		"ss_1v98_m40 ff_1v62_85 ff_1v62_m40 ss_1v62_85_rclow ff_1v98_85_rchigh ss_1v62_m40_rclow ff_1v62_85_rchigh"
+
+# every bench at the five corners on the flat schematic with no wire loads, for the results' schematic column
+schematic: netlist
+	tclsh sweeps/rows.tcl signoff/kunara.toml build/schematic.md schematic \
+		"$(BENCHES)" "tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_m40 ff_1v98_85"
 
 # the datasheet's curves at the typical corner (doc/*.png are made here)
-plots: netlist
-	@for bench in sparam burst aiq; do \
-		signoff sim signoff/kunara.toml $$bench --corner tt_1v80_27 > /dev/null || exit 1; \
+plots: netlist layout
+	@for bench in sparam burst; do \
+		signoff sim signoff/kunara.toml $$bench --corner tt_1v80_27 --samples 0 > /dev/null || exit 1; \
 	done
+	signoff sim signoff/kunara_schematic.toml aiq --corner tt_1v80_27 > /dev/null
 	tclsh meas/plots.tcl build/signoff doc tt_1v80_27
 
 # the leaves' own benches at the typical corner, with plain ngspice

@@ -32,7 +32,7 @@ proc gnuplot {script} {
 
 # the active inductor's series resistance and the conductance at y, with and without RG and CN
 puts "plotting the aiq curves"
-set table [file join $sims kunara.sim.aiq spec aiq $corner aiq_table.txt]
+set table [file join $sims kunara_schematic.sim.aiq spec aiq $corner aiq_table.txt]
 if {![file exists $table]} {
     error "no aiq table at $table: run the aiq bench at $corner first"
 }

@@ -1,25 +1,24 @@
-# Run the short benches at the crossings of the corners and tabulate the rows
+# Run benches at a list of corners, one after another, and tabulate the rows
 
+# Usage: tclsh sweeps/rows.tcl CONFIG OUTPUT VIEW BENCHES CORNERS, with VIEW "extracted" or
+# "schematic" and BENCHES and CORNERS as Tcl lists; each bench runs its nominal sample only.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set config sweeps/crossings.toml
-set benches {sparam noise headroom stability}
-set corners {ss_1v98_m40 ff_1v62_85 ff_1v62_m40 ss_1v62_85_rclow ff_1v98_85_rchigh ss_1v62_m40_rclow ff_1v62_85_rchigh}
-set output [lindex $argv 0]
-if {$output eq ""} {
-    set output build/crossings.md
+lassign $argv config output view benches corners
+if {$view ni {extracted schematic}} {
+    error "the view must be extracted or schematic, not '$view'"
 }
+set options [expr {$view eq "schematic" ? {--schematic} : {}}]
 
-# one bench at one corner after another, nominal samples only
 set lines [list "| Corner | Bench | Row | Figure | Status |" "|---|---|---|---|---|"]
 set misses 0
 foreach corner $corners {
     foreach bench $benches {
-        puts "crossings: $bench at $corner"
+        puts "rows: $bench at $corner ($view)"
         # a missed row makes signoff exit non-zero, so read the log either way
-        catch {exec signoff sim $config $bench --corner $corner --samples 0 2>@1} log
+        catch {exec signoff sim $config $bench --corner $corner --samples 0 {*}$options 2>@1} log
         set found 0
-        foreach {-> row status value unit} [regexp -all -inline -line {^row (\S+), (met|missed) on the \S+[^:]*: (\S+) ([^ (]*)} $log] {
+        foreach {-> row status value unit} [regexp -all -inline -line {^row (\S+), (met|missed)[^:]*: (\S+) ([^ (]*)} $log] {
             lappend lines "| $corner | $bench | $row | $value $unit | $status |"
             if {$status eq "missed" && ![string match *stretch* $row]} {
                 incr misses
@@ -40,4 +39,4 @@ set channel [open $output w]
 puts $channel [join $lines "\n"]
 close $channel
 puts [join $lines "\n"]
-puts "crossings: $misses rows missed or not run; table in $output"
+puts "rows: $misses rows missed or not run; table in $output"
