@@ -10,8 +10,9 @@ CORNER ?= tt_1v80_27
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout sim test headroom crossings schematic plots datasheet blocks clean
+.PHONY: all netlist layout sim test headroom crossings schematic plots picture datasheet blocks clean
 
 all: netlist
 
@@ -78,6 +79,11 @@ plots: netlist layout
 	done
 	signoff sim signoff/kunara_schematic.toml aiq --corner tt_1v80_27 > /dev/null
 	tclsh meas/plots.tcl build/signoff doc tt_1v80_27
+
+# the top cell's picture for the README (doc/layout.png), from the GDS that Magic writes
+picture: layout
+	cd layout && echo 'load kunara; gds write ../build/kunara.gds; quit -noprompt' | $(MAGIC) > ../build/picture.log 2>&1
+	$(PYTHON_EXE) layout/picture.py build/kunara.gds doc/layout.png
 
 # the leaves' own benches at the typical corner, with plain ngspice
 blocks: netlist

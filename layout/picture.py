@@ -31,7 +31,7 @@ for name, layer, datatype, colour in LAYERS:
     properties.name = name
     properties.fill_color = colour
     properties.frame_color = colour
-    properties.dither_pattern = 1
+    properties.dither_pattern = 0 if name in ("diff", "poly", "li1", "met1") else 5
     view.insert_layer(view.end_layers(), properties)
 view.max_hier()
 view.zoom_fit()
