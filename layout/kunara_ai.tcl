@@ -19,8 +19,10 @@ foreach {net width} {
     set previous $width
 }
 
-# put load on a rail under the PMOS row, away from the channel's crossings
-dict set track load {2.0 0.6}
+# put load on a rail under the PMOS row, away from the channel's crossings.
+# The rail sits just below the n-well, because its drops and its area over the
+# substrate are the part of the load capacitance that the wiring can trim.
+dict set track load {3.6 0.6}
 set reach [dict create]
 set wires {}
 
@@ -115,7 +117,7 @@ proc tie {top x net} {
 }
 
 # place a device at the cursor and drop its gate, strips and ring to their tracks
-proc device {name type w l nf gate even odd body} {
+proc device {name type w l nf gate even odd body {most 8}} {
     global cursor row last
 
     # leave a gap between rings of unequal height, whose contacts would not line up
@@ -133,7 +135,7 @@ proc device {name type w l nf gate even odd body} {
     tie [lindex [dict get $d ring] 3] [expr {$x + 0.6}] $body
 
     # alternate the strips' drops along the bars
-    set count [expr {min(8, int(($span - 0.5) / 0.8) + 1)}]
+    set count [expr {min($most, int(($span - 0.5) / 0.8) + 1)}]
     if {$count < 2} {
         drop3 $even [expr {$x - 0.35}] [mid [dict get $d even]] 0.36
         drop3 $odd [expr {$x + 0.35}] [mid [dict get $d odd]] 0.36
@@ -244,13 +246,15 @@ proc capacitor {name w x y top bottom} {
 set row 7.6
 set last ""
 
-# place MPL's halves around MPLR, then the trim legs and their switches
+# place MPL's halves around MPLR, then the trim legs and their switches.
+# Each MPL half drops to the load rail twice, not four times, because every
+# drop adds about 0.7 fF at load; two still share its 0.6 mA.
 set cursor 31.0
 set pmos_start $cursor
 device DPL1 pfet 1.75 0.5 2 VDD VDD VDD VDD
-device MPLA pfet 1.75 0.5 38 gpl VDD load VDD
+device MPLA pfet 1.75 0.5 38 gpl VDD load VDD 4
 device MPLR pfet 1.75 0.5 5 VBPL VDD VBPL VDD
-device MPLB pfet 1.75 0.5 38 gpl VDD load VDD
+device MPLB pfet 1.75 0.5 38 gpl VDD load VDD 4
 device DPL2 pfet 1.75 0.5 2 VDD VDD VDD VDD
 device MPT2 pfet 1.75 0.5 4 gpl VDD leg2 VDD
 device MPT1 pfet 1.75 0.5 2 gpl VDD leg1 VDD
@@ -266,7 +270,7 @@ rect nwell [expr {$pmos_start - 0.4}] [expr {$row - 3.3}] [expr {$cursor + 0.4}]
 
 # close the load rail with RL and MKN
 set cursor [expr {$cursor + 2.5}]
-resistor RL 2p85 4 load ind
+resistor RL 2p85 2.5 load ind
 set cursor [expr {$cursor + 1.5}]
 narrow MKN nfet PD KLOAD load VSS
 
@@ -338,8 +342,8 @@ drop3 VSS 28.0 [expr {$base + 0.85}] 0.5 0
 # place CX over MS, CY and CN over M1 and M3, CPL beside CQ
 set x [expr {$width - 20.86}]
 capacitor CX 19 $x $base x VSS
-set x [expr {$x - 10.86}]
-capacitor CY 7 $x $base y VSS
+set x [expr {$x - 20.86}]
+capacitor CY 17 $x $base y VSS
 set x [expr {$x - 10.36}]
 capacitor CN 6.5 $x $base g3 y
 capacitor CPL 25 166.5 $base gpl VDD

@@ -171,14 +171,14 @@ C {lab_pin.sym} 960 320 0 1 {name=l32 lab=VDD}
 T {drain switch, about 25 mV drop at 16 uA} 1000 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1360 320 0 0 {name=RL
 W=2.85
-L=4
+L=2.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1360 290 0 1 {name=l33 lab=load}
 C {lab_pin.sym} 1360 350 0 1 {name=l34 lab=ind}
 C {lab_pin.sym} 1340 320 0 0 {name=l35 lab=VSS}
-T {about 600 ohm, drops 0.19 V so MPL keeps its Vsd} 1420 260 0 0 0.2 0.2 {}
+T {about 430 ohm, lower for the drawn capacitance at load; drops 0.14 V, so MPL keeps its Vsd} 1420 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 320 0 0 {name=M2
 W=80
 L=0.25
@@ -475,10 +475,10 @@ C {lab_pin.sym} 1360 1330 0 0 {name=l207 lab=VBS}
 C {lab_pin.sym} 1360 1390 0 0 {name=l208 lab=gms}
 C {lab_pin.sym} 1340 1360 0 0 {name=l209 lab=VSS}
 T {2 kohm with MS's 5 pF gate: the VBS line's noise would reach y 18 times over} 1400 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1100 0 0 {name=CY model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1100 0 0 {name=CY model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1360 1070 0 1 {name=l94 lab=y}
 C {lab_pin.sym} 1360 1130 0 1 {name=l91 lab=VSS}
-T {about 0.1 pF at y sets L for at most 1 dB of peaking} 1420 1040 0 0 0.2 0.2 {}
+T {about 0.6 pF at y raises L = CY / (gm1 gm2) to shunt-peak the drawn capacitance at load} 1420 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1360 0 0 {name=CPL model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1780 1330 0 1 {name=l92 lab=gpl}
 C {lab_pin.sym} 1780 1390 0 1 {name=l93 lab=VDD}
