@@ -17,7 +17,7 @@ rsrc p1 rfin 50
 
 .control
 save v(rfout) v(pd) v(xdut.load) v(xdut.xcg_src) v(xdut.xcg_cg_gate) v(xdut.xbuf_srcf) v(xdut.xbuf_gate) v(xdut.vbf) v(xdut.vbq) v(xdut.xai_x) v(xdut.xai_y)
-tran 20p 2275n 0 20p
+tran 50p 2275n 0 50p
 write burst.raw v(rfout) v(pd) v(xdut.load) v(xdut.xcg_src) v(xdut.xcg_cg_gate) v(xdut.xbuf_srcf) v(xdut.xbuf_gate) v(xdut.vbf) v(xdut.vbq) v(xdut.xai_x) v(xdut.xai_y)
 .endc
 .end
