@@ -97,6 +97,44 @@ Fix: the VBF line carries 100 uA into a replica four times wider over a resistor
 and srcf sits near 0.3 V so that the line's source keeps 0.4 V at ss, 1.62 V. ring_mv is now at most
 0.93 mV over the five corners.
 
+Settling tail of the follower's gate at slow, hot corners
+---------------------------------------------------------
+
+The stability bench read 1.31 mV at ss_1v62_85 (1.19 to 1.45 mV over the 20 mismatch samples)
+and up to 1.14 mV in the samples at ss_1v62_m40. There was no ringing. From 320 to 420 ns the follower's gate still fell 11.6 mV while VBF fell 5 mV, srcf
+followed the gate, and COUT turned that slope into a step at RFOUT. Gate minus VBF decayed with
+about 80 ns.
+
+Cause: CC recharges through RB, the VBF replica and load in series, not through RB alone. At
+ss_1v62_85, with resistors and capacitors high, these are 5.69 kohm, 4.35 kohm (MBR's 1/gm and RF)
+and 0.90 kohm against 5.72 pF, a time constant of 62 ns where 25 ns was intended. Load is also
+still rising 30 mV at 200 ns and 4 mV from 320 to 420 ns after its wake-up dip, and the coupling
+network passes that recovery on to the gate in proportion to its time constant.
+
+A short bypass of RB after enable does not cure this, because load keeps moving long after it. In
+a scratch run an ideal switch across RB, closed from the enable (20 ns) to 100 ns, read 1.66 mV, and it
+had to stay closed until 300 ns to read 0.09 mV. Closed, it costs 0.6 dB of gain, which the wake
+row would see.
+
+Fix: CC is one 30 x 30 um unit (1.82 pF) and RB is 15.5 um long (7.8 kohm), so the network settles
+with 29 ns at ss_1v62_85. The longer RB loads the load node less and wins back most of the gain
+that the smaller CC loses to the follower's gate capacitance.
+
+The figures that moved are given below, on the schematic, with the worst mismatch sample in
+parentheses. Noise figure and power did not move.
+
+========================  ==============  ==============
+Figure                    Before          After
+========================  ==============  ==============
+ring_mv, ss_1v62_85       1.31 (1.45)     0.47 (0.52)
+ring_mv, ss_1v62_m40      1.00 (1.14)     0.37 (0.42)
+ring_mv, tt_1v80_27       0.56 (0.64)     0.03 (0.06)
+s21_db, tt_1v80_27        17.35           17.10
+s21_db, ff_1v98_85 1.62   14.19 (13.07)   13.85 (12.61)
+f_low_mhz, tt_1v80_27     21.9            22.7
+wake_ns, ff_1v98_85       166.7           153.3
+========================  ==============  ==============
+
 Leakage of the follower's drain switch
 --------------------------------------
 

@@ -87,24 +87,18 @@ proc mim {name w l nx ny x y} {
 
 units microns
 
-# CC, three units in a row at the lower left, bottom plates on load
-set cc_y 1.5
-mim cc 30 28 3 1 0 $cc_y
-for {set i 0} {$i < 2} {incr i} {
-    set x [expr {0.2 + $i * 33.06}]
-    rect metal3 [expr {$x + 31.6}] [expr {$cc_y + 0.4}] [expr {$x + 32.9}] [expr {$cc_y + 28.0}]
-}
+# CC, one unit at the lower left, bottom plate on load
+set cc_y 0.5
+mim cc 30 30 1 1 0 $cc_y
 
-# join the top plates above CC and bring them down to the gate track
-for {set i 0} {$i < 3} {incr i} {
-    set x [expr {0.2 + $i * 33.06 + 15}]
-    rect metal4 [expr {$x - 0.26}] [expr {$cc_y + 27.7}] [expr {$x + 0.26}] [expr {$cc_y + 30.2}]
-}
-rect metal4 14.94 [expr {$cc_y + 29.2}] 99.86 [expr {$cc_y + 30.2}]
-rect metal4 99.34 [dict get $track gate] 99.86 [expr {$cc_y + 30.2}]
-via3 99.6 [dict get $track gate]
-via2 99.6 [dict get $track gate]
-dict lappend reach gate 99.6
+# take the top plate over the unit's top edge, above the bottom plate's contact column, and down
+# to the gate track beside the unit
+rect metal4 15.67 [expr {$cc_y + 29.4}] 16.19 [expr {$cc_y + 31.2}]
+rect metal4 15.67 [expr {$cc_y + 30.7}] 36.76 [expr {$cc_y + 31.2}]
+rect metal4 36.24 [dict get $track gate] 36.76 [expr {$cc_y + 31.2}]
+via3 36.5 [dict get $track gate]
+via2 36.5 [dict get $track gate]
+dict lappend reach gate 36.5
 
 # device row
 set y 13.5
@@ -186,7 +180,7 @@ drop3 KSRCF [expr {$xc + 0.24}] [expr {$y1 + 0.24}]
 tie [dict get $d ring] ground
 
 # resistors with their bottom heads just above the lower channel
-lassign [res RB 0p69 9.35 259.0 16.175] bottom top
+lassign [res RB 0p69 15.5 259.0 19.25] bottom top
 drop1 VBF 259.0 $top
 via1 259.0 $bottom
 drop3 gate 259.0 $bottom

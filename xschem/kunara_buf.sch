@@ -13,20 +13,20 @@ C {ipin.sym} -300 -250 0 0 {name=p6 lab=PD}
 C {ipin.sym} -300 -220 0 0 {name=p7 lab=PDB}
 C {iopin.sym} -300 -190 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -300 -160 0 0 {name=p9 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC[2:0] model=cap_mim_m3_1 W=30 L=28 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l_CC_2_0_t lab=gate}
-C {lab_pin.sym} 0 30 0 0 {name=l_CC_2_0_b lab=load}
-T {coupling, 5 pF with RB gives 6 MHz; bottom plate on load} 30 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l_CC_t lab=gate}
+C {lab_pin.sym} 0 30 0 0 {name=l_CC_b lab=load}
+T {coupling, one 1.8 pF unit, so that it settles in 29 ns at ss 85 C through RB, the 4.3 kohm VBF replica and load in series; load itself still moves 250 ns after enable; bottom plate on load} 30 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RB
 W=0.69
-L=9.35
+L=15.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l_RB_p lab=VBF}
 C {lab_pin.sym} 200 30 0 0 {name=l_RB_m lab=gate}
 C {lab_pin.sym} 180 0 0 0 {name=l_RB_b lab=VSS}
-T {RB, 5 kohm: 25 ns with CC, light load on the 900 ohm node} 230 -10 0 0 0.2 0.2 {}
+T {RB, 7.8 kohm, light load on the 900 ohm node; it buys back the gain that the smaller CC loses to the gate} 230 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB
 L=0.15
 W=200
