@@ -225,3 +225,40 @@ the races to remove in the next attempt:
   nanoseconds.
 - x and y have no holder in power-down, so they drift to where leakage puts them; a hold from a
   replica of their on-levels, or a switch that keeps M1 and MS's cascode biased, is needed.
+
+Gain margin at the fast, hot, low-supply crossing
+-------------------------------------------------
+
+On the extracted top cell, ``signoff sim signoff/kunara.toml sparam --corner ff_1v98_85`` read
+12.87 dB of S21 at the 1.62 V crossing, and 12.24 dB in the worst of its 20 mismatch samples,
+against the 12 dB of s21_mismatch_ff_1v62_85.
+
+Cause: the follower ran at 4 mA, so its gm into the 50 ohm load, less its body effect and the
+sink's output conductance, lost about 3 dB between the gate and RFOUT.
+
+Fix: the follower runs at twice the current. MKR is one 6 um finger, so MSK mirrors it 80:1, and
+MSKSW is 240 um (48 fingers) with MKRSW at one eightieth of it. An operating point of the
+schematic sparam deck puts 36 mV across MSKSW at ss_1v62_85. MBR is 2.5 um wide, so it sits at MB's new 40 uA/um and VBF still puts
+srcf near 0.3 V. In the layout MB, MBSW, MSK and MKR move 12 um to the left to make room for the
+wider MSKSW, and no pin moves.
+
+The sink delivers 7.1 mA at ss_1v62_85 rather than 8 mA, because MSK's drain sits at 0.3 V and
+MKR's at its gate. Its output conductance also doubles (4.6 mS at ss_1v62_85), so the gain rises by
+0.55 dB rather than the 1 dB that an ideal extra sink gave. MBSW now drops 110 mV, and ``make
+headroom`` still reads MB 1.09 V and MSK 159 mV above Vdsat at ss_1v62_m40.
+
+On the extracted cell the stability bench reads 0.52 mV of ring at ss_1v62_85 and 0.49 mV at
+ss_1v62_m40, and 0.05 mV after the kick at both. The figures below are from the extracted top cell,
+with the worst mismatch sample in parentheses.
+
+==============================  ==============  ==============
+Figure                          Before          After
+==============================  ==============  ==============
+s21_db, tt_1v80_27              16.36           16.90
+s21_db, ss_1v62_85              16.71           17.28
+s21_db, ff_1v98_85              13.63           14.32
+s21_db, ff_1v98_85 1.62         12.87 (12.24)   13.41 (12.76)
+f_high_mhz, ss_1v62_85          629.0           630.3
+nf_db, ff_1v98_85 1.62          8.76            8.75
+on_mw, tt_1v80_27               10.81           17.24
+==============================  ==============  ==============

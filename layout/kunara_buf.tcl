@@ -105,7 +105,7 @@ set y 13.5
 set srcf_columns {}
 
 # MB, the follower
-set xc 111.67
+set xc 99.67
 set d [mos MB nfet 5 0.15 40 $xc $y]
 drop1 gate $xc [mid [dict get $d gate_top]]
 foreach offset {-6 0 6} {
@@ -117,7 +117,7 @@ foreach offset {-6 0 6} {
 tie [dict get $d ring] ground
 
 # MBSW, the power-down switch in MB's drain
-set xc 151.87
+set xc 139.87
 set d [mos MBSW pfet 5 0.25 98 $xc $y]
 drop1 PD $xc [mid [dict get $d gate_top]]
 foreach offset {-22 -11 0 11 22} {
@@ -128,7 +128,7 @@ foreach offset {-22 -11 0 11 22} {
 tie [dict get $d ring] VDD
 
 # MSK, the follower's current sink
-set xc 204.07
+set xc 192.07
 set d [mos MSK nfet 6 0.25 80 $xc $y]
 drop1 gsk $xc [mid [dict get $d gate_top]]
 foreach offset {-16 -8 0 8 16} {
@@ -140,20 +140,23 @@ foreach offset {-16 -8 0 8 16} {
 tie [dict get $d ring] ground
 
 # MKR, MSK's reference
-set xc 228.35
-set d [mos MKR nfet 6 0.25 2 $xc $y]
+set xc 216.35
+set d [mos MKR nfet 6 0.25 1 $xc $y]
 drop1 VBK $xc [mid [dict get $d gate_top]]
 drop3 VBK $xc [mid [dict get $d even]]
 drop3 nkr $xc [mid [dict get $d odd]]
 tie [dict get $d ring] ground
 
 # MSKSW, MSK's power-down switch
-set xc 237.79
-set d [mos MSKSW nfet 5 0.15 24 $xc $y]
+set xc 231.55
+set d [mos MSKSW nfet 5 0.15 48 $xc $y]
 drop1 PDB $xc [mid [dict get $d gate_top]]
-drop3 nsk [expr {$xc - 3}] [mid [dict get $d even]] 0.8
-drop3 nsk [expr {$xc + 3}] [mid [dict get $d even]] 0.8
-drop3 ground $xc [mid [dict get $d odd]] 0.8
+foreach offset {-9 -3 3 9} {
+    drop3 nsk [expr {$xc + $offset}] [mid [dict get $d even]] 0.8
+}
+foreach offset {-6 0 6} {
+    drop3 ground [expr {$xc + $offset}] [mid [dict get $d odd]] 0.8
+}
 tie [dict get $d ring] ground
 
 # single fingers: gate up, even strip up, odd strip down
@@ -166,7 +169,7 @@ proc single {name w x gate even odd} {
     tie [dict get $d ring] ground
 }
 single MKRSW 3 246.12 PDB VSS nkr
-single MBR 5 248.74 VBF VBF nfr
+single MBR 2.5 248.74 VBF VBF nfr
 single RFSW 4 251.36 PDB nfs ground
 
 # HS holds srcf in power-down; its narrow finger leaves on stubs

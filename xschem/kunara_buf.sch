@@ -45,7 +45,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l_MB_d lab=dmb}
 C {lab_pin.sym} 380 0 0 0 {name=l_MB_g lab=gate}
 C {lab_pin.sym} 420 30 0 1 {name=l_MB_s lab=srcf}
 C {lab_pin.sym} 420 0 0 1 {name=l_MB_b lab=VSS}
-T {follower, 4 mA at 20 uA/um: gm near 45 mS into 50 ohm} 460 -10 0 0 0.2 0.2 {}
+T {follower, 8 mA at 40 uA/um: gm near 70 mS into 50 ohm} 460 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MBSW
 L=0.25
 W=490
@@ -64,7 +64,7 @@ C {lab_pin.sym} 420 -230 0 1 {name=l_MBSW_d lab=dmb}
 C {lab_pin.sym} 380 -200 0 0 {name=l_MBSW_g lab=PD}
 C {lab_pin.sym} 420 -170 0 1 {name=l_MBSW_s lab=VDD}
 C {lab_pin.sym} 420 -200 0 1 {name=l_MBSW_b lab=VDD}
-T {drain switch, about 60 mV at 4 mA at ss 1.62 V -40 C; L 0.25 leaks 10^4 times less than 0.15 when off} 460 -210 0 0 0.2 0.2 {}
+T {drain switch, about 110 mV at ss 1.62 V -40 C; L 0.25 leaks 10^4 times less than 0.15 when off} 460 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MSK
 L=0.25
 W=480
@@ -83,11 +83,11 @@ C {lab_pin.sym} 720 -30 0 1 {name=l_MSK_d lab=srcf}
 C {lab_pin.sym} 680 0 0 0 {name=l_MSK_g lab=gsk}
 C {lab_pin.sym} 720 30 0 1 {name=l_MSK_s lab=nsk}
 C {lab_pin.sym} 720 0 0 1 {name=l_MSK_b lab=VSS}
-T {sink, 40 times its reference, 4 mA} 760 -10 0 0 0.2 0.2 {}
+T {sink, 80 times its reference, 8 mA} 760 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MSKSW
 L=0.15
-W=120
-nf=24
+W=240
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -102,11 +102,11 @@ C {lab_pin.sym} 720 170 0 1 {name=l_MSKSW_d lab=nsk}
 C {lab_pin.sym} 680 200 0 0 {name=l_MSKSW_g lab=PDB}
 C {lab_pin.sym} 720 230 0 1 {name=l_MSKSW_s lab=VSS}
 C {lab_pin.sym} 720 200 0 1 {name=l_MSKSW_b lab=VSS}
-T {source switch, at most 45 mV at 4 mA} 760 190 0 0 0.2 0.2 {}
+T {source switch, at most 45 mV at 8 mA} 760 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MKR
 L=0.25
-W=12
-nf=2
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l_MKR_d lab=VBK}
 C {lab_pin.sym} 980 0 0 0 {name=l_MKR_g lab=VBK}
 C {lab_pin.sym} 1020 30 0 1 {name=l_MKR_s lab=nkr}
 C {lab_pin.sym} 1020 0 0 1 {name=l_MKR_b lab=VSS}
-T {sink reference, two fingers of MSK at 100 uA} 1060 -10 0 0 0.2 0.2 {}
+T {sink reference, one finger of MSK at 100 uA} 1060 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MKRSW
 L=0.15
 W=3
@@ -140,10 +140,10 @@ C {lab_pin.sym} 1020 170 0 1 {name=l_MKRSW_d lab=nkr}
 C {lab_pin.sym} 980 200 0 0 {name=l_MKRSW_g lab=PDB}
 C {lab_pin.sym} 1020 230 0 1 {name=l_MKRSW_s lab=VSS}
 C {lab_pin.sym} 1020 200 0 1 {name=l_MKRSW_b lab=VSS}
-T {one fortieth of the source switch, same drop} 1060 190 0 0 0.2 0.2 {}
+T {one eightieth of the source switch, same drop} 1060 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MBR
 L=0.15
-W=5
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,7 +159,7 @@ C {lab_pin.sym} 1320 -30 0 1 {name=l_MBR_d lab=VBF}
 C {lab_pin.sym} 1280 0 0 0 {name=l_MBR_g lab=VBF}
 C {lab_pin.sym} 1320 30 0 1 {name=l_MBR_s lab=nfr}
 C {lab_pin.sym} 1320 0 0 1 {name=l_MBR_b lab=VSS}
-T {follower replica at its 20 uA/um, 100 uA} 1360 -10 0 0 0.2 0.2 {}
+T {follower replica at its 40 uA/um, 100 uA} 1360 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 200 0 0 {name=RF
 W=0.69
 L=4.17
@@ -221,4 +221,4 @@ mult=1}
 C {lab_pin.sym} 1000 370 0 0 {name=l_RKF_p lab=VBK}
 C {lab_pin.sym} 1000 430 0 0 {name=l_RKF_m lab=gsk}
 C {lab_pin.sym} 980 400 0 0 {name=l_RKF_b lab=VSS}
-T {10 kohm with MSK's 1 pF gate keeps the VBK line's noise, 40 times over, off srcf} 1030 390 0 0 0.2 0.2 {}
+T {10 kohm with MSK's 1 pF gate keeps the VBK line's noise, 80 times over, off srcf} 1030 390 0 0 0.2 0.2 {}

@@ -93,10 +93,10 @@ saves. CY at y sets L for at most 1 dB of peaking. TRIM switches binary legs of 
 I_R from about 0.27 to 0.36 mA and with it gm2, R_AI and L. MPL's gate line is filtered by RPLF
 and CPL (1.25 pF), because the line's own noise would otherwise reach load 15 times over.
 
-**Output buffer (kunara_buf).** CC (5 pF) couples load to the gate of MB, a 4 mA source follower
-that drives RFOUT through COUT. RB (5 kohm) biases the gate from VBF, which a replica of MB (at MB's
+**Output buffer (kunara_buf).** CC (1.8 pF) couples load to the gate of MB, an 8 mA source follower
+that drives RFOUT through COUT. RB (7.8 kohm) biases the gate from VBF, which a replica of MB (at MB's
 current density, over a resistor that sets srcf) generates, so srcf sits near 0.3 V at every
-corner. MSK sinks the follower's current, mirrored 40:1 from its reference.
+corner. MSK sinks the follower's current, mirrored 80:1 from its reference.
 
 **Bias and power-down (kunara_bias).** IREF enters a cascoded nfet diode and is mirrored into
 line currents. Each line feeds a diode or replica inside the leaf that it biases, next to the
