@@ -238,9 +238,9 @@ sink's output conductance, lost about 3 dB between the gate and RFOUT.
 
 Fix: the follower runs at twice the current. MKR is one 6 um finger, so MSK mirrors it 80:1, and
 MSKSW is 240 um (48 fingers) with MKRSW at one eightieth of it. An operating point of the
-schematic sparam deck puts 36 mV across MSKSW at ss_1v62_85. MBR is 2.5 um wide, so it sits at MB's new 40 uA/um and VBF still puts
-srcf near 0.3 V. In the layout MB, MBSW, MSK and MKR move 12 um to the left to make room for the
-wider MSKSW, and no pin moves.
+schematic sparam deck puts 36 mV across MSKSW at ss_1v62_85. MBR is 2.5 um wide, so it sits at
+MB's new 40 uA/um and VBF still puts srcf near 0.3 V. In the layout MB, MBSW, MSK and MKR move
+12 um to the left to make room for the wider MSKSW, and no pin moves.
 
 The sink delivers 7.1 mA at ss_1v62_85 rather than 8 mA, because MSK's drain sits at 0.3 V and
 MKR's at its gate. Its output conductance also doubles (4.6 mS at ss_1v62_85), so the gain rises by
@@ -261,4 +261,7 @@ s21_db, ff_1v98_85 1.62         12.87 (12.24)   13.41 (12.76)
 f_high_mhz, ss_1v62_85          629.0           630.3
 nf_db, ff_1v98_85 1.62          8.76            8.75
 on_mw, tt_1v80_27               10.81           17.24
+margin_mv, ss_1v62_m40          181.4           186.2
+vdsm_buf_msk_mv, ss_1v62_m40    180.7           163.5
+vdsm_buf_mb_mv, ss_1v62_m40     1196.7          1104.6
 ==============================  ==============  ==============
