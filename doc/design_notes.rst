@@ -248,7 +248,8 @@ MKR's at its gate. Its output conductance also doubles (4.6 mS at ss_1v62_85), s
 headroom`` still reads MB 1.09 V and MSK 159 mV above Vdsat at ss_1v62_m40.
 
 On the extracted cell the stability bench reads 0.52 mV of ring at ss_1v62_85 and 0.49 mV at
-ss_1v62_m40, and 0.05 mV after the kick at both. The figures below are from the extracted top cell,
+ss_1v62_m40, and 0.05 mV after the kick at both. The headroom bench at ff_1v98_85 with VDD at 1.62 V reads a
+margin of 162.5 mV, with MSK 108 mV above its Vdsat, the least of any corner. The figures below are from the extracted top cell,
 with the worst mismatch sample in parentheses.
 
 ==============================  ==============  ==============
