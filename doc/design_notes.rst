@@ -266,3 +266,44 @@ margin_mv, ss_1v62_m40          181.4           186.2
 vdsm_buf_msk_mv, ss_1v62_m40    180.7           163.5
 vdsm_buf_mb_mv, ss_1v62_m40     1196.7          1104.6
 ==============================  ==============  ==============
+
+Upper band edge lost to the drawn wiring
+----------------------------------------
+
+The first extraction of the whole drawn amplifier (``signoff sim signoff/kunara.toml sparam``,
+extracted) read f_high of 552 MHz at tt_1v80_27 and 483 MHz at ss_1v62_85, against 807 and 692 MHz
+on the schematic with its wire-load estimates.
+
+Cause: the drawn wiring put about 200 fF on load besides CC's own plates (about 112 fF to VSS, of
+which about 50 fF was the top cell's 640 um load track, 31 fF across MCAS from its drain strips,
+25 fF to VDD inside MPL's fingers, 10 fF to MPL's gate line) and about 50 fF on the follower's gate,
+which load sees through CC. The wire-load file had booked 45 fF. What-ifs on the extracted netlist
+(a capacitor removed or added, RL's length changed) showed each 40 fF at load costing about 50 MHz,
+and that a larger CY alone stops helping near 610 MHz because the peaking then lifts S21 at
+300 MHz and the edge is taken from the peak.
+
+Fix, in four steps, each measured extracted at tt_1v80_27, ss_1v62_85 and ff_1v98_85:
+
+- The top cell runs load alone on metal4 nearest the row, and mirrors kunara_cg so that its load
+  pin faces the load's: load's wiring fell from 200 to 170 fF.
+- RL is 2.5 um long (428 ohm) instead of 4 um, and CY is 17x17 um (0.59 pF) instead of 7x7 um, so
+  that L shunt-peaks the drawn capacitance: f_high 692 and 596 MHz at tt and ss_1v62_85.
+- CC is one 1.8 pF unit instead of three (see "Settling tail of the follower's gate"), which
+  takes two thirds of its bottom plate off load: 730 and 629 MHz.
+- The follower runs at 8 mA (see "Gain margin at the fast, hot, low-supply crossing") to win back
+  the gain that the lower RL cost at the fast corners.
+
+Network over-peaks after the load retune
+----------------------------------------
+
+After RL fell to 428 ohm and CY grew to 0.59 pF for the drawn load, ``signoff run
+signoff/kunara_schematic.toml`` read the technique ratio at 0.874 to 0.911 over the corners
+(0.885 at tt_1v80_27: f_high 877 MHz with the network, 991 MHz with RG shorted and CN open).
+
+Cause: the network adds effective capacitance at y, which raises L. With CY sized for the drawn
+load on top of it, S21 peaks 0.76 dB above its 300 MHz value at tt with the network and not at all
+without it, and the band edge is taken 3 dB below the peak. The control with RG shorted and CN
+open therefore compares two differently tuned inductors, as the design review's N2 found.
+
+Fix, not made in this version: size CY with the network's capacitance counted in L, and judge the
+network against a control with the same capacitance at y. The row stays in signoff/pending.

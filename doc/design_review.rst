@@ -3,11 +3,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan. Their findings DR1 to DR16 were fixed in the plan. Two more cases, R1 and R2, came from a
-second reading of the plan, with nothing simulated. The table keeps each case with the test or run
-that covers it and its status in this version of Kunara. A status comes from the whole run
-``signoff run signoff/kunara.toml`` on the schematic, the run behind the README's results, unless it
-names another run. "Open" means that the covering run exists but its row is not met yet, and the
-row is in ``signoff/pending``.
+second reading of the plan, with nothing simulated, and R3 to R18 from the review of the first cut
+and of the revised plan. The table keeps each case with the test or run that covers it and its
+status in this version of Kunara. A status comes from the whole run ``signoff run
+signoff/kunara.toml`` on the extracted top cell, the run behind the README's results, unless it
+names another run; statuses that still give schematic figures were recorded at the first cut and
+say so. "Open" means that the covering run exists but its row is not met yet, and the row is in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,34 +28,34 @@ row is in ``signoff/pending``.
      - The inductor is a series branch from load to VDD (RL, then pfet M2 with follower M1); no
        source sits on load.
      - sparam s21_db at every corner; aiq z_load_300_ohm
-     - met: s21_db 14.1 to 18.0 dB over the five corners (signoff run signoff/kunara.toml, schematic)
+     - met: s21_db 14.3 to 18.3 dB over the five corners, extracted
    * - DR2
      - The gyrator's series resistance of 15 to 40 ohm made the load nearly a short at low frequency
        (f_low near 380 MHz).
      - blocks f_low
      - The mid-band resistance is RL plus R_AI; L only peaks the upper band.
      - sparam f_low_mhz; aiq impedance
-     - met: f_low_mhz 18.0 to 25.5 MHz (signoff run signoff/kunara.toml, schematic)
+     - met: f_low_mhz 25.4 to 30.9 MHz, extracted
    * - DR3
      - With body effect, the old M2 needed more Vgs than the window had at slow, 1.62 V, -40 C.
      - blocks headroom
      - y = VDD - Vsg2 and ind = y + Vgs1; M1 has its body on its source (deep n-well when drawn).
      - headroom margin_mv; ``make headroom``
-     - met: headroom margin_mv 138.2 mV at worst (ss_1v62_85); at ss_1v62_m40 every stacked device has at least 120 mV (make headroom)
+     - met: headroom margin_mv 136.0 mV at worst (ss_1v62_85), extracted; M1 is drawn in deep n-well
    * - DR4
      - The follower gate's precharge was shorted through RB, and RB times CC was 105 ns.
      - blocks power_off, wake
      - VBF is held by the keep-alive divider while its generator is off, so RB carries nothing;
        RB is 5 kohm and CC 5 pF.
      - power off_ua; burst wake_ns; stability ring_mv
-     - met: off_ua 0.88 uA at ff_1v98_85; ring_mv at most 0.93 mV; wake open (below)
+     - met: off_ua 0.88 uA at ff_1v98_85 and ring_mv at most 0.52 mV, extracted; RB is now 7.8 kohm with a 1.8 pF CC; wake open (below)
    * - DR5
      - The noise budget left out the current sources (MT and MPL), giving 6.8 dB typical and 8 dB
        at slow, hot.
      - risks nf
      - 1.5 mA stage current, MCG at gm/Id of about 13, MT and MPL with large overdrive.
      - noise nf_db and each device's part of F
-     - open: nf_db 7.8 to 9.6 dB, missed at ss_1v62_85 and ff_1v98_85; the kit gives an effective gamma near 2 (signoff/pending)
+     - met: nf_db 6.71 to 8.57 dB, extracted, after MPX was removed (R9)
    * - DR6
      - The RC-feedback negative conductance was booked against MPL's loss at load, which it cannot
        cancel.
@@ -61,19 +63,19 @@ row is in ``signoff/pending``.
      - It is booked at y against g_y; aiq shows the real admittance at y, ind and load with and
        without RG and CN.
      - aiq; k, k_mismatch, stability, stability_mismatch
-     - met: aiq shows the admittance at y, ind and load both ways; k_min at least 46 over all mismatch samples
+     - met: aiq shows the admittance at y, ind and load both ways (schematic); k_min at least 42.3 over all mismatch samples, extracted
    * - DR7
      - f_low is taken 3 dB below the peak; 1.5 dB of peaking moved it to 54 MHz.
      - risks f_low
      - COUT 150 pF, the CC-RB pole at 6 MHz, peaking at most 1 dB.
      - sparam f_low_mhz and peaking_db at every corner
-     - met: f_low_mhz at most 25.5 MHz; peaking_db at most 0.04 dB
+     - met: f_low_mhz at most 30.9 MHz, extracted; CY now peaks the upper edge by about 0.4 dB
    * - DR8
      - CIN's bottom plate loads RFIN and can spoil S11 at 600 MHz.
      - risks s11
      - Bottom plates face the pads and are in the schematic's wire loads (0.6% of each MIM).
-     - sparam s11_max_db on the schematic; extracted run not built yet
-     - met on the schematic: s11_max_db at most -13.9 dB; extracted run not built yet
+     - sparam s11_max_db, extracted
+     - met: s11_max_db at most -12.7 dB, extracted; RFIN carries about 0.77 pF of drawn plate and wiring
    * - DR9
      - The headroom figure could pass falsely when a device in triode raises S21, or when a device is
        already in triode at the corner's VDD.
@@ -81,13 +83,13 @@ row is in ``signoff/pending``.
      - The figure takes the first step where S21 moves 1 dB either way and is not printed after an
        operating-point fall-back or with a stacked device in triode at the corner's VDD.
      - headroom margin_mv; ``make headroom``
-     - built: the headroom bench prints nothing after a fall-back or with a stacked device in triode; met at every corner
+     - built: the headroom bench prints nothing after a fall-back or with a stacked device in triode; met at every corner, extracted
    * - DR10
      - Trimming M1 and MPY barely moved the inductor.
      - trim useless
      - TRIM switches binary legs of MPL, which moves I_R and with it gm2, R_AI and L.
      - aiq at codes 000 and 111 (``make sweep`` not built yet)
-     - built: TRIM switches MPL legs; I_R is 0.271, 0.320 and 0.358 mA at codes 000, 100 and 111 (aiq deck with plain ngspice at tt), rs_ratio 0.849 to 0.844; make sweep not built yet
+     - built: TRIM switches MPL legs; I_R was 0.271, 0.320 and 0.358 mA at codes 000, 100 and 111 at the first cut (aiq deck at tt, schematic); make sweep not built yet
    * - DR11
      - The load's DC balance rested on a small difference of two mismatched currents.
      - risks k under mismatch
@@ -99,34 +101,34 @@ row is in ``signoff/pending``.
      - risks CI time
      - Schematic estimate of 12 minutes on 8 cores; the extracted run is timed before it is added.
      - wall time of ``.ci/run``
-     - .ci/run in a fresh clone took 1 min 30 s of wall time on 8 cores; the whole sign-off run is about 75 s of it
+     - measured: see R16
    * - DR13
      - Power-down left MB, MT and MPL conducting.
      - blocks power_off
      - In power-down every current path opens: mirror lines go to their rails, MB's drain and MT's
        and MSK's sources are switched, and M2 is opened at its source (first with y pulled to VDD).
      - power off_ua at ff_1v98_85; burst wake_ns
-     - met: off_ua 0.88 uA at ff_1v98_85; the follower drain switch is L 0.25 because an L 0.15 switch leaked 1.07 uA
+     - met: off_ua 0.88 uA at ff_1v98_85, extracted; the follower drain switch is L 0.25 because an L 0.15 switch leaked 1.07 uA
    * - DR14
      - A divider cannot hold threshold-set bias lines at their on-levels over corners.
      - risks wake
      - Bias lines are not held; they recharge from their line currents. Only src, load, srcf and
        VBF are held, within about 0.2 V, and settle with time constants of 25 ns or less.
      - burst wake_ns at every corner; burst held_*_mv
-     - held levels within 146 mV (project row held_levels); wake open at ss_1v62_m40 and ff_1v98_85 (signoff/pending)
+     - open: held_levels 470 to 598 mV and wake missed at ss_1v62_m40 and ss_1v62_85, extracted (signoff/pending)
    * - DR15
      - With CN larger than the node capacitance between MS and M3, the network adds loss.
      - technique in name only
      - CX is explicit and larger than CN; aiq must show the series resistance at 600 MHz at least 15%
        lower with the network.
      - project rows q_enhancement and y_conductance (aiq) at every corner
-     - open at the hot corners: rs_ratio 0.837 to 0.854 cold and at tt, 0.91 to 1.02 hot; gy_min_over_gm1 at least -0.17 (signoff/pending)
+     - open: rs_ratio 1.00 to 1.37 on the amplifier's own operating point, schematic; gy_min_over_gm1 at least -0.041 (signoff/pending; N1)
    * - DR16
      - The trim range moved load by 0.19 V, which left MCAS short of margin at code 111.
      - costs margin
      - I_R spans 0.24 to 0.36 mA, and MCAS's gate follows a replica.
      - ``make headroom``; aiq at codes 000 and 111
-     - met: MCG keeps 107 mV and MCAS 329 mV at ss_1v62_85, MCAS 279 mV at ff_1v98_m40; VBC follows VDD through a 1 kohm resistor
+     - met at the nominal code: MCG keeps 193 mV and MCAS 380 mV at ss_1v62_m40, extracted; codes 000 and 111 wait for make sweep
    * - R1
      - No row held the Q-enhancement, so an inert or reversed RG-CN network (CN equal to CX, say)
        would pass every binding row, because S21 has several dB of surplus.
@@ -134,7 +136,7 @@ row is in ``signoff/pending``.
      - The aiq bench prints the ratio of the 600 MHz series resistance with and without the network,
        and the least net conductance at y over gm1; they are held as project rows.
      - q_enhancement (at most 0.85) and y_conductance (at least -0.5) at every corner
-     - built with kunara_ai; q_enhancement open at the hot corners (signoff/pending), y_conductance met
+     - built, now in signoff/kunara_schematic.toml; q_enhancement and technique open (signoff/pending), y_conductance met
    * - R2
      - No bench powered down a running amplifier, so the wake-up between bursts started from
        ideally settled capacitors and was never measured.
@@ -142,4 +144,189 @@ row is in ``signoff/pending``.
      - The burst bench enables, powers down for 1 us and enables again; wake_ns is the worse of the
        two wake-ups, and the held nodes are printed just before the second enable.
      - burst wake_ns, wake1_ns, wake2_ns at every corner; project row held_levels (held_max_mv at most 200 mV)
-     - built: wake_ns is the worse of two enables; held_levels met (at most 146 mV); wake open at two corners
+     - built: the burst bench now enables after an infinite, a 40 ns and a 1 us sleep (R4); wake and held_levels open
+   * - R3
+     - The noise figure's reference was a 317 K source (``temp=16.85`` is read 27 K high in
+       noise). The true NF of the first cut was 9.18 dB at tt, so nf missed at typical too.
+     - false pass of nf
+     - Source and load resistors are noiseless; meas/noise.tcl adds the 290 K source's 4kTR|H|^2
+       and prints each device's part of F. A tcltest case reads a matched pad's NF as its loss, and
+       fails with the reference doubled.
+     - noise nf_db at every corner; tests/noise.test
+     - met: nf_db 6.71 to 8.57 dB over the five corners and 8.75 dB at the 1.62 V crossing, extracted
+   * - R4
+     - held_levels omitted MCG's gate, x and y and judged only after a 1 us sleep.
+     - false pass of held_levels
+     - The burst bench starts in power-down with IREF at 0, so its operating point at t = 0 is the
+       infinite sleep; it sleeps 40 ns and 1 us too, and judges load, src, MCG's gate, srcf, the
+       follower's gate, VBF, VBQ, x and y before every enable.
+     - burst held_max_mv at every corner
+     - open: held_max_mv 470 to 598 mV, extracted; x and y are not held (N4); held_levels in signoff/pending
+   * - R5
+     - The wake-up tests missed 10 log10 for 20 log10, a swapped sign, an ignored -after and a window
+       taken from time zero.
+     - false pass of wake
+     - A synthetic stepped burst with an overshoot and a second enable, with a known delay for each.
+     - tests/burst.test
+     - built: the cases pass in ``tclsh tests/run.tcl``; the mutations were not re-run in this version
+   * - R6
+     - The S-parameter tests used reciprocal pads only, so a swap of S21 and S12 passed.
+     - false pass of s21, k
+     - A non-reciprocal two-port case, and direct cases for the 300 MHz interpolation and the band
+       limits of the worst-value pick.
+     - tests/meas.test
+     - built: the cases pass in ``tclsh tests/run.tcl``
+   * - R7
+     - The technique was shown with ideal line currents, off the amplifier's operating point.
+     - technique shown off its operating point
+     - aiq runs on the whole amplifier with its bias block; the technique row compares the whole
+       amplifier's f_high with the network and with RG shorted and CN open, in one deck.
+     - signoff/kunara_schematic.toml: technique, q_enhancement, y_conductance
+     - open: technique 0.874 to 0.911 and q_enhancement 1.00 to 1.37 on the schematic; y_conductance met (-0.041 at worst); both rows in signoff/pending with their attempts
+   * - R8
+     - The worst case lies between the corners (fast, 1.62 V, 85 C).
+     - risks s21, nf, headroom
+     - ``make crossings``; the crossing ff_1v62_85 is kept as project rows with ``at = {vdd = 1.62}``
+       on ff_1v98_85, S21 with 20 mismatch samples among them.
+     - s21_ff_1v62_85, s21_mismatch_ff_1v62_85, f_high_ff_1v62_85, s11_ff_1v62_85, nf_ff_1v62_85,
+       headroom_ff_1v62_85
+     - met: S21 13.41 dB (12.76 dB in the worst of 20 samples), f_high 802 MHz, S11 -13.6 dB, NF 8.75 dB and headroom 162.5 mV at the crossing, extracted; make crossings not run on the extracted cell yet
+   * - R9
+     - The boost current into y (MPX) and MS's cost about 1.5 of F.
+     - blocks nf
+     - MPX removed, MS at M1's current, MCG wider at the same current, CPL on MPL's gate line.
+     - noise nf_db and its parts at every corner
+     - met: nf_db at most 8.57 dB at the corners, extracted
+   * - R10
+     - Wake-up is a race between lines that return at different rates.
+     - blocks wake
+     - The mechanisms are in the design notes ("Wake-up races, for the next attempt"); the burst
+       bench judges a short and a long sleep.
+     - burst wake_ns at every corner
+     - open: wake_ns 86.7 to 130 ns, missed at ss_1v62_m40 and ss_1v62_85, extracted (signoff/pending)
+   * - R11
+     - The ports' K cannot see the M1 to M2 loop, and the ring row read a settling tail.
+     - loop unjudged
+     - A 100 fC kick into y at 422 ns inside the stability deck; y's tail from 400 to 420 ns is fitted
+       with an exponential and removed, and the ring is read 20 to 98 ns after the kick.
+     - stability_kick at every corner, stability_kick_mismatch (20 samples at tt_1v80_27 and
+       ff_1v98_m40)
+     - met: kick_ring_mv at most 0.083 mV over the corners and 0.067 mV over the 40 samples, extracted
+   * - R12
+     - RFOUT's step at enable was unbounded by any row; the second burst's window ended past the
+       run; headroom printed its sweep's top as a figure; a test comment disagreed with its case.
+     - misleading figures
+     - The burst bench prints rfout_step_up_mv and rfout_step_down_mv; the windows lie inside the
+       run; headroom sweeps 80 steps and fails when S21 never moves; the comment was corrected.
+     - burst; headroom; tests
+     - built: the step is printed (no row bounds it, as in the specification)
+   * - R13
+     - CIN's recharge flows through MCG into load, 0.72 V at load for 0.2 V at src settling in 25 ns.
+     - blocks wake
+     - For the next wake attempt: src and MCG's gate within about 15 mV from a replica of MCG's
+       source, or load clamped while src settles.
+     - burst wake_ns and held levels
+     - open: wake and held_levels stay in signoff/pending
+   * - R14
+     - The noise budget and the technique row pull apart.
+     - blocks nf or technique
+     - nf first: MPX removed, MS at M1's current, MCG wider. The technique row stays at 1.15 and
+       pending with its attempts.
+     - noise; the technique row
+     - met for nf; the technique row is open (R7)
+   * - R15
+     - The long sleep was not long, and y was pulled to VDD in power-down.
+     - false pass or a row failing by design
+     - The infinite sleep is the operating point at t = 0; M2 is opened at its source instead.
+     - burst held_max_mv
+     - open: held_max_mv 470 to 598 mV, extracted; x and y are not held (N4); held_levels in signoff/pending
+   * - R16
+     - CI time with extracted transients.
+     - risks the 30-minute aim
+     - No long transient; the kick inside the stability deck; the extracted stability run at
+       ss_1v62_m40 timed when LVS first matched.
+     - .ci/run wall time
+     - measured: one extracted stability run at ss_1v62_m40 took 166 s; the whole extracted run of signoff/kunara.toml took 45 min of wall time on 8 cores (321 CPU minutes), over the 30-minute aim; the .ci/run figure is in the closing note of the work
+   * - R17
+     - A flat extracted cell cannot give the copy with RG shorted and CN open.
+     - mislabels the technique figures
+     - The technique rows live in signoff/kunara_schematic.toml, on the schematic with its wire
+       loads, and say so.
+     - technique, q_enhancement, y_conductance
+     - built: the rows print "on the schematic"
+   * - R18
+     - The RC-feedback network on MCAS lowers f_high.
+     - would block f_high
+     - No network on MCAS.
+     - technique; sparam f_high_mhz
+     - closed: not built
+
+Review of the load without the boost current
+--------------------------------------------
+
+Removing MPX changed the load's architecture, so one more reviewer read only the specification,
+the plan and the changed plan (the README's section Architecture), rebuilt the load in scratch
+decks of its own, and worked its cases through. Its findings are N1 to N7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 25 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - N1
+     - With M3 at 0.15 mA (gm3 2.3 to 3.0 mS) the network gives about -0.14 mS at y at 300 MHz,
+       crosses zero near 550 MHz and adds loss at 600 MHz (+0.14 mS against +0.08 mS without it).
+       The inductor's series resistance at 600 MHz is 42% higher with the network, and the 15%
+       cut needs about -0.32 mS, about four times gm3.
+     - blocks technique and q_enhancement
+     - None without the boost current that the nf row removed; the rows stay unmet with their
+       attempts.
+     - technique; aiq
+     - confirmed: technique 0.874 to 0.911 and q_enhancement 1.00 to 1.37 on the schematic (signoff/pending)
+   * - N2
+     - Shorting RG and opening CN also removes 200 to 300 fF of effective capacitance at y, which
+       lowers L. Against a control with the same capacitance the network gives about 1.02.
+     - the technique row overstates the network
+     - The technique bench also prints f_high_cn_ratio, the control with CN kept as a plain
+       capacitor. The row keeps its definition.
+     - technique
+     - confirmed: f_high_cn_ratio 0.968 at tt; with CY retuned the ratio fell below 1 (design notes, "Network over-peaks after the load retune")
+   * - N3
+     - M2's and MPL's margins at the hot corners do not depend on VDD (Vsd2 = Vsg2 - Vgs1), so the
+       headroom row, which steps VDD down, cannot expose them; about 21 mV for M2 at ff_1v98_85 in
+       the reviewer's rebuild.
+     - risks s21 and nf at the hot corners
+     - A lower Vgs1 (M1 longer and wider) is the proposed fix; not made in this version.
+     - headroom prints vdsm of every device; sparam; noise
+     - open: extracted, MPL keeps 15 mV and M2 42 mV at ff_1v98_85 with VDD at 1.62 V, while the headroom rows hold
+   * - N4
+     - y and x float in power-down: after a long sleep y sits 0.43 to 0.60 V and x about 0.6 V
+       from their on-levels, and M2 is off at enable.
+     - risks wake and held_levels
+     - Holds for y and x from replicas, and a DC hold for M3's gate, in the next wake attempt.
+     - burst held_x_mv, held_y_mv
+     - open: held_levels misses by the same amount (signoff/pending)
+   * - N5
+     - MT's and MPL's references sit in different leaves on different lines, so I_R's spread is
+       about 4.5% (1 sigma), 13.6% at 3 sigma against the plan's 10%.
+     - costs margin
+     - None in this version; the mismatch rows judge the result.
+     - k_mismatch, stability_mismatch, s21_mismatch_ff_1v62_85
+     - met for the rows: k_mismatch 42.3, stability_mismatch 0.174 mV and s21_mismatch_ff_1v62_85 12.76 dB at worst, extracted
+   * - N6
+     - M3 keeps 98 mV at ss_1v62_m40 at the trim code with the highest I_R.
+     - costs margin
+     - None in this version; ``make sweep`` is not built yet.
+     - make headroom; make sweep
+     - open: make sweep not built
+   * - N7
+     - NF at the fast, hot, 1.62 V crossing (8.67 dB) exceeds the plan's own 8.5 dB budget.
+     - costs margin
+     - None; the crossing is a row.
+     - nf_ff_1v62_85
+     - met: nf_ff_1v62_85 8.75 dB, extracted, over the plan's 8.5 dB budget

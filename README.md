@@ -1,12 +1,12 @@
 # Kunara
 
 Kunara is a 50 ohm broadband amplifier with no passive inductor, for the receive front end of a
-duty-cycled sub-GHz transceiver, built in SKY130 at 1.8 V. On the schematic it gives 16.6 dB of S21
-at 300 MHz at the typical corner and at least 14.1 dB over the corners, with a band from about
-20 MHz to 760 MHz or more, and it powers down between bursts and returns to full gain after enable. A
+duty-cycled sub-GHz transceiver, built in SKY130 at 1.8 V. Drawn and extracted, it gives 16.9 dB of
+S21 at 300 MHz at the typical corner and at least 14.3 dB over the corners, with a band from about
+30 MHz to 630 MHz or more, and it powers down between bursts and returns to full gain after enable. A
 cascoded common-gate stage gives the 50 ohm input match. Its load is a current source in parallel
 with a resistor and a cascode active inductor, whose loss is cancelled by an RC-feedback cascode
-(Q-enhancement). An AC-coupled source follower drives the 50 ohm output, and a bias block mirrors
+(Q-enhancement) in the plan; the design notes say how far it is from that in this version. An AC-coupled source follower drives the 50 ohm output, and a bias block mirrors
 a reference current, trims the inductor's bias with a 3-bit word and powers everything down.
 
 ```
@@ -25,37 +25,55 @@ fault to plant.
 
 ## Results
 
-The table is signoff's `spec/table.md` from `signoff run signoff/kunara.toml` (configuration
-kunara, kind models) on the schematic: the four leaves as xschem netlists with their junction areas,
-the top level with its estimated wire loads, at the corners tt_1v80_27, ss_1v62_m40, ss_1v62_85,
-ff_1v98_m40 and ff_1v98_85, with 20 mismatch samples for the mismatch rows. Its verdict is
-SIGNOFF OPEN: wake, nf, q_enhancement and model are not met and stand in `signoff/pending` with
-their reasons. No extracted layout exists yet.
+The extracted column is `signoff run signoff/kunara.toml` on the drawn top cell, extracted by
+Magic with capacitance only, at the corners tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40 and
+ff_1v98_85, with 20 mismatch samples for the mismatch rows. Its verdict is SIGNOFF FAIL with wake,
+held_levels and model unmet, which stand in `signoff/pending` with their reasons and attempts. The
+schematic column is `make schematic`: every bench at the five corners on the flat schematic of the
+same version, with no wire loads and no mismatch samples. Each figure is the worst over the corners
+that its row names (the crossing rows run at ff_1v98_85 with VDD at 1.62 V).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| transient gain of a 300 MHz, -40 dBm tone after enable, typical corner alone | at least 12 | 16.61 | dB | tt_1v80_27 | 16.61 | 16.61 | met on the schematic |
-| transient gain of a 300 MHz, -40 dBm tone after enable | at least 12 | 14.031 | dB | ff_1v98_85 | 14.031 | 17.998 | met on the schematic |
-| S21 at 300 MHz | at least 12 | 14.121 | dB | ff_1v98_85 | 14.121 | 18.009 | met on the schematic |
-| upper -3 dB frequency, from the peak of S21 | at least 600 | 763.59 | MHz | ss_1v62_85 | 763.59 | 1052.4 | met on the schematic |
-| lower -3 dB frequency, from the peak of S21 | at most 50 | 25.516 | MHz | ff_1v98_m40 | 18.003 | 25.516 | met on the schematic |
-| worst S11 from 100 to 600 MHz | at most -10 | -13.92 | dB | ff_1v98_m40 | -16.162 | -13.92 | met on the schematic |
-| noise figure at 300 MHz from .noise, source at 290 K | at most 9 | 9.617 | dB | ff_1v98_85 | 7.8382 | 9.617 | missed on the schematic |
-| least Rollett K from 10 MHz to 10 GHz | at least 1 | 50.068 |  | ff_1v98_m40 | 50.068 | 102.43 | met on the schematic |
-| least Rollett K from 10 MHz to 10 GHz, every mismatch sample | at least 1 | 46.439 |  | ff_1v98_m40 sample 20 | 46.439 | 99.902 | met on the schematic |
-| output peak-to-peak 300 to 400 ns after enable, input terminated | at most 1 | 0.92802 | mV | ss_1v62_m40 | 0.069643 | 0.92802 | met on the schematic |
-| output peak-to-peak 300 to 400 ns after enable, input terminated, every mismatch sample | at most 1 | 0.27696 | mV | ff_1v98_m40 sample 11 | 0.013723 | 0.27696 | met on the schematic |
-| time from enable until the output stays within 1 dB of its settled amplitude | at most 100 | 170 | ns | ff_1v98_85 | 83.333 | 170 | missed on the schematic |
-| transient gain of a 300 MHz, -40 dBm tone after a supply ramp with PD low | at least 12 | 14.483 | dB | ff_1v98_85 | 14.483 | 19.164 | met on the schematic |
-| power enabled, VDD and IREF together | at most 30 | 12.12 | mW | tt_1v80_27 | 12.12 | 12.12 | met on the schematic |
-| supply current with PD asserted | at most 2 | 0.87776 | uA | ff_1v98_85 | 0.87776 | 0.87776 | met on the schematic |
-| supply drop below the corner's VDD at which S21 at 300 MHz first moves by 1 dB either way | at least 100 | 138.2 | mV | ss_1v62_85 | 138.2 | 400 | met on the schematic |
-| \|S21 of the SystemVerilog model - S21 of the transistors\| at 300 MHz | at most 0.5 |  | dB |  |  |  | not measured |
-| noise figure at 300 MHz, typical | at most 7 | 8.8423 | dB | tt_1v80_27 | 8.8423 | 8.8423 | missed on the schematic (stretch) |
-| upper -3 dB frequency | at least 900 | 763.59 | MHz | ss_1v62_85 | 763.59 | 1052.4 | missed on the schematic (stretch) |
-| series resistance of the active inductor at 600 MHz with the RG-CN network, over that with RG shorted and CN open | at most 0.85 | 1.0219 |  | ss_1v62_85 | 0.83711 | 1.0219 | missed on the schematic |
-| least net conductance at y from 10 MHz to 10 GHz, over gm1 | at least -0.5 | -0.16237 |  | ss_1v62_85 | -0.16237 | -0.065608 | met on the schematic |
-| largest difference between a held node just before the second enable and its level while on | at most 200 | 146.15 | mV | ff_1v98_85 | 51.77 | 146.15 | met on the schematic |
+| Row | Limit | Schematic, worst corner | Extracted, worst corner | Status |
+|---|---|---|---|---|
+| function_tt: transient gain of a 300 MHz, -40 dBm tone after enable, typical corner alone | at least 12 dB | 17.65 dB (tt_1v80_27) | 16.91 dB (tt_1v80_27) | met |
+| function: transient gain of a 300 MHz, -40 dBm tone after enable | at least 12 dB | 14.74 dB (ff_1v98_85) | 14.24 dB (ff_1v98_85) | met |
+| s21: S21 at 300 MHz | at least 12 dB | 14.83 dB (ff_1v98_85) | 14.32 dB (ff_1v98_85) | met |
+| f_high: upper -3 dB frequency, from the peak of S21 | at least 600 MHz | 808.3 MHz (ss_1v62_85) | 630.3 MHz (ss_1v62_85) | met |
+| f_low: lower -3 dB frequency, from the peak of S21 | at most 50 MHz | 44.13 MHz (tt_1v80_27) | 30.87 MHz (ff_1v98_m40) | met |
+| s11: worst S11 from 100 to 600 MHz | at most -10 dB | -13.26 dB (ff_1v98_m40) | -12.72 dB (ff_1v98_m40) | met |
+| nf: noise figure at 300 MHz from .noise, source at 290 K | at most 9 dB | 8.651 dB (ff_1v98_85) | 8.567 dB (ff_1v98_85) | met |
+| k: least Rollett K from 10 MHz to 10 GHz | at least 1  | 25.11 (ff_1v98_m40) | 43.78 (ff_1v98_m40) | met |
+| k_mismatch: least Rollett K from 10 MHz to 10 GHz, every mismatch sample | at least 1  | not run (mismatch) | 42.3 (ff_1v98_m40 sample 6) | met |
+| stability: output peak-to-peak 300 to 400 ns after enable, input terminated | at most 1 mV | 0.342 mV (ss_1v62_85) | 0.5199 mV (ss_1v62_85) | met |
+| stability_mismatch: output peak-to-peak 300 to 400 ns after enable, input terminated, every mismatch sample | at most 1 mV | not run (mismatch) | 0.1739 mV (tt_1v80_27 sample 14) | met |
+| wake: time from enable until the output stays within 1 dB of its settled amplitude | at most 100 ns | 153.3 ns (ff_1v98_85) | 130 ns (ss_1v62_m40) | missed |
+| startup: transient gain of a 300 MHz, -40 dBm tone after a supply ramp with PD low | at least 12 dB | 15.2 dB (ff_1v98_85) | 14.73 dB (ff_1v98_85) | met |
+| power_on: power enabled, VDD and IREF together | at most 30 mW | 17.24 mW (tt_1v80_27) | 17.24 mW (tt_1v80_27) | met |
+| power_off: supply current with PD asserted | at most 2 uA | 0.8766 uA (ff_1v98_85) | 0.8777 uA (ff_1v98_85) | met |
+| headroom: supply drop below the corner's VDD at which S21 at 300 MHz first moves by 1 dB either way | at least 100 mV | 128.7 mV (ss_1v62_85) | 136 mV (ss_1v62_85) | met |
+| model: \|S21 of the SystemVerilog model - S21 of the transistors\| at 300 MHz | at most 0.5 dB | not run | not measured | not built |
+| nf_stretch: noise figure at 300 MHz, typical | at most 7 dB | 7.792 dB (tt_1v80_27) | 7.745 dB (tt_1v80_27) | missed (stretch) |
+| f_high_stretch: upper -3 dB frequency | at least 900 MHz | 808.3 MHz (ss_1v62_85) | 630.3 MHz (ss_1v62_85) | missed (stretch) |
+| stability_kick: ring left at y 20 to 98 ns after a 100 fC kick into y, settling tail removed | at most 1 mV | 0.08378 mV (ff_1v98_85) | 0.08299 mV (ff_1v98_85) | met |
+| stability_kick_mismatch: ring left at y 20 to 98 ns after a 100 fC kick into y, settling tail removed, every mismatch sample | at most 1 mV | not run (mismatch) | 0.06668 mV (ff_1v98_m40 sample 4) | met |
+| s21_ff_1v62_85: S21 at 300 MHz, fast, 1.62 V, 85 C | at least 12 dB | 13.88 dB (ff_1v98_85 vdd=1.62) | 13.41 dB (ff_1v98_85 vdd=1.62) | met |
+| s21_mismatch_ff_1v62_85: S21 at 300 MHz, fast, 1.62 V, 85 C, every mismatch sample | at least 12 dB | not run (mismatch) | 12.76 dB (ff_1v98_85 vdd=1.62 sample 17) | met |
+| f_high_ff_1v62_85: upper -3 dB frequency, fast, 1.62 V, 85 C | at least 600 MHz | 1062 MHz (ff_1v98_85 vdd=1.62) | 801.7 MHz (ff_1v98_85 vdd=1.62) | met |
+| s11_ff_1v62_85: worst S11 from 100 to 600 MHz, fast, 1.62 V, 85 C | at most -10 dB | -15 dB (ff_1v98_85 vdd=1.62) | -13.62 dB (ff_1v98_85 vdd=1.62) | met |
+| nf_ff_1v62_85: noise figure at 300 MHz, source at 290 K, fast, 1.62 V, 85 C | at most 9 dB | 8.825 dB (ff_1v98_85 vdd=1.62) | 8.754 dB (ff_1v98_85 vdd=1.62) | met |
+| headroom_ff_1v62_85: supply drop below 1.62 V at which S21 first moves by 1 dB, fast, 85 C | at least 100 mV | 158.5 mV (ff_1v98_85 vdd=1.62) | 162.5 mV (ff_1v98_85 vdd=1.62) | met |
+| held_levels: largest difference between a held node before an enable (after an infinite, a short and a 1 us sleep) and its level while on | at most 200 mV | 593 mV (ff_1v98_85) | 598.2 mV (ff_1v98_85) | missed |
+
+The drawn cell's own configuration, `signoff run signoff/kunara_drawn.toml`, ends SIGNOFF PASS:
+zero DRC errors in Magic and KLayout, an LVS match, s21_drawn 16.90, 18.34 and 14.32 dB at
+tt_1v80_27, ss_1v62_m40 and ff_1v98_85, and its planted layout slip caught.
+
+The technique's rows run on the schematic with its wire loads (`signoff run
+signoff/kunara_schematic.toml`): technique 0.874 to 0.911 (at least 1.15) and q_enhancement 1.00
+to 1.37 (at most 0.85) are unmet and pending, and y_conductance (-0.041 at worst, at least -0.5) is
+met. After the load was retuned for the drawn wiring the network over-peaks the inductor, so the
+band edge is lower with it than without it (design notes, "Network over-peaks after the load
+retune").
 
 ## Ports
 
@@ -81,17 +99,18 @@ AC ground at 300 MHz. MCAS's gate sits 30 mV below VDD through a 1 kohm resistor
 line current, because load follows VDD.
 
 **Load and Q-enhancement (kunara_ai).** MPL supplies about 1.2 mA of the stage current into load.
-The remaining 0.3 mA (I_R) flows through RL and the active inductor: M2 (pfet from VDD into ind,
-gate at y) and M1 (nfet follower from ind to y, body on its source in deep n-well). Node ind then
-looks like R_AI + sL with R_AI = (1/gm2)(1 + g_y/gm1) and L = C_y/(gm1 gm2). The conductance g_y at
-y is the inductor's loss. MS sinks M1's current (0.15 mA) from y through M3, the gain-boosting
-cascode. RG in series with M3's gate, CN from its gate to y, and CX at its source (node x) make a
-negative conductance at y that grows with frequency, so it cancels part of g_y in the upper band
-and lowers the inductor's series resistance there. M3 runs at M1's own current and is wide for a
-high gm/Id, because any current pushed into y to raise gm3 costs more noise than the network
-saves. CY at y sets L for at most 1 dB of peaking. TRIM switches binary legs of MPL, which moves
-I_R from about 0.27 to 0.36 mA and with it gm2, R_AI and L. MPL's gate line is filtered by RPLF
-and CPL (1.25 pF), because the line's own noise would otherwise reach load 15 times over.
+The remaining 0.3 mA (I_R) flows through RL (428 ohm) and the active inductor: M2 (pfet from VDD
+into ind, gate at y) and M1 (nfet follower from ind to y, body on its source in deep n-well). Node
+ind then looks like R_AI + sL with R_AI = (1/gm2)(1 + g_y/gm1) and L = C_y/(gm1 gm2). The
+conductance g_y at y is the inductor's loss. MS sinks M1's current (0.15 mA) from y through M3,
+the gain-boosting cascode. RG in series with M3's gate, CN from its gate to y, and CX at its source
+(node x) make a negative conductance at y in the middle of the band, which lifts the upper band
+edge by about 15% at the typical corner. Above about 550 MHz the network turns into loss, so at
+600 MHz the inductor's series resistance is higher with it than without. M3 runs at M1's own
+current, because any current pushed into y to raise gm3 costs more noise than the network saves.
+CY (0.59 pF) at y sets L to shunt-peak the drawn capacitance at load. TRIM switches binary legs of
+MPL, which moves I_R and with it gm2, R_AI and L. MPL's gate line is filtered by RPLF and CPL
+(1.25 pF), because the line's own noise would otherwise reach load 15 times over.
 
 **Output buffer (kunara_buf).** CC (1.8 pF) couples load to the gate of MB, an 8 mA source follower
 that drives RFOUT through COUT. RB (7.8 kohm) biases the gate from VBF, which a replica of MB (at MB's
@@ -121,21 +140,24 @@ pfet (MPX) so that M3 carried 0.87 mA and gm3 was about 14 mS while M1 kept 0.15
 difference of two large currents. That current and MS's cost about 1.5 of F, and M1's current
 spread 9.7% (1 sigma). Now MS sinks exactly M1's current, mirrored 25:8 from MSR on the 50 uA VBS
 line, and M3 (36/9 at L 0.15) carries the same 0.15 mA. The network is CX 0.72 pF, CN 85 fF and
-RG 1.9 kohm, and CY (0.1 pF) is back at y. MCG is twice as wide (220/44 at L 0.15) at the same
-1.5 mA, a higher gm/Id, which was the strongest single lever on noise.
+RG 1.9 kohm. MCG is twice as wide (220/44 at L 0.15) at the same 1.5 mA, a higher gm/Id, which was
+the strongest single lever on noise.
+
+The drawn wiring put about 170 fF on load and 50 fF on the follower's gate, against the plan's
+45 fF, so RL is 428 ohm, CY is 0.59 pF to shunt-peak the load, CC is one 1.8 pF unit with RB at
+7.8 kohm, and the follower runs at 8 mA to win back the gain. The table gives Vds - Vdsat from the
+headroom bench on the extracted top cell (`signoff run signoff/kunara.toml`) and the noise figure
+from the same run.
 
 | Quantity | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 at 1.62 V |
 |---|---|---|---|
-| Vds - Vdsat of MT, MCG, MCAS (mV) | 129, 378, 335 | 140, 184, 325 | 75, 284, 357 |
-| Vds - Vdsat of MPL, M2, M3, MS (mV) | 176, 122, 347, 188 | 294, 223, 110, 139 | 45, 38, 253, 213 |
-| Vds - Vdsat of MB, MSK (mV) | 1364, 158 | 1186, 179 | 1192, 123 |
-| Noise figure (dB) | 7.64 | 6.60 | 8.67 |
+| Vds - Vdsat of MT, MCG, MCAS (mV) | 131, 389, 381 | 141, 193, 380 | 78, 295, 384 |
+| Vds - Vdsat of MPL, M2, M3, MS (mV) | 131, 124, 357, 177 | 243, 224, 122, 128 | 15, 42, 258, 205 |
+| Vds - Vdsat of MB, MSK (mV) | 1286, 141 | 1105, 164 | 1100, 108 |
+| Noise figure (dB) | 7.75 | 6.71 | 8.75 |
 
-At tt_1v80_27 I_R is 318 uA, gm1 2.01 mS and gm2 3.08 mS, with y at 0.72 V, ind 1.48 V, load
-1.29 V and x 0.30 V (aiq bench). The largest parts of F are MCG 1.52, MPL 1.05, MT 0.99, M1 0.20, MS 0.16, RL 0.11,
-M2 0.07, RG 0.05 and M3 0.04 (noise bench). The figures come from `signoff sim` of the aiq,
-headroom and noise benches on the schematic; the last column is the crossing of fast transistors,
-85 C and 1.62 V.
+At the fast, hot corner MPL and M2 sit closest to Vdsat at any supply, because their drops follow
+Vsg2 - Vgs1 and not VDD (design review, N3); the headroom rows still hold there.
 
 The technique is judged on the whole amplifier: f_high with the network over f_high with RG
 shorted and CN open must be at least 1.15 at every corner. The same network on MCAS was tried in a
@@ -156,15 +178,41 @@ instead of having y pulled to VDD, so that y rests near its on-level for the nex
 | kunara_buf | xschem/kunara_buf.sch | CC, RB, follower MB with its drain switch, MSK, COUT |
 | kunara_bias | xschem/kunara_bias.sch | reference, mirrors, power-down buffer and keep-alive divider |
 
-The schematics of kunara_cg and kunara_bias are written by their generators,
-`python3 xschem/gen/kunara_cg.py` and `python3 xschem/gen/kunara_bias.py`, and say so in a text on
-the sheet: change the generator, not the schematic. The other two schematics are edited directly.
-The leaves' own benches under `benches/blocks` run with `make blocks`.
+Every schematic is source, edited in xschem or by hand, with the reason for each size in a text
+beside its device. The leaves' own benches under `benches/blocks` run with `make blocks`.
 
 Only sky130_fd_pr__nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 are used. Every MOSFET has
 its junction areas set. `spice/kunara_wl.spice` adds estimated wire loads and the MIM bottom
-plates (0.6% of each MIM) on the nets between the leaves; it is dropped once the amplifier is
-drawn.
+plates (0.6% of each MIM) on the nets between the leaves. Only the technique's configuration
+(`signoff/kunara_schematic.toml`) still uses it; every other row is judged on the extracted layout.
+
+## Layout
+
+Each leaf is one Magic Tcl script in `layout/` that places Magic's own SKY130 device generators
+and joins them with straight wires, and `layout/kunara.tcl` places the four leaves and joins their
+pins over a channel of tracks. `make layout` runs them all. The signal row (kunara_cg mirrored so
+that its load pin faces the load's, kunara_ai, kunara_buf) sits above the channel and kunara_bias
+below it. load runs alone on metal4 nearest the row, because every femtofarad there costs
+bandwidth. `layout/fingers.tcl` holds the shared `rect` and `mos` procedures.
+
+| Matching | How it is drawn |
+|---|---|
+| MCG with MCAS | interleaved units, dummies at both ends |
+| MT with MTREF | MTREF between MT's units, dummies at both ends |
+| MPL with MPLR | dummy, MPL 38 fingers, MPLR 5, MPL 38, dummy; the trim legs beside them in the same 1.75/0.5 um finger |
+| MS with MSR and M3 | MSR symmetric about M3 between MS's halves, dummies at both ends |
+| bias mirrors | the nfet and the pfet mirror groups interdigitated in one orientation, dummies at the ends |
+| M1 | its own p-well in deep n-well, body on y |
+| MIM capacitors | arrays of equal units, bottom plates on the pad side for CIN and COUT |
+
+The top cell passes Magic's and KLayout's DRC with no error and matches its schematic in LVS
+(`signoff run signoff/kunara_drawn.toml`). LVS compares it with `build/netlist/kunara.spice`,
+which `spice/flatten.tcl` writes flat from the leaf netlists and `spice/kunara.spice`, naming a
+leaf's inner net n of instance xai as xai_n, the way the extraction does. Magic extracts
+capacitance only, so S12 and K from the extracted netlist are from a capacitance-only extraction.
+`make picture` draws `doc/layout.png` with KLayout's Python module (`layout/picture.py`).
+
+![layout](doc/layout.png)
 
 ## Benches
 
@@ -176,65 +224,87 @@ Every bench is a plain ngspice deck under `benches/` that prints `name = number`
 |---|---|---|
 | sparam | two 50 ohm ports, 1 MHz to 10 GHz | s21_db at 300 MHz, f_low_mhz and f_high_mhz 3 dB below the peak, s11_max_db over 100 to 600 MHz, k_min over 10 MHz to 10 GHz, peaking_db (peak over S21 at 100 MHz), s22_max_db, s12_db, delta_max |
 | noise | .noise at 300 MHz, source at 290 K, noiseless load | nf_db, and f_part_* (each device's part of the noise factor) |
-| burst | -40 dBm at 300 MHz; PD falls at 20 ns, rises at 420 ns for 1 us, falls again | gain_db from the settled amplitude, wake_ns (the worse of wake1_ns and wake2_ns), held_*_mv and held_max_mv (held nodes before the second enable against their on-levels) |
-| stability | input terminated, PD falls at 20 ns | ring_mv, peak-to-peak 300 to 400 ns after enable |
+| burst | starts in power-down with IREF at 0 (the infinite sleep); -40 dBm at 300 MHz; enables at 20 ns, after a 40 ns sleep and after a 1 us sleep | gain_db, wake_ns (the worst enable), rfout_step_up_mv and rfout_step_down_mv at the first enable, held_*_mv and held_max_mv (held nodes at t = 0 and before each later enable against their on-levels) |
+| stability | input terminated, PD falls at 20 ns; a 100 fC kick into y at 422 ns | ring_mv, peak-to-peak 300 to 400 ns after enable; kick_ring_mv, y 20 to 98 ns after the kick with its settling tail fitted and removed |
 | startup | VDD ramps in 100 ns with PD low, tone from 0 | gain_db over 300 to 350 ns |
 | power | PD high for 2 us from power-up, then low | off_ua, on_mw |
-| headroom | S21 at 300 MHz while VDD steps down in 10 mV | margin_mv, and vdsm_*_mv of every device at the corner's VDD |
-| aiq | kunara_ai alone, probed at ind, load and y, with and without RG and CN | rs600_on_ohm, rs600_off_ohm, rs_ratio, gy_min_over_gm1, g_ind_min_ms, g_load_min_ms, z_load_300_ohm, l_eff_nh |
+| headroom | S21 at 300 MHz while VDD steps down in 10 mV | margin_mv, and vdsm_*_mv of every stacked device at the corner's VDD |
+| aiq | the whole amplifier on the schematic, probed at ind, load and y, with and without RG and CN | rs600_on_ohm, rs600_off_ohm, rs_ratio, gy_min_over_gm1 and more |
+| technique | the whole amplifier on the schematic, S21 with the network, with RG shorted, and with RG shorted and CN open | f_high_ratio (on over off), f_high_cn_ratio (CN kept as a plain capacitor) |
 
 The headroom bench prints no figure when an operating point falls back to a transient one or when
 a stacked signal device is already in triode at the corner's VDD. `make headroom` writes the table
 of Vds - Vdsat of every device at slow, 1.62 V, -40 C to `build/headroom.md`.
 
-The aiq bench is the technique's evidence: the inductor's series resistance and the net conductance
-at y with the RG-CN network in place and with RG shorted and CN open.
+The aiq and technique benches are the technique's evidence. They alter devices inside kunara_ai,
+which a flat extracted cell does not have, so they run in `signoff/kunara_schematic.toml` on the
+schematic with its wire loads.
 
 ![aiq](doc/aiq.png)
 
-The S-parameters and the burst at the typical corner:
+The S-parameters and the burst at the typical corner, extracted:
 
 ![S-parameters](doc/sparam.png)
 
 ![burst](doc/burst.png)
 
-The plots come from `make plots` (the generator is `meas/plots.tcl`) at tt_1v80_27 on the
-schematic.
+The plots come from `make plots` (the generator is `meas/plots.tcl`) at tt_1v80_27: the
+S-parameters and the burst on the extracted top cell, aiq on the schematic.
 
 ## Sign-off and tests
 
-Kunara needs the `signoff` command, the project's sign-off, with ngspice 45, xschem, Tcl 8.6,
-GNU make and the SKY130 kit under `PDK_ROOT`; `make plots` also needs gnuplot. Only a run whose last
-line is SIGNOFF PASS is signed off. `signoff/kunara.toml` includes the locked limits
-`signoff/kunara.limits.toml` and adds the leaves, the benches and the project's own rows:
+Kunara needs the `signoff` command, the project's sign-off, with ngspice 45, xschem, Magic,
+netgen, KLayout, Tcl 8.6, GNU make and the SKY130 kit under `PDK_ROOT`; `make plots` also needs
+gnuplot and `make picture` a Python with KLayout's module (`PYTHON_EXE`). Only a run whose last
+line is SIGNOFF PASS is signed off. There are three configurations:
 
-| Row | Figure | Bound | Why |
-|---|---|---|---|
-| q_enhancement | aiq.rs_ratio | at most 0.85 | the RG-CN network must lower the inductor's series resistance at 600 MHz by 15% |
-| y_conductance | aiq.gy_min_over_gm1 | at least -0.5 | the network's negative conductance must leave the inductor loop passive |
-| held_levels | burst.held_max_mv | at most 200 mV | a burst after power-down must start from held levels near the on-levels |
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/kunara.toml | models | every locked row and the project's rows below on the extracted top cell, at the five corners, with the mismatch samples; the planted circuit slip |
+| signoff/kunara_drawn.toml | analog | DRC in Magic and KLayout, LVS, and its own row s21_drawn on the extracted top cell at tt_1v80_27, ss_1v62_m40 and ff_1v98_85; the planted layout slip |
+| signoff/kunara_schematic.toml | models | the technique's rows on the schematic with its wire loads |
 
-The test command is `make test`. It netlists the leaves, runs the measurement code's tcltest
-cases (`tests/run.tcl`), prints `signoff/pending`, and runs `signoff run` on each configuration in
-`signoff/`. A row that is not met yet stands in `signoff/pending` with its reason and best figure.
-`.ci/run` installs what is missing and calls `make test`.
+The project's own rows:
+
+| Row | Configuration | Figure | Bound | Why |
+|---|---|---|---|---|
+| held_levels | kunara | burst.held_max_mv | at most 200 mV | a burst after any sleep must start from held levels near the on-levels |
+| stability_kick, stability_kick_mismatch | kunara | stability.kick_ring_mv | at most 1 mV | the ports' K cannot see the loop from M1 to M2 |
+| s21_ff_1v62_85, s21_mismatch_ff_1v62_85, f_high_ff_1v62_85, s11_ff_1v62_85, nf_ff_1v62_85, headroom_ff_1v62_85 | kunara | as the locked rows | as the locked rows | fast, 85 C and 1.62 V is the worst crossing that `make crossings` found |
+| s21_drawn | kunara_drawn | sparam.s21_db | at least 12 dB | the drawn cell's own row |
+| technique | kunara_schematic | technique.f_high_ratio | at least 1.15 | the network must lift the whole amplifier's upper band edge |
+| q_enhancement | kunara_schematic | aiq.rs_ratio | at most 0.85 | the network should lower the inductor's series resistance at 600 MHz |
+| y_conductance | kunara_schematic | aiq.gy_min_over_gm1 | at least -0.5 | the network's negative conductance must leave the inductor loop passive |
+
+Two slips are planted as patches that signoff applies to a copy: `tests/faults/mcas_gate_via.patch`
+leaves out the vias from MCAS's gate drops, which LVS must catch, and
+`tests/faults/mtref_length.patch` draws MT's mirror reference at L 0.5 in schematic and layout
+alike, which the s21 row must catch. Kunara has no logic, so there is no logic fault.
+
+The test command is `make test`. It netlists the leaves, builds the layout, runs the measurement
+code's tcltest cases (`tests/run.tcl`), prints `signoff/pending`, and runs `signoff run` on each
+configuration in `signoff/`. A row that is not met yet stands in `signoff/pending` with its reason,
+its best figure and its attempts. `.ci/run` installs what is missing and calls `make test`.
 
 | Target | What it does |
 |---|---|
-| make netlist | xschem netlists of the four leaves into build/netlist |
-| make sim | every bench at one corner (CORNER=tt_1v80_27 by default) |
+| make netlist | xschem netlists of the four leaves, and the flat top cell, into build/netlist |
+| make layout | the leaves' and the top cell's layouts in layout/ |
+| make sim | every bench at one corner (CORNER=tt_1v80_27 by default), extracted |
 | make test | the tcltest cases, then the whole sign-off |
-| make headroom | Vds - Vdsat of every device at slow, 1.62 V, -40 C |
-| make plots | the datasheet curves into doc/ |
+| make schematic | every bench at the five corners on the flat schematic, into build/schematic.md |
+| make crossings | the short benches at the crossings of the corners, extracted, into build/crossings.md |
+| make headroom | Vds - Vdsat of every device at slow, 1.62 V, -40 C, from the schematic |
+| make plots | the curves in doc/ |
+| make picture | doc/layout.png |
 | make datasheet | the worst corner of each row from the last sign-off run |
 
 The measurement code in `meas/` reads ngspice raw files (ASCII and binary), computes S-parameters
 and Rollett K from two driven-port runs, finds -3 dB edges, per-cycle amplitudes and wake-up
-delays, and picks the worst corner for the datasheet. Its cases in `tests/meas.test` use inputs
-from `tests/cases/`.
+delays, the noise figure against a 290 K source and the technique's band-edge ratio, and picks the
+worst corner for the datasheet. Its cases in `tests/*.test` use inputs from `tests/cases/`.
 
 ## Not built yet
 
-The drawn amplifier (Magic layout, its configuration of kind analog and the extracted runs), the
-SystemVerilog model and its bench, and the three planted faults are not built yet; they and every
-unmet row are listed in `signoff/pending`.
+The SystemVerilog model and its bench, the model's planted fault, `make sweep` and the datasheet
+are not built yet; they and every unmet row are listed in `signoff/pending`.
