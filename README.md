@@ -104,8 +104,10 @@ into ind, gate at y) and M1 (nfet follower from ind to y, body on its source in 
 ind then looks like R_AI + sL with R_AI = (1/gm2)(1 + g_y/gm1) and L = C_y/(gm1 gm2). The
 conductance g_y at y is the inductor's loss. MS sinks M1's current (0.15 mA) from y through M3,
 the gain-boosting cascode. RG in series with M3's gate, CN from its gate to y, and CX at its source
-(node x) make a negative conductance at y in the middle of the band, which lifts the upper band
-edge by about 15% at the typical corner. Above about 550 MHz the network turns into loss, so at
+(node x) make a negative conductance at y in the middle of the band, which lifted the upper band
+edge by about 15% at the typical corner before the load was retuned for the drawn wiring; with CY
+at 0.59 pF the network's own capacitance at y now over-peaks the inductor and lowers the edge
+(Results). Above about 550 MHz the network turns into loss, so at
 600 MHz the inductor's series resistance is higher with it than without. M3 runs at M1's own
 current, because any current pushed into y to raise gm3 costs more noise than the network saves.
 CY (0.59 pF) at y sets L to shunt-peak the drawn capacitance at load. TRIM switches binary legs of
