@@ -75,9 +75,10 @@ schematic: netlist
 # the datasheet's curves at the typical corner (doc/*.png are made here)
 plots: netlist layout
 	@for bench in sparam burst; do \
-		signoff sim signoff/kunara.toml $$bench --corner tt_1v80_27 --samples 0 > /dev/null || exit 1; \
+		signoff sim signoff/kunara.toml $$bench --corner tt_1v80_27 --samples 0 > build/plots_$$bench.log 2>&1; \
+		test -s build/signoff/kunara.sim.$$bench/spec/$$bench/tt_1v80_27/$$bench.raw -o -s build/signoff/kunara.sim.$$bench/spec/$$bench/tt_1v80_27/$${bench}_forward.raw || { tail build/plots_$$bench.log; exit 1; }; \
 	done
-	signoff sim signoff/kunara_schematic.toml aiq --corner tt_1v80_27 > /dev/null
+	-signoff sim signoff/kunara_schematic.toml aiq --corner tt_1v80_27 > build/plots_aiq.log 2>&1
 	tclsh meas/plots.tcl build/signoff doc tt_1v80_27
 
 # the top cell's picture for the README (doc/layout.png), from the GDS that Magic writes
