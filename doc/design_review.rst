@@ -303,7 +303,7 @@ decks of its own, and worked its cases through. Its findings are N1 to N7.
      - risks s21 and nf at the hot corners
      - A lower Vgs1 (M1 longer and wider) is the proposed fix; not made in this version.
      - headroom prints vdsm of every device; sparam; noise
-     - open: extracted, MPL keeps 15 mV and M2 42 mV at ff_1v98_85 with VDD at 1.62 V, while the headroom rows hold
+     - open: extracted, MPL keeps 15 mV and M2 42 mV at ff_1v98_85 with VDD at 1.62 V, and M2 24 mV at ss_1v62_85 (headroom bench of the .ci/run run), while the headroom rows hold
    * - N4
      - y and x float in power-down: after a long sleep y sits 0.43 to 0.60 V and x about 0.6 V
        from their on-levels, and M2 is off at enable.

@@ -27,8 +27,9 @@ fault to plant.
 
 The extracted column is `signoff run signoff/kunara.toml` on the drawn top cell, extracted by
 Magic with capacitance only, at the corners tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40 and
-ff_1v98_85, with 20 mismatch samples for the mismatch rows. Its verdict is SIGNOFF FAIL with wake,
-held_levels and model unmet, which stand in `signoff/pending` with their reasons and attempts. The
+ff_1v98_85, with 20 mismatch samples for the mismatch rows. Its verdict is SIGNOFF OPEN (run in a
+fresh clone by `.ci/run`): wake, held_levels and model are unmet and stand in `signoff/pending` with
+their reasons and attempts. The
 schematic column is `make schematic`: every bench at the five corners on the flat schematic of the
 same version, with no wire loads and no mismatch samples. Each figure is the worst over the corners
 that its row names (the crossing rows run at ff_1v98_85 with VDD at 1.62 V).
