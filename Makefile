@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout sim test headroom crossings schematic plots picture datasheet blocks clean
+.PHONY: all netlist layout sim test model model-test headroom crossings sweep schematic plots picture datasheet blocks clean
 
 all: netlist
 
@@ -46,8 +46,18 @@ sim: netlist
 		signoff sim signoff/kunara.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
+# the model's parameters at the five corners, from the extracted top cell (model/kunara_corners.svh is made here)
+model: netlist layout
+	tclsh meas/model_table.tcl model/kunara_corners.svh "tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_m40 ff_1v98_85"
+
+# the model's own self-checking testbench in Icarus
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -I model -o build/model/kunara_tb.vvp model/kunara.sv model/kunara_meter.sv model/kunara_tb.sv
+	vvp -n build/model/kunara_tb.vvp
+
 # the measurement cases, then the whole sign-off of each configuration
-test: netlist layout
+test: netlist layout model-test
 	tclsh tests/run.tcl
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -67,18 +77,25 @@ crossings: netlist layout
 		"sparam noise headroom stability" \
 		"ss_1v98_m40 ff_1v62_85 ff_1v62_m40 ss_1v62_85_rclow ff_1v98_85_rchigh ss_1v62_m40_rclow ff_1v62_85_rchigh"
 
+# trim codes 000, 100 and 111 at the five corners and the crossings, outside CI; headroom at the
+# extreme codes only where the headroom table is thinnest, because each run takes minutes
+SWEEP_CORNERS := tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_m40 ff_1v98_85 \
+	ss_1v98_m40 ff_1v62_85 ff_1v62_m40 ss_1v62_85_rclow ff_1v98_85_rchigh ss_1v62_m40_rclow ff_1v62_85_rchigh
+HEADROOM_CORNERS := ss_1v62_m40 ss_1v62_85 ff_1v98_85 ff_1v62_85
+sweep: netlist layout
+	tclsh sweeps/trim.tcl sweeps/crossings.toml doc/sweep_sparam.md sparam \
+		"s21_db f_high_mhz f_low_mhz peaking_db s11_max_db k_min" "0 4 7" "$(SWEEP_CORNERS)"
+	tclsh sweeps/trim.tcl sweeps/crossings.toml doc/sweep_headroom.md headroom \
+		"margin_mv vdsm_ai_mpl_mv vdsm_ai_m2_mv vdsm_cg_mt_mv vdsm_cg_mcas_mv" "0 7" "$(HEADROOM_CORNERS)"
+
 # every bench at the five corners on the flat schematic with no wire loads, for the results' schematic column
 schematic: netlist
 	tclsh sweeps/rows.tcl signoff/kunara.toml build/schematic.md schematic \
 		"$(BENCHES)" "tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_m40 ff_1v98_85"
 
-# the datasheet's curves at the typical corner (doc/*.png are made here)
-plots: netlist layout
-	@for bench in sparam burst; do \
-		signoff sim signoff/kunara.toml $$bench --corner tt_1v80_27 --samples 0 > build/plots_$$bench.log 2>&1; \
-		test -s build/signoff/kunara.sim.$$bench/spec/$$bench/tt_1v80_27/$$bench.raw -o -s build/signoff/kunara.sim.$$bench/spec/$$bench/tt_1v80_27/$${bench}_forward.raw || { tail build/plots_$$bench.log; exit 1; }; \
-	done
-	-signoff sim signoff/kunara_schematic.toml aiq --corner tt_1v80_27 > build/plots_aiq.log 2>&1
+# the active inductor's curves at the typical corner, from the schematic (doc/aiq.png is made here)
+plots: netlist
+	signoff sim signoff/kunara_schematic.toml aiq --corner tt_1v80_27 > build/plots_aiq.log 2>&1 || { tail build/plots_aiq.log; exit 1; }
 	tclsh meas/plots.tcl build/signoff doc tt_1v80_27
 
 # the top cell's picture for the README (doc/layout.png), from the GDS that Magic writes
@@ -96,9 +113,13 @@ blocks: netlist
 		grep -E '^[a-z0-9_]+ = ' build/blocks/$$bench.log; \
 	done
 
-# worst corner of each row from the last whole sign-off run
+# the datasheet's tables and curves from the last whole run of signoff/kunara.toml and from make schematic
+RUN ?= build/signoff/kunara
+RUN_NAME ?= signoff run signoff/kunara.toml in $(RUN)
+SCHEMATIC ?= build/schematic.md
 datasheet:
-	tclsh meas/datasheet.tcl build/signoff/kunara/spec/values.csv build/datasheet.md
+	tclsh meas/datasheet.tcl $(RUN) $(SCHEMATIC) doc "$(RUN_NAME)"
+	tclsh meas/datasheet_plots.tcl $(RUN) doc
 
 clean:
 	rm -rf build

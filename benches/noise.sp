@@ -19,5 +19,10 @@ op
 noise v(rfout) vin lin 1 300meg 300meg 1
 setplot noise1
 write noise.raw
+
+* the curve for the datasheet: total densities only, 30 MHz to 3 GHz
+noise v(rfout) vin dec 20 30meg 3g
+setplot noise2
+write noise_curve.raw onoise_spectrum inoise_spectrum
 .endc
 .end

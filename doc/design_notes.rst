@@ -307,3 +307,23 @@ open therefore compares two differently tuned inductors, as the design review's 
 
 Fix, not made in this version: size CY with the network's capacitance counted in L, and judge the
 network against a control with the same capacitance at y. The row stays in signoff/pending.
+
+Model sections cannot follow the band's edges
+---------------------------------------------
+
+A least-squares fit of the model's gain, high-pass corner and two real poles to the extracted S21
+from 20 MHz to 3 GHz (last session's signoff run of signoff/kunara.toml, the raw files of its
+sparam bench) missed S21 at 300 MHz by 0.41 dB at tt_1v80_27, 0.55 dB at ss_1v62_m40 and 0.80 dB at
+ss_1v62_85. A fit over 100 to 600 MHz came within 0.21 dB at 300 MHz, but put the high-pass corner
+at 60 to 80 MHz and missed S21 at 50 MHz by 2 to 4 dB.
+
+Cause: the transistors' S21 rises by about 1 dB from 100 to 400 MHz (the active inductor's peaking)
+and falls faster than one pole below 30 MHz (CIN, CC and COUT each make a high-pass). One
+high-pass and two real poles can follow neither.
+
+Fix: the model bench measures its parameters as features rather than by a fit of the whole band.
+The high-pass corner is the lower band edge, the two poles fit the shape of the roll-off from
+300 MHz to 3 GHz, and the gain is S21 at 300 MHz referred to mid-band through the three sections.
+The model then agrees at 300 MHz by construction of its gain, and the bench prints its error at
+50 and 600 MHz (about 1 dB at tt_1v80_27) as the measure of the sections' fit. A peaking term
+would need a zero or a complex pole pair, which the model's specification does not have.

@@ -10,6 +10,7 @@ set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set step 0.01
 set steps 80
+set code [expr {[info exists env(SIGNOFF_TRIM)] ? int($env(SIGNOFF_TRIM)) : 4}]
 
 # read each subcircuit of a netlist: cell -> {ports {...} lines {{word ...} ...}}
 proc subcircuits {path} {
@@ -140,7 +141,9 @@ for {set index 0} {$index <= $steps} {incr index} {
     set supply [format %.4f [expr {$vdd - $index * $step}]]
     puts $channel "echo \"headroom step $index vdd $supply\""
     puts $channel "alter vdd dc = $supply"
-    puts $channel "alter vtrim2 dc = $supply"
+    foreach source {vtrim2 vtrim1 vtrim0} bit [list [expr {($code >> 2) & 1}] [expr {($code >> 1) & 1}] [expr {$code & 1}]] {
+        puts $channel "alter $source dc = [expr {$bit * $supply}]"
+    }
     puts $channel "op"
     if {$index == 0} {
         foreach device $devices {

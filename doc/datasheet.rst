@@ -1,0 +1,188 @@
+Kunara datasheet
+================
+
+Kunara is a 50 ohm broadband amplifier for the receive front end of a duty-cycled sub-GHz
+transceiver, in SKY130 at 1.8 V, with no passive inductor. A cascoded common-gate stage matches
+RFIN to 50 ohm. Its load is a current source in parallel with a resistor and a cascode active
+inductor, whose series resistance is meant to be lowered by an RC-feedback gain-boosting cascode
+(Q-enhancement). An AC-coupled source follower drives RFOUT into 50 ohm. A bias block mirrors a
+50 uA reference, trims the inductor's bias current with a 3-bit word, and powers the amplifier
+down between bursts with its coupling capacitors kept charged.
+
+Every figure below comes from the drawn amplifier, extracted by Magic (capacitance only), unless
+it says schematic or model. The tables in this document are written by ``make datasheet`` (into the files datasheet_*.rst beside it) from
+the last whole run of ``signoff run signoff/kunara.toml`` and from ``make schematic``; their titles
+name the run. The trim and crossing tables are written by ``make sweep``.
+
+Ports
+-----
+
+.. csv-table::
+   :header: "Port", "Direction", "Function"
+
+   "VDD, VSS", "supply", "1.62 to 1.98 V on VDD; one supply and one ground"
+   "RFIN", "input", "50 ohm input, DC-blocked on chip by a 100 pF MIM array, so an outside filter or balun may short it to ground"
+   "RFOUT", "output", "50 ohm output, DC-blocked on chip by a 150 pF MIM array"
+   "IREF", "input", "50 uA reference current sunk into the amplifier; drop it to 0 while PD is high"
+   "PD", "input", "power-down, active high, 1.8 V CMOS, asynchronous"
+   "TRIM2, TRIM1, TRIM0", "input", "static trim of the active inductor's bias current; nominal code 100"
+
+Operating conditions
+--------------------
+
+.. csv-table::
+   :header: "Quantity", "Range"
+
+   "VDD", "1.62 to 1.98 V"
+   "Temperature", "-40 to 85 C"
+   "IREF", "50 uA, gated with PD by the system"
+   "Source and load", "50 ohm"
+   "Signal", "-40 dBm at 300 MHz in the burst and model benches"
+   "Process corners judged", "tt at 1.8 V 27 C; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C; passives high at ss and low at ff"
+
+Using the amplifier
+-------------------
+
+Hold PD high and IREF at 0 while the receiver sleeps. The amplifier then draws under 1 uA, and a
+resistive keep-alive divider holds the coupling capacitors' inner plates near their on-levels, so
+that RFIN and RFOUT can stay connected. To start a burst, release PD and apply IREF together. The
+output settles within the wake-up delay of the table below. Set TRIM once, from the trim table,
+if the upper band edge or the peaking needs to move. Code 100 is the code at which every row is
+judged.
+
+Performance
+-----------
+
+.. include:: datasheet_results.rst
+
+S21 sits between about 14 and 18.5 dB across the corners, lowest at fast, 85 C, where the input
+stage's gm is lowest against its load. The upper band edge is lowest at slow, 85 C. The noise
+figure is highest at fast, 85 C. The schematic column has no wiring, so its upper band edge is
+about 200 MHz higher than the drawn amplifier's.
+
+.. figure:: sparam_corners.png
+
+   S21 and S11 over frequency at the five corners, extracted.
+
+.. figure:: nf.png
+
+   Noise figure over frequency from a 290 K, 50 ohm source, extracted. ngspice's .noise gives the
+   input-referred density, and the figure is 1 + that density squared over 4 k 290 K 50 ohm.
+
+Mismatch
+--------
+
+Twenty fixed-seed mismatch samples are run where matching matters: the stability rows and K at
+typical and at fast, -40 C, and S21 at the fast, 85 C corner with VDD at 1.62 V.
+
+.. include:: datasheet_mismatch.rst
+
+Power-down and wake-up
+----------------------
+
+The burst bench starts in power-down with IREF at 0, so its first enable follows an infinite
+sleep. It then sleeps 40 ns and 1 us and enables again. The wake-up delay runs from PD's 50% point
+to the end of the last 300 MHz cycle whose amplitude lies more than 1 dB from the settled one.
+RFOUT's step is the largest excursion of the per-cycle mean from its settled value after an
+enable. The held-level error is the largest difference between a node held in power-down and its
+level while on.
+
+.. include:: datasheet_wake.rst
+
+.. figure:: burst.png
+
+   RFOUT through the first enable at tt_1v80_27, after an infinite sleep, extracted.
+
+Wake-up misses the 100 ns of the specification at the slow corners, and the nodes x and y of the
+active inductor are not held in power-down, so the held levels miss by more than 0.2 V. Both stand
+as open items with their attempts in the project's list of unmet rows.
+
+Trim codes
+----------
+
+TRIM switches binary-weighted legs of the pfet that sources the load's current, which moves the
+inductor's bias current and with it its inductance and series resistance. The table gives S21,
+the band edges, the peaking, S11 and K at codes 000, 100 and 111 at the five corners and at the
+crossings of process, supply, temperature and passives.
+
+.. include:: sweep_sparam.md
+   :literal:
+
+Crossings
+---------
+
+The corners do not hold every worst case. The crossings in the trim table (code 100) add slow
+transistors at 1.98 V and -40 C, fast transistors at 1.62 V, and each extreme with the passives
+of the other side. Fast transistors at 1.62 V and 85 C give the least gain, so that crossing has
+rows of its own in the results table (at vdd=1.62 on ff_1v98_85). The noise and stability benches
+have not been run at the other crossings on the extracted cell.
+
+Headroom
+--------
+
+Every stacked device keeps its Vds above Vdsat. The table gives Vds - Vdsat at slow, 1.62 V,
+-40 C, from the extracted cell's operating point. The headroom row itself is the supply drop below
+the corner's VDD at which S21 first moves by 1 dB.
+
+.. include:: datasheet_headroom.rst
+
+At trim codes 000 and 111, where the inductor's current is least and most, the headroom bench was
+run where the margins are thinnest:
+
+.. include:: sweep_headroom.md
+   :literal:
+
+Model
+-----
+
+model/kunara.sv is a real-number SystemVerilog model for system simulation in Icarus (``iverilog
+-g2012``). RFIN is the incident wave from a 50 ohm source (half its EMF) and RFOUT the voltage
+across a 50 ohm load, so RFOUT over RFIN is S21. The model is
+
+    S21(s) = G s/(s + wh) w1/(s + w1) w2/(s + w2)
+
+switched on when PD is low and IREF is above 25 uA, silent until T_WAKE_NS after that, and silent
+again as soon as either goes away. An unknown PD or TRIM gives an unknown (NaN) output. TRIM is
+only checked for being known: the parameters are taken at code 100, and any other code prints a
+warning once. Each corner's parameters are in model/kunara_corners.svh, for example::
+
+    kunara #(`KUNARA_SS_1V62_M40) amplifier (.RFIN(rfin), .RFOUT(rfout), .IREF(iref), .PD(pd), .TRIM(trim));
+
+The model bench measures the parameters on the extracted amplifier at each corner. The high-pass
+corner is the lower band edge, the two poles are a least-squares fit to the shape of the roll-off
+from 300 MHz to 3 GHz, and the gain is S21 at 300 MHz referred to mid-band through those three
+sections. The wake-up delay is that of an enable after an infinite sleep. Icarus then runs the
+model under 50, 300 and 600 MHz tones. Because the gain is taken at 300 MHz, the agreement there
+checks the model's sections, sampling and enable rather than the fit. The errors at 50 and
+600 MHz show the fit. They are near 1 dB, because one high-pass and two real poles cannot follow
+the transistors' steeper low-side roll-off or the active inductor's peaking.
+
+.. include:: datasheet_model.rst
+
+Records that are too long for CI can run on the model, with the limits above: it has no
+compression, noise or supply dependence.
+
+Layout
+------
+
+.. figure:: layout.png
+
+   The drawn amplifier: the input stage, the load and the buffer in a row over a channel of
+   tracks, the bias block below. The coupling capacitors are MIM arrays with their bottom plates
+   on the pad side.
+
+The cascode pairs (MCG with MCAS, MS with M3) and the mirror pairs (MT with its reference, MPL
+with its reference and trim legs) are interleaved with dummies. M1 sits in deep n-well with its
+body on its source. The drawn amplifier has no DRC errors in Magic or KLayout and matches its
+schematic in netgen.
+
+Open items
+----------
+
+.. csv-table::
+   :header: "Item", "State"
+
+   "wake", "misses 100 ns at the slow corners; see the power-down table"
+   "held_levels", "misses 200 mV at every corner; x and y are not held in power-down"
+   "q_enhancement (schematic)", "the network raises the inductor's series resistance at 600 MHz rather than lowering it by 15%"
+   "technique (schematic)", "f_high with the network is below f_high without it, where 1.15 times is required"
