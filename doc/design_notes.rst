@@ -327,3 +327,34 @@ The high-pass corner is the lower band edge, the two poles fit the shape of the 
 The model then agrees at 300 MHz by construction of its gain, and the bench prints its error at
 50 and 600 MHz (about 1 dB at tt_1v80_27) as the measure of the sections' fit. A peaking term
 would need a zero or a complex pole pair, which the model's specification does not have.
+
+Q-enhancement bounded by gm3 at 0.15 mA
+---------------------------------------
+
+Over 176 sizes of the network (CN 2 to 6.5 um, CX 5 to 19 um, RG L 1.5 to 12, M3 36/9, 72/18 and
+144/36 at L 0.15, on scratch copies of the aiq deck at ss_1v62_85), the best rs_ratio was 1.001 at
+ss_1v62_85 against the 0.85 of the q_enhancement row, on the schematic with wire loads.
+
+Cause: the series resistance at 600 MHz sits on the inductor's self-resonance with the
+capacitance at ind, so it is 473 ohm at tt against 366 ohm at 50 MHz. What-ifs with ideal elements
+at y showed that -0.2 mS lowers it by only 6.8% at ss_1v62_85 (8.4% at tt), and that every 50 fF
+raises it by 3.9% (2.0% at tt). The network's negative conductance and its capacitance both scale
+with gm3, and counting the capacitance it nets about -0.042 gm3 at ss_1v62_85. With gm3 at 2.3 mS
+that gives about 0.967, and about 0.948 even at the weak-inversion ceiling of M3 at 0.15 mA.
+
+Fix: none within the noise budget. The row needs gm3 near 10.6 mS, at least 0.43 mA in M3, and
+the attempt that pushed 0.73 mA into y gave NF 9.18 dB. The technique row is bounded the same way:
+against a control with equal capacitance at y the network is worth 0 to 3% of f_high.
+
+The network's capacitance costs extracted bandwidth
+---------------------------------------------------
+
+CN 6.5x6.5 um with CX 19x19 um adds about 275 fF at y at 600 MHz, which over-peaks the load by
+0.95 dB and holds the extracted f_high at 630 MHz at ss_1v62_85.
+
+Cause: the gate's and source's high-pass corners lie far below 600 MHz, so the network acts
+mostly as a capacitor there, +0.29 mS of loss at ss_1v62_85.
+
+Fix, not made in this version: CN 2x2 um with CX 9x9 um gave 701, 812 and 895 MHz extracted at
+ss_1v62_85, tt and ff_1v98_85 (scratch layouts whose LVS was not run), with NF equal or 0.03 dB
+lower, but 0.35 to 0.63 dB less S21 and a network that does little. It stays a separate change.
