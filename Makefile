@@ -86,7 +86,7 @@ sweep: netlist layout
 	tclsh sweeps/trim.tcl sweeps/crossings.toml doc/sweep_sparam.md sparam \
 		"s21_db f_high_mhz f_low_mhz peaking_db s11_max_db k_min" "0 4 7" "$(SWEEP_CORNERS)"
 	tclsh sweeps/trim.tcl sweeps/crossings.toml doc/sweep_headroom.md headroom \
-		"margin_mv vdsm_ai_mpl_mv vdsm_ai_m2_mv vdsm_cg_mt_mv vdsm_cg_mcas_mv" "0 7" "$(HEADROOM_CORNERS)"
+		"margin_mv vdsm_cg_mt_mv vdsm_cg_mcg_mv vdsm_cg_mcas_mv vdsm_ai_mpl_mv vdsm_ai_m2_mv vdsm_ai_m3_mv vdsm_ai_ms_mv vdsm_buf_msk_mv" "0 7" "$(HEADROOM_CORNERS)"
 
 # every bench at the five corners on the flat schematic with no wire loads, for the results' schematic column
 schematic: netlist

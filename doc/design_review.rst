@@ -88,8 +88,8 @@ say so. "Open" means that the covering run exists but its row is not met yet, an
      - Trimming M1 and MPY barely moved the inductor.
      - trim useless
      - TRIM switches binary legs of MPL, which moves I_R and with it gm2, R_AI and L.
-     - aiq at codes 000 and 111 (``make sweep`` not built yet)
-     - built: TRIM switches MPL legs; I_R was 0.271, 0.320 and 0.358 mA at codes 000, 100 and 111 at the first cut (aiq deck at tt, schematic); make sweep not built yet
+     - ``make sweep``: sparam at codes 000, 100 and 111 at the five corners and seven crossings, extracted
+     - built: TRIM switches MPL legs; at tt_1v80_27, extracted, codes 000, 100 and 111 give S21 16.67, 16.90 and 17.00 dB, f_high 711, 732 and 757 MHz and peaking 0.85, 0.98 and 1.14 dB (make sweep, doc/sweep_sparam.md). Every non-stretch sparam row holds at every code, corner and crossing; the least S21 is 12.39 dB at ff_1v62_85, code 000
    * - DR11
      - The load's DC balance rested on a small difference of two mismatched currents.
      - risks k under mismatch

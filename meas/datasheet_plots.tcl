@@ -47,22 +47,22 @@ foreach corner $corners {
     lappend s11_lines "'$data' u 1:3 w l lw 2 t '$corner'"
 }
 gnuplot "
-set terminal pngcairo size 900,700 font ',11'
+set terminal pngcairo size 900,700 font ',11' noenhanced
 set output '[file join $output sparam_corners.png]'
 set multiplot layout 2,1
 set logscale x
 set grid
 set xrange \[1e7:3e9\]
-set format x ''
+set xtics ('' 1e7, '' 3e7, '' 1e8, '' 3e8, '' 1e9, '' 3e9)
 set ylabel 'S21 (dB)'
 set yrange \[0:22\]
 set key bottom center horizontal font ',9'
 plot [join $s21_lines {, }]
-set format x '10^{%L}'
+set xtics ('10 M' 1e7, '30 M' 3e7, '100 M' 1e8, '300 M' 3e8, '1 G' 1e9, '3 G' 3e9)
 set xlabel 'frequency (Hz)'
 set ylabel 'S11 (dB)'
 set yrange \[-30:0\]
-set key top left horizontal font ',9'
+set key bottom center horizontal font ',9'
 plot [join $s11_lines {, }]
 unset multiplot
 "
@@ -80,13 +80,13 @@ foreach corner $corners {
     lappend nf_lines "'$data' u 1:2 w l lw 2 t '$corner'"
 }
 gnuplot "
-set terminal pngcairo size 900,450 font ',11'
+set terminal pngcairo size 900,450 font ',11' noenhanced
 set output '[file join $output nf.png]'
 set logscale x
 set grid
 set xrange \[3e7:3e9\]
 set yrange \[4:16\]
-set format x '10^{%L}'
+set xtics ('10 M' 1e7, '30 M' 3e7, '100 M' 1e8, '300 M' 3e8, '1 G' 1e9, '3 G' 3e9)
 set xlabel 'frequency (Hz)'
 set ylabel 'NF (dB), 290 K source'
 set key top left horizontal font ',9'
@@ -100,7 +100,7 @@ set times [lmap t [kunara::raw::vector $plot time] {expr {$t * 1e9}}]
 set data [file join $scratch burst.dat]
 columns $data $times [kunara::raw::vector $plot v(rfout)] [kunara::raw::vector $plot v(pd)]
 gnuplot "
-set terminal pngcairo size 900,450 font ',11'
+set terminal pngcairo size 900,450 font ',11' noenhanced
 set output '[file join $output burst.png]'
 set grid
 set xrange \[0:420\]
