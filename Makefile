@@ -71,10 +71,10 @@ headroom: netlist
 	signoff sim signoff/kunara.toml headroom --corner ss_1v62_m40 --schematic
 	tclsh meas/headroom_table.tcl build/signoff/kunara.sim.headroom/spec/headroom/ss_1v62_m40/command.log build/headroom.md
 
-# the short benches at the crossings of the corners, outside CI
+# noise and stability at the crossings of the corners, outside CI (make sweep runs sparam and headroom there)
 crossings: netlist layout
-	tclsh sweeps/rows.tcl sweeps/crossings.toml build/crossings.md extracted \
-		"sparam noise headroom stability" \
+	tclsh sweeps/rows.tcl sweeps/crossings.toml doc/crossings.md extracted \
+		"noise stability" \
 		"ss_1v98_m40 ff_1v62_85 ff_1v62_m40 ss_1v62_85_rclow ff_1v98_85_rchigh ss_1v62_m40_rclow ff_1v62_85_rchigh"
 
 # trim codes 000, 100 and 111 at the five corners and the crossings, outside CI; headroom at the

@@ -43,7 +43,8 @@ Operating conditions
 Using the amplifier
 -------------------
 
-Hold PD high and IREF at 0 while the receiver sleeps. The amplifier then draws under 1 uA, and a
+Hold PD high and IREF at 0 while the receiver sleeps. The amplifier then draws under 1 uA (see
+power_off in the results), and a
 resistive keep-alive divider holds the coupling capacitors' inner plates near their on-levels, so
 that RFIN and RFOUT can stay connected. To start a burst, release PD and apply IREF together. The
 output settles within the wake-up delay of the table below. Set TRIM once, from the trim table,
@@ -58,7 +59,7 @@ Performance
 S21 sits between about 14 and 18.5 dB across the corners, lowest at fast, 85 C, where the input
 stage's gm is lowest against its load. The upper band edge is lowest at slow, 85 C. The noise
 figure is highest at fast, 85 C. The schematic column has no wiring, so its upper band edge is
-about 200 MHz higher than the drawn amplifier's.
+180 to 290 MHz higher than the drawn amplifier's.
 
 .. figure:: sparam_corners.png
 
@@ -103,7 +104,11 @@ Trim codes
 TRIM switches binary-weighted legs of the pfet that sources the load's current, which moves the
 inductor's bias current and with it its inductance and series resistance. The table gives S21,
 the band edges, the peaking, S11 and K at codes 000, 100 and 111 at the five corners and at the
-crossings of process, supply, temperature and passives.
+crossings of process, supply, temperature and passives (``make sweep``, extracted). At
+tt_1v80_27, codes 000, 100 and 111 give S21 of 16.67, 16.90 and 17.00 dB and an upper band edge of
+711, 732 and 757 MHz. The least S21 in the sweep is 12.39 dB, with fast transistors at 1.62 V and
+85 C at code 000. Every row of the sparam bench holds at every code, corner and crossing, except
+the stretch row for the upper band edge; the table's list of missed rows shows each miss.
 
 .. include:: sweep_sparam.md
    :literal:
@@ -114,8 +119,13 @@ Crossings
 The corners do not hold every worst case. The crossings in the trim table (code 100) add slow
 transistors at 1.98 V and -40 C, fast transistors at 1.62 V, and each extreme with the passives
 of the other side. Fast transistors at 1.62 V and 85 C give the least gain, so that crossing has
-rows of its own in the results table (at vdd=1.62 on ff_1v98_85). The noise and stability benches
-have not been run at the other crossings on the extracted cell.
+rows of its own in the results table (at vdd=1.62 on ff_1v98_85). ``make crossings`` runs the
+noise and stability benches at the seven crossings on the extracted cell. Every row holds there
+except the noise figure's stretch row; the largest ring is 0.77 mV, with fast transistors at
+1.98 V and 85 C and the passives high.
+
+.. include:: crossings.md
+   :literal:
 
 Headroom
 --------
@@ -173,8 +183,8 @@ Layout
 
 The cascode pairs (MCG with MCAS, MS with M3) and the mirror pairs (MT with its reference, MPL
 with its reference and trim legs) are interleaved with dummies. M1 sits in deep n-well with its
-body on its source. The drawn amplifier has no DRC errors in Magic or KLayout and matches its
-schematic in netgen.
+body on its source. In ``signoff run signoff/kunara_drawn.toml`` the drawn amplifier has no DRC
+errors in Magic or KLayout and matches its schematic in netgen.
 
 Open items
 ----------

@@ -358,3 +358,22 @@ mostly as a capacitor there, +0.29 mS of loss at ss_1v62_85.
 Fix, not made in this version: CN 2x2 um with CX 9x9 um gave 701, 812 and 895 MHz extracted at
 ss_1v62_85, tt and ff_1v98_85 (scratch layouts whose LVS was not run), with NF equal or 0.03 dB
 lower, but 0.35 to 0.63 dB less S21 and a network that does little. It stays a separate change.
+
+Wake bypasses on the extracted cell
+-----------------------------------
+
+With RTF, RGF, RPLF and RB shorted by small switches during the bias block's boost pulse (about
+20 ns after enable), the burst bench read 53 ns at ss_1v62_m40 on the schematic, but 126.7 ns
+extracted at ss_1v62_m40 and 123.3 ns at ff_1v98_85, where it had read 93.3 ns or less before.
+
+Cause: on the extracted cell the boost pulse starts about 24 ns after enable at ss_1v62_m40, and
+VBT and VBS stay at 0 V until 55 ns while VBC is up by 35 ns. MCAS conducts with MT and MS off and
+y held high, so load sits at 0.37 V from 40 to 70 ns. At ff_1v98_85 the KGATE tap holds MCG's gate
+and VBG 0.27 V above their on-level, and VBG's generator pulls down with only its tail current less
+its source current, about 9 uA into 1.6 pF. Schematic runs with ideal holds showed that MCG's gate
+must start within about -0.08 to +0.10 V of its on-level, which falls from 1.27 to 1.12 V as VDD
+rises across the corners, so no tap that follows VDD can hold it.
+
+Fix, not made: hold VBC back until VBT and VBS are up (or bring those first), start the pulse at
+enable rather than after the kick inverters, and hold MCG's gate from a source that does not rise
+with VDD. The bypasses were not adopted; the row stays in signoff/pending with this attempt.

@@ -190,7 +190,7 @@ say so. "Open" means that the covering run exists but its row is not met yet, an
        on ff_1v98_85, S21 with 20 mismatch samples among them.
      - s21_ff_1v62_85, s21_mismatch_ff_1v62_85, f_high_ff_1v62_85, s11_ff_1v62_85, nf_ff_1v62_85,
        headroom_ff_1v62_85
-     - met: S21 13.41 dB (12.76 dB in the worst of 20 samples), f_high 802 MHz, S11 -13.6 dB, NF 8.75 dB and headroom 162.5 mV at the crossing, extracted; make crossings not run on the extracted cell yet
+     - met: S21 13.41 dB (12.76 dB in the worst of 20 samples), f_high 802 MHz, S11 -13.6 dB, NF 8.75 dB and headroom 162.5 mV at the crossing, extracted. make crossings (noise and stability at the seven crossings, extracted) meets every row but the noise stretch row; the largest ring is 0.77 mV at ff_1v98_85 with high passives
    * - R9
      - The boost current into y (MPX) and MS's cost about 1.5 of F.
      - blocks nf
@@ -203,7 +203,7 @@ say so. "Open" means that the covering run exists but its row is not met yet, an
      - The mechanisms are in the design notes ("Wake-up races, for the next attempt"); the burst
        bench judges a short and a long sleep.
      - burst wake_ns at every corner
-     - open: wake_ns 86.7 to 130 ns, missed at ss_1v62_m40 and ss_1v62_85, extracted (signoff/pending)
+     - open: wake_ns 86.7 to 130 ns, missed at ss_1v62_m40 and ss_1v62_85, extracted (signoff/pending). A fifth attempt, the slow line filters bypassed during the boost pulse, read 53 ns on the schematic but 96.7 to 126.7 ns extracted, and was not adopted (design notes, "Wake bypasses on the extracted cell")
    * - R11
      - The ports' K cannot see the M1 to M2 loop, and the ring row read a settling tail.
      - loop unjudged
@@ -226,7 +226,7 @@ say so. "Open" means that the covering run exists but its row is not met yet, an
      - For the next wake attempt: src and MCG's gate within about 15 mV from a replica of MCG's
        source, or load clamped while src settles.
      - burst wake_ns and held levels
-     - open: wake and held_levels stay in signoff/pending
+     - open: wake and held_levels stay in signoff/pending; the replica hold was not built. The fifth wake attempt found that MCG's gate must start within -0.08 to +0.10 V of an on-level that falls from 1.27 to 1.12 V as VDD rises, so a tap that follows VDD cannot hold it
    * - R14
      - The noise budget and the technique row pull apart.
      - blocks nf or technique

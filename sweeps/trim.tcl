@@ -45,6 +45,12 @@ foreach corner $corners {
         }
         lappend lines $row
 
+        # a run that printed none of the figures failed: keep its message
+        if {[dict size $values] == 0} {
+            lappend misses "| $corner | $binary | (no figure) | [string trim $printed] |"
+            incr failures
+        }
+
         # rows missed at this code, the crossing rows' extra supply runs among them
         foreach {line name where} [regexp -all -inline -line {^row (\S+), missed[^:]*: .* at (\S+ trim=.*)$} $log] {
             lappend misses "| $corner | $binary | $name | [string trim $line] |"
@@ -64,7 +70,7 @@ set channel [open $output w]
 puts $channel [join $lines "\n"]
 close $channel
 puts [join $lines "\n"]
-puts "trim: [llength $misses] rows missed, $failures runs printed nothing; table in $output"
+puts "trim: [llength $misses] rows missed or runs failed, $failures runs printed no figure; table in $output"
 if {$failures > 0} {
     exit 1
 }

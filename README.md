@@ -226,7 +226,7 @@ Every bench is a plain ngspice deck under `benches/` that prints `name = number`
 | Bench | Stimulus | Figures |
 |---|---|---|
 | sparam | two 50 ohm ports, 1 MHz to 10 GHz | s21_db at 300 MHz, f_low_mhz and f_high_mhz 3 dB below the peak, s11_max_db over 100 to 600 MHz, k_min over 10 MHz to 10 GHz, peaking_db (peak over S21 at 100 MHz), s22_max_db, s12_db, delta_max |
-| noise | .noise at 300 MHz, source at 290 K, noiseless load | nf_db, and f_part_* (each device's part of the noise factor) |
+| noise | .noise at 300 MHz, source at 290 K, noiseless load; a second .noise from 30 MHz to 3 GHz for the datasheet's curve | nf_db, and f_part_* (each device's part of the noise factor) |
 | burst | starts in power-down with IREF at 0 (the infinite sleep); -40 dBm at 300 MHz; enables at 20 ns, after a 40 ns sleep and after a 1 us sleep | gain_db, wake_ns (the worst enable), rfout_step_up_mv and rfout_step_down_mv at the first enable, held_*_mv and held_max_mv (held nodes at t = 0 and before each later enable against their on-levels) |
 | stability | input terminated, PD falls at 20 ns; a 100 fC kick into y at 422 ns | ring_mv, peak-to-peak 300 to 400 ns after enable; kick_ring_mv, y 20 to 98 ns after the kick with its settling tail fitted and removed |
 | startup | VDD ramps in 100 ns with PD low, tone from 0 | gain_db over 300 to 350 ns |
@@ -234,6 +234,7 @@ Every bench is a plain ngspice deck under `benches/` that prints `name = number`
 | headroom | S21 at 300 MHz while VDD steps down in 10 mV | margin_mv, and vdsm_*_mv of every stacked device at the corner's VDD |
 | aiq | the whole amplifier on the schematic, probed at ind, load and y, with and without RG and CN | rs600_on_ohm, rs600_off_ohm, rs_ratio, gy_min_over_gm1 and more |
 | technique | the whole amplifier on the schematic, S21 with the network, with RG shorted, and with RG shorted and CN open | f_high_ratio (on over off), f_high_cn_ratio (CN kept as a plain capacitor) |
+| model | command bench (`meas/model.tcl`): S21 of the transistors from 1 MHz to 10 GHz and an enable after an infinite sleep, then Icarus runs the model under 50, 300 and 600 MHz tones | s21_error_db at 300 MHz, error_50_db, error_600_db, the parameters (gain_db, f_highpass_mhz, f_pole1_mhz, f_pole2_mhz, wake_ns) and table_error_pct against model/kunara_corners.svh |
 
 The headroom bench prints no figure when an operating point falls back to a transient one or when
 a stacked signal device is already in triode at the corner's VDD. `make headroom` writes the table
@@ -245,25 +246,44 @@ schematic with its wire loads.
 
 ![aiq](doc/aiq.png)
 
-The S-parameters and the burst at the typical corner, extracted:
+`make plots` draws this curve (`meas/plots.tcl`) at tt_1v80_27 on the schematic. The datasheet's
+curves, S21 and S11 at the corners, the noise figure over frequency and the burst, come from
+`make datasheet`.
 
-![S-parameters](doc/sparam.png)
+## Model
 
-![burst](doc/burst.png)
+`model/kunara.sv` is a real-number SystemVerilog model for Icarus (`iverilog -g2012`): S21(s) =
+G s/(s + wh) w1/(s + w1) w2/(s + w2), on while PD is low and IREF is present, silent for its
+wake-up delay after an enable, and unknown (NaN) while PD or TRIM is unknown. RFIN is the incident
+wave from 50 ohm and RFOUT the voltage across 50 ohm. `model/kunara_corners.svh` holds each
+corner's parameters, written by `make model` (`meas/model_table.tcl`) from the model bench on the
+extracted top cell. `model/kunara_tb.sv` is its self-checking testbench (`make model-test`): it
+starts with PD asserted and fails on any unknown output, checks silence in power-down and while
+waking, the wake-up delay after PD and after IREF returns, and S21 at 50, 300 and 600 MHz against
+the parameters. The model has no compression, noise or supply dependence; a record too long for CI
+that runs on it says so. The datasheet, "Model", gives its parameters and how well its sections
+follow the transistors away from 300 MHz.
 
-The plots come from `make plots` (the generator is `meas/plots.tcl`) at tt_1v80_27: the
-S-parameters and the burst on the extracted top cell, aiq on the schematic.
+## Datasheet
+
+`doc/datasheet.rst` is the user's datasheet. `make datasheet` writes its tables
+(`doc/datasheet_*.rst`, by `meas/datasheet.tcl`) and curves (`doc/sparam_corners.png`,
+`doc/nf.png`, `doc/burst.png`, by `meas/datasheet_plots.tcl`) from the last whole run of
+`signoff run signoff/kunara.toml` (RUN, default build/signoff/kunara) and from `make schematic`.
+`make sweep` writes the trim tables `doc/sweep_sparam.md` and `doc/sweep_headroom.md`
+(`sweeps/trim.tcl`).
 
 ## Sign-off and tests
 
 Kunara needs the `signoff` command, the project's sign-off, with ngspice 45, xschem, Magic,
-netgen, KLayout, Tcl 8.6, GNU make and the SKY130 kit under `PDK_ROOT`; `make plots` also needs
-gnuplot and `make picture` a Python with KLayout's module (`PYTHON_EXE`). Only a run whose last
+netgen, KLayout, Icarus Verilog 13 (`iverilog -g2012`), Tcl 8.6, GNU make and the SKY130 kit under
+`PDK_ROOT`; `make plots` and `make datasheet` also need gnuplot, and `make picture` a Python with
+KLayout's module (`PYTHON_EXE`). Only a run whose last
 line is SIGNOFF PASS is signed off. There are three configurations:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/kunara.toml | models | every locked row and the project's rows below on the extracted top cell, at the five corners, with the mismatch samples; the planted circuit slip |
+| signoff/kunara.toml | models | every locked row and the project's rows below on the extracted top cell, at the five corners, with the mismatch samples; the two planted circuit slips |
 | signoff/kunara_drawn.toml | analog | DRC in Magic and KLayout, LVS, and its own row s21_drawn on the extracted top cell at tt_1v80_27, ss_1v62_m40 and ff_1v98_85; the planted layout slip |
 | signoff/kunara_schematic.toml | models | the technique's rows on the schematic with its wire loads |
 
@@ -272,6 +292,7 @@ The project's own rows:
 | Row | Configuration | Figure | Bound | Why |
 |---|---|---|---|---|
 | held_levels | kunara | burst.held_max_mv | at most 200 mV | a burst after any sleep must start from held levels near the on-levels |
+| model_table | kunara | model.table_error_pct | at most 5% | the model's committed parameters must describe the circuit as drawn |
 | stability_kick, stability_kick_mismatch | kunara | stability.kick_ring_mv | at most 1 mV | the ports' K cannot see the loop from M1 to M2 |
 | s21_ff_1v62_85, s21_mismatch_ff_1v62_85, f_high_ff_1v62_85, s11_ff_1v62_85, nf_ff_1v62_85, headroom_ff_1v62_85 | kunara | as the locked rows | as the locked rows | fast, 85 C and 1.62 V is the worst crossing that `make crossings` found |
 | s21_drawn | kunara_drawn | sparam.s21_db | at least 12 dB | the drawn cell's own row |
@@ -279,13 +300,15 @@ The project's own rows:
 | q_enhancement | kunara_schematic | aiq.rs_ratio | at most 0.85 | the network should lower the inductor's series resistance at 600 MHz |
 | y_conductance | kunara_schematic | aiq.gy_min_over_gm1 | at least -0.5 | the network's negative conductance must leave the inductor loop passive |
 
-Two slips are planted as patches that signoff applies to a copy: `tests/faults/mcas_gate_via.patch`
-leaves out the vias from MCAS's gate drops, which LVS must catch, and
+Three slips are planted as patches that signoff applies to a copy: `tests/faults/mcas_gate_via.patch`
+leaves out the vias from MCAS's gate drops, which LVS must catch;
 `tests/faults/mtref_length.patch` draws MT's mirror reference at L 0.5 in schematic and layout
-alike, which the s21 row must catch. Kunara has no logic, so there is no logic fault.
+alike, which the s21 row must catch; and `tests/faults/cc_half.patch` draws CC at half its value in
+schematic and layout alike, which moves the model's gain and band edges away from its committed
+parameters, so the model_table row must catch it. Kunara has no logic, so there is no logic fault.
 
-The test command is `make test`. It netlists the leaves, builds the layout, runs the measurement
-code's tcltest cases (`tests/run.tcl`), prints `signoff/pending`, and runs `signoff run` on each
+The test command is `make test`. It netlists the leaves, builds the layout, runs the model's
+Icarus testbench, runs the measurement code's tcltest cases (`tests/run.tcl`), prints `signoff/pending`, and runs `signoff run` on each
 configuration in `signoff/`. A row that is not met yet stands in `signoff/pending` with its reason,
 its best figure and its attempts. `.ci/run` installs what is missing and calls `make test`.
 
@@ -296,18 +319,16 @@ its best figure and its attempts. `.ci/run` installs what is missing and calls `
 | make sim | every bench at one corner (CORNER=tt_1v80_27 by default), extracted |
 | make test | the tcltest cases, then the whole sign-off |
 | make schematic | every bench at the five corners on the flat schematic, into build/schematic.md |
-| make crossings | the short benches at the crossings of the corners, extracted, into build/crossings.md |
+| make crossings | noise and stability at the seven crossings of the corners, extracted, into doc/crossings.md |
 | make headroom | Vds - Vdsat of every device at slow, 1.62 V, -40 C, from the schematic |
-| make plots | the curves in doc/ |
+| make model | the model's parameters at the five corners into model/kunara_corners.svh |
+| make model-test | the model's self-checking testbench in Icarus |
+| make sweep | trim codes 000, 100 and 111 at the five corners and seven crossings (sparam), and 000 and 111 where headroom is thinnest, into doc/sweep_*.md |
+| make plots | doc/aiq.png |
 | make picture | doc/layout.png |
-| make datasheet | the worst corner of each row from the last sign-off run |
+| make datasheet | the datasheet's tables and curves from the last sign-off run (RUN) and make schematic |
 
 The measurement code in `meas/` reads ngspice raw files (ASCII and binary), computes S-parameters
 and Rollett K from two driven-port runs, finds -3 dB edges, per-cycle amplitudes and wake-up
 delays, the noise figure against a 290 K source and the technique's band-edge ratio, and picks the
 worst corner for the datasheet. Its cases in `tests/*.test` use inputs from `tests/cases/`.
-
-## Not built yet
-
-The SystemVerilog model and its bench, the model's planted fault, `make sweep` and the datasheet
-are not built yet; they and every unmet row are listed in `signoff/pending`.

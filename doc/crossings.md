@@ -1,0 +1,37 @@
+| Corner | Bench | Row | Figure | Status |
+|---|---|---|---|---|
+| ss_1v98_m40 | noise | nf | 6.7724 dB | met |
+| ss_1v98_m40 | noise | nf_stretch | 6.7724 dB | met |
+| ss_1v98_m40 | noise | nf_ff_1v62_85 | 6.7093 dB | met |
+| ss_1v98_m40 | stability | stability | 0.506155 mV | met |
+| ss_1v98_m40 | stability | stability_kick | 0.0450061 mV | met |
+| ff_1v62_85 | noise | nf | 8.7537 dB | met |
+| ff_1v62_85 | noise | nf_stretch | 8.7537 dB | missed |
+| ff_1v62_85 | noise | nf_ff_1v62_85 | 8.7537 dB | met |
+| ff_1v62_85 | stability | stability | 0.0229472 mV | met |
+| ff_1v62_85 | stability | stability_kick | 0.0718604 mV | met |
+| ff_1v62_m40 | noise | nf | 7.0237 dB | met |
+| ff_1v62_m40 | noise | nf_stretch | 7.0237 dB | missed |
+| ff_1v62_m40 | noise | nf_ff_1v62_85 | 7.0237 dB | met |
+| ff_1v62_m40 | stability | stability | 0.0542844 mV | met |
+| ff_1v62_m40 | stability | stability_kick | 0.0779974 mV | met |
+| ss_1v62_85_rclow | noise | nf | 8.5714 dB | met |
+| ss_1v62_85_rclow | noise | nf_stretch | 8.5714 dB | missed |
+| ss_1v62_85_rclow | noise | nf_ff_1v62_85 | 8.5714 dB | met |
+| ss_1v62_85_rclow | stability | stability | 0.0559802 mV | met |
+| ss_1v62_85_rclow | stability | stability_kick | 0.0468908 mV | met |
+| ff_1v98_85_rchigh | noise | nf | 8.2375 dB | met |
+| ff_1v98_85_rchigh | noise | nf_stretch | 8.2375 dB | missed |
+| ff_1v98_85_rchigh | noise | nf_ff_1v62_85 | 8.4162 dB | met |
+| ff_1v98_85_rchigh | stability | stability | 0.774729 mV | met |
+| ff_1v98_85_rchigh | stability | stability_kick | 0.0801424 mV | met |
+| ss_1v62_m40_rclow | noise | nf | 7.0829 dB | met |
+| ss_1v62_m40_rclow | noise | nf_stretch | 7.0829 dB | missed |
+| ss_1v62_m40_rclow | noise | nf_ff_1v62_85 | 7.0829 dB | met |
+| ss_1v62_m40_rclow | stability | stability | 0.125833 mV | met |
+| ss_1v62_m40_rclow | stability | stability_kick | 0.0637437 mV | met |
+| ff_1v62_85_rchigh | noise | nf | 8.4162 dB | met |
+| ff_1v62_85_rchigh | noise | nf_stretch | 8.4162 dB | missed |
+| ff_1v62_85_rchigh | noise | nf_ff_1v62_85 | 8.4162 dB | met |
+| ff_1v62_85_rchigh | stability | stability | 0.61847 mV | met |
+| ff_1v62_85_rchigh | stability | stability_kick | 0.0970764 mV | met |
