@@ -137,7 +137,9 @@ the corner's VDD at which S21 first moves by 1 dB.
 .. include:: datasheet_headroom.rst
 
 At trim codes 000 and 111, where the inductor's current is least and most, the headroom bench was
-run where the margins are thinnest:
+run where the margins are thinnest (``make sweep``, extracted). At code 000 MPL is in triode at
+fast, 85 C, both at 1.98 V and at 1.62 V, so the bench prints no figure there and S21 is about 1 dB
+below code 100. Avoid code 000 where the die may run fast and hot.
 
 .. include:: sweep_headroom.md
    :literal:
@@ -164,7 +166,8 @@ from 300 MHz to 3 GHz, and the gain is S21 at 300 MHz referred to mid-band throu
 sections. The wake-up delay is that of an enable after an infinite sleep. Icarus then runs the
 model under 50, 300 and 600 MHz tones. Because the gain is taken at 300 MHz, the agreement there
 checks the model's sections, sampling and enable rather than the fit. The errors at 50 and
-600 MHz show the fit. They are near 1 dB, because one high-pass and two real poles cannot follow
+600 MHz show the fit. They are 0.26 to 2.05 dB at 50 MHz and 0.49 to 1.20 dB at 600 MHz over the
+corners, because one high-pass and two real poles cannot follow
 the transistors' steeper low-side roll-off or the active inductor's peaking.
 
 .. include:: datasheet_model.rst

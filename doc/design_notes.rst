@@ -377,3 +377,19 @@ rises across the corners, so no tap that follows VDD can hold it.
 Fix, not made: hold VBC back until VBT and VBS are up (or bring those first), start the pulse at
 enable rather than after the kick inverters, and hold MCG's gate from a source that does not rise
 with VDD. The bypasses were not adopted; the row stays in signoff/pending with this attempt.
+
+MPL in triode at trim code 000 at the fast, hot corners
+-------------------------------------------------------
+
+``make sweep`` ran the headroom bench at codes 000 and 111 on the extracted cell. At code 000 it
+printed no figure at ff_1v98_85 and at the same corner with VDD at 1.62 V, because MPL sits 6 mV
+below Vdsat at the corner's own supply; at ss_1v62_85, code 000, MPL keeps 40 mV and M2 20 mV. S21
+at code 000 is still 13.37 dB at ff_1v98_85 and 12.39 dB at the 1.62 V crossing (sparam, same
+sweep), about 1 dB below code 100.
+
+Cause: code 000 gives the least I_R (0.27 mA at tt on the first cut, against 0.32 mA at code
+100), so MPL carries the most of MT's current and RL drops the least, which puts load at its
+highest. MPL's Vsd is VDD less load, and at fast transistors and 85 C it no longer covers Vdsat.
+
+Fix, not made in this version: narrow the trim's range at the low end, or set load a little lower
+at the fast corners, so that code 000 keeps MPL in saturation. No row judges codes other than 100, so the datasheet states the limit.

@@ -128,7 +128,7 @@ say so. "Open" means that the covering run exists but its row is not met yet, an
      - costs margin
      - I_R spans 0.24 to 0.36 mA, and MCAS's gate follows a replica.
      - ``make headroom``; aiq at codes 000 and 111
-     - met at the nominal code: MCG keeps 193 mV and MCAS 380 mV at ss_1v62_m40, extracted; codes 000 and 111 wait for make sweep
+     - met at ss_1v62_m40 at every code, extracted: MCAS keeps 421, 380 and 350 mV at codes 000, 100 and 111 (make sweep, doc/sweep_headroom.md); the fast, hot corners at code 000 fail otherwise (N6)
    * - R1
      - No row held the Q-enhancement, so an inert or reversed RG-CN network (CN equal to CX, say)
        would pass every binding row, because S21 has several dB of surplus.
@@ -321,9 +321,9 @@ decks of its own, and worked its cases through. Its findings are N1 to N7.
    * - N6
      - M3 keeps 98 mV at ss_1v62_m40 at the trim code with the highest I_R.
      - costs margin
-     - None in this version; ``make sweep`` is not built yet.
+     - None in this version.
      - make headroom; make sweep
-     - open: make sweep not built
+     - open, extracted (make sweep, doc/sweep_headroom.md): at ss_1v62_m40 M3 keeps 110 mV at code 111 and 140 mV at code 000, so the plan's window holds there; but at code 000 MPL is in triode at ff_1v98_85 (-6 mV) and at the 1.62 V crossing, and keeps only 40 mV at ss_1v62_85, where M2 keeps 20 mV. No row judges codes other than 100
    * - N7
      - NF at the fast, hot, 1.62 V crossing (8.67 dB) exceeds the plan's own 8.5 dB budget.
      - costs margin

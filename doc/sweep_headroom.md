@@ -11,4 +11,7 @@
 
 Rows missed:
 
-none
+| Corner | Code | Row | Line |
+|---|---|---|---|
+| ff_1v98_85 | 000 | (no figure) | the command of bench headroom exited with 1: "error "$label is in triode at the corner's supply ([format %.0f [expr {$value * 1e3}]] mV), so no headroom is printed""; see build/signoff/crossings.sim.headroom/spec/headroom/ff_1v98_85_trim_0.0/command.log |
+| ff_1v62_85 | 000 | (no figure) | the command of bench headroom exited with 1: "error "$label is in triode at the corner's supply ([format %.0f [expr {$value * 1e3}]] mV), so no headroom is printed""; see build/signoff/crossings.sim.headroom/spec/headroom/ff_1v62_85_trim_0.0/command.log |
