@@ -56,7 +56,7 @@ Performance
 
 .. include:: datasheet_results.rst
 
-S21 sits between about 14 and 18.5 dB across the corners, lowest at fast, 85 C, where the input
+In the results table (extracted), S21 sits between about 14 and 18.5 dB across the corners, lowest at fast, 85 C, where the input
 stage's gm is lowest against its load. The upper band edge is lowest at slow, 85 C. The noise
 figure is highest at fast, 85 C. The schematic column has no wiring, so its upper band edge is
 180 to 290 MHz higher than the drawn amplifier's.
@@ -166,8 +166,8 @@ from 300 MHz to 3 GHz, and the gain is S21 at 300 MHz referred to mid-band throu
 sections. The wake-up delay is that of an enable after an infinite sleep. Icarus then runs the
 model under 50, 300 and 600 MHz tones. Because the gain is taken at 300 MHz, the agreement there
 checks the model's sections, sampling and enable rather than the fit. The errors at 50 and
-600 MHz show the fit. They are 0.26 to 2.05 dB at 50 MHz and 0.49 to 1.20 dB at 600 MHz over the
-corners, because one high-pass and two real poles cannot follow
+600 MHz show the fit. In the model table below they are 0.26 to 2.05 dB at 50 MHz and 0.49 to
+1.20 dB at 600 MHz over the corners, because one high-pass and two real poles cannot follow
 the transistors' steeper low-side roll-off or the active inductor's peaking.
 
 .. include:: datasheet_model.rst

@@ -11,7 +11,7 @@ if {$output eq ""} {
     error "usage: tclsh meas/datasheet_plots.tcl RUN_FOLDER OUTPUT_FOLDER"
 }
 set corners {tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_m40 ff_1v98_85}
-set scratch [file join [file dirname [file dirname [file normalize $run]]] datasheet]
+set scratch [file join [file dirname $here] build datasheet]
 file mkdir $scratch $output
 
 proc columns {path args} {

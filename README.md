@@ -69,7 +69,8 @@ that its row names (the crossing rows run at ff_1v98_85 with VDD at 1.62 V).
 
 The model row is met by construction of the model's gain, which is S21 at 300 MHz referred to
 mid-band, so it checks the model's sections, sampling and enable. Away from 300 MHz the model is
-0.26 to 2.05 dB off at 50 MHz and 0.49 to 1.20 dB off at 600 MHz (datasheet, "Model").
+0.26 to 2.05 dB off at 50 MHz and 0.49 to 1.20 dB off at 600 MHz over the corners, from the model
+bench in the same run (datasheet, "Model").
 
 The drawn cell's own configuration, `signoff run signoff/kunara_drawn.toml`, ends SIGNOFF PASS:
 zero DRC errors in Magic and KLayout, an LVS match, s21_drawn 16.90, 18.34 and 14.32 dB at
@@ -80,7 +81,7 @@ signoff/kunara_schematic.toml`): technique 0.874 to 0.911 (at least 1.15) and q_
 to 1.37 (at most 0.85) are unmet and pending, and y_conductance (-0.041 at worst, at least -0.5) is
 met. Their fourth attempts (design notes, "Q-enhancement bounded by gm3 at 0.15 mA") show that with
 M3 at 0.15 mA even an ideal network lowers the series resistance by only about 3% at ss_1v62_85 and
-9% at tt_1v80_27, against the 15% that the row asks. After the load was retuned for the drawn wiring the network over-peaks the inductor, so the
+9% at tt_1v80_27 (what-ifs with ideal elements on the schematic), against the 15% that the row asks. After the load was retuned for the drawn wiring the network over-peaks the inductor, so the
 band edge is lower with it than without it (design notes, "Network over-peaks after the load
 retune").
 
