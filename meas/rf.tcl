@@ -89,6 +89,24 @@ proc kunara::rf::extreme {frequencies values low high which} {
     list $best $where
 }
 
+# least value over a band, its ends interpolated, because the sweep's points need not fall on them
+proc kunara::rf::band_min {frequencies values low high} {
+    set best [at $frequencies $values $low]
+    set where $low
+    set last [at $frequencies $values $high]
+    if {$last < $best} {
+        set best $last
+        set where $high
+    }
+    foreach f $frequencies v $values {
+        if {$f > $low && $f < $high && $v < $best} {
+            set best $v
+            set where $f
+        }
+    }
+    list $best $where
+}
+
 # value at a frequency, interpolated on a log frequency axis
 proc kunara::rf::at {frequencies values frequency} {
     set previous {}

@@ -36,12 +36,15 @@ foreach s11 [dict get $s s11] s21 [dict get $s s21] s12 [dict get $s s12] s22 [d
 set band [kunara::rf::edges $frequencies $curve(s21)]
 set s21 [kunara::rf::at $frequencies $curve(s21) 300e6]
 set midband [kunara::rf::at $frequencies $curve(s21) 100e6]
+lassign [kunara::rf::band_min $frequencies $curve(s21) 50e6 600e6] s21_band_min s21_band_at
 lassign [kunara::rf::extreme $frequencies $curve(s11) 100e6 600e6 max] s11_max s11_at
 lassign [kunara::rf::extreme $frequencies $curve(s22) 100e6 600e6 max] s22_max
 lassign [kunara::rf::extreme $frequencies $k 10e6 10e9 min] k_min k_at
 lassign [kunara::rf::extreme $frequencies $delta 10e6 10e9 max] delta_max
 
 puts [format "s21_db = %.4f" $s21]
+puts [format "s21_band_min_db = %.4f" $s21_band_min]
+puts [format "s21_band_min_mhz = %.4f" [expr {$s21_band_at / 1e6}]]
 puts [format "f_low_mhz = %.4f" [expr {[dict get $band low_hz] / 1e6}]]
 puts [format "f_high_mhz = %.4f" [expr {[dict get $band high_hz] / 1e6}]]
 puts [format "peak_db = %.4f" [dict get $band peak_db]]

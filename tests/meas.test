@@ -97,6 +97,14 @@ test extreme-band {the worst value inside a band includes its edges and ignores 
          [kunara::rf::extreme $frequencies {0.5 3 2 1.5 0.2} 100e6 600e6 min]
 } -result {{-11 600e6} {-9 100e6} {1.5 600e6}}
 
+test band-min {the least gain over a band counts its interpolated ends and no point outside it} -body {
+    set frequencies {25e6 100e6 300e6 700e6}
+    lassign [kunara::rf::band_min $frequencies {6 14 16 10} 50e6 600e6] low low_at
+    list [near $low 10.0 1e-9] $low_at \
+         [kunara::rf::band_min $frequencies {13 9 16 14} 50e6 600e6] \
+         [near [lindex [kunara::rf::band_min $frequencies {20 18 16 4} 50e6 600e6] 0] [expr {16 - 12 * log(2) / log(7.0 / 3)}] 1e-9]
+} -result {1 50e6 {9 100e6} 1}
+
 test k-unstable {a two-port with too much feedback falls below K = 1} -body {
     # S11 = S22 = 0.6, S21 = 2, S12 = 0.2: delta = 0.36 - 0.4 = -0.04, K = (1 - 0.72 + 0.0016) / 0.8
     lassign [kunara::rf::rollett {0.6 0} {2 0} {0.2 0} {0.6 0}] k delta
