@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout sim test model model-test headroom crossings sweep schematic plots picture datasheet blocks clean
+.PHONY: all netlist layout sim test model model-test headroom crossings sweep long-sleep schematic plots picture datasheet blocks clean
 
 all: netlist
 
@@ -87,6 +87,10 @@ sweep: netlist layout
 		"s21_db f_high_mhz f_low_mhz peaking_db s11_max_db k_min" "0 4 7" "$(SWEEP_CORNERS)"
 	tclsh sweeps/trim.tcl sweeps/crossings.toml doc/sweep_headroom.md headroom \
 		"margin_mv vdsm_cg_mt_mv vdsm_cg_mcg_mv vdsm_cg_mcas_mv vdsm_ai_mpl_mv vdsm_ai_m2_mv vdsm_ai_m3_mv vdsm_ai_ms_mv vdsm_buf_msk_mv" "0 7" "$(HEADROOM_CORNERS)"
+
+# a 1 ms sleep at the fast, hot corner on the extracted top cell, outside CI (about 15 minutes)
+long-sleep: netlist layout
+	tclsh sweeps/long_sleep.tcl doc/long_sleep.md ff_1v98_85
 
 # every bench at the five corners on the flat schematic with no wire loads, for the results' schematic column
 schematic: netlist

@@ -88,30 +88,49 @@ proc kunara::burst::settled {cycles from to} {
 # (in dB) around the settled amplitude. Options: -enable {times values}, -output {times values},
 # -period, -settle {from to} (relative to the enable), -level (the enable's 50% level),
 # -edge (rise or fall), -after (where to look for the enable edge), -band (dB, default 1).
+# A later enable is judged against another enable's amplitude: -reference gives it in place of
+# -settle, and -window (seconds from the enable) ends the cycles that are judged. A delay that
+# reaches the window's end is returned with unsettled 1, because it is a bound, not a value.
 proc kunara::burst::wake {args} {
     set options [dict create -band 1.0 -after 0.0 -edge fall]
     foreach {key value} $args {
-        if {$key ni {-enable -output -period -settle -level -edge -after -band}} {
+        if {$key ni {-enable -output -period -settle -level -edge -after -band -reference -window}} {
             error "unknown option $key"
         }
         dict set options $key $value
     }
-    foreach key {-enable -output -period -settle -level} {
+    foreach key {-enable -output -period -level} {
         if {![dict exists $options $key]} {
             error "wake needs $key"
         }
+    }
+    set referenced [dict exists $options -reference]
+    if {$referenced != [dict exists $options -window]} {
+        error "wake needs -reference and -window together"
+    }
+    if {$referenced == [dict exists $options -settle]} {
+        error "wake needs either -settle or -reference with -window"
     }
     lassign [dict get $options -enable] enable_times enable_values
     lassign [dict get $options -output] times values
     set period [dict get $options -period]
     set band [dict get $options -band]
     set start [crossing $enable_times $enable_values [dict get $options -level] [dict get $options -edge] [dict get $options -after]]
-    lassign [dict get $options -settle] from to
-    if {$start + $to > [lindex $times end]} {
-        error "the settling window ends after the waveform"
+    if {$referenced} {
+        set to [dict get $options -window]
+        if {$start + $to > [lindex $times end] * (1 + 1e-12)} {
+            error "the judged window ends after the waveform"
+        }
+        set cycles [cycles $times $values $period $start [expr {$start + $to}]]
+        set final [dict get $options -reference]
+    } else {
+        lassign [dict get $options -settle] from to
+        if {$start + $to > [lindex $times end]} {
+            error "the settling window ends after the waveform"
+        }
+        set cycles [cycles $times $values $period $start [expr {$start + $to}]]
+        set final [settled $cycles [expr {$start + $from}] [expr {$start + $to}]]
     }
-    set cycles [cycles $times $values $period $start [expr {$start + $to}]]
-    set final [settled $cycles [expr {$start + $from}] [expr {$start + $to}]]
     if {$final <= 0} {
         error "the settled amplitude is zero"
     }
@@ -122,7 +141,8 @@ proc kunara::burst::wake {args} {
             set last $end
         }
     }
-    dict create enable $start delay [expr {$last - $start}] settled $final
+    set unsettled [expr {$referenced && $last == [lindex $cycles end 1]}]
+    dict create enable $start delay [expr {$last - $start}] settled $final unsettled $unsettled
 }
 
 # mean of each whole cycle from a start time: {{start end mean} ...}

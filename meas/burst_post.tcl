@@ -14,31 +14,41 @@ set pd [kunara::raw::vector $plot v(pd)]
 # the tone's incident amplitude: -40 dBm available from 50 ohm
 set incident [expr {sqrt(2.0 * 50.0 * 1e-7)}]
 set period [expr {1.0 / 300e6}]
+set level [expr {$vdd / 2}]
+set on_time 150e-9
 
-# each enable: after an infinite sleep, a 40 ns one and a 1 us one
-set bursts {}
-foreach {label after} {first 0 short 440e-9 long 1.5e-6} {
+# the first enable, after the infinite sleep, settles from 300 to 400 ns
+set first [kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
+    -settle {300e-9 400e-9} -level $level -edge fall -after 0]
+set settled [dict get $first settled]
+puts [format "gain_db = %.4f" [expr {20.0 * log10($settled / $incident)}]]
+puts [format "wake_first_ns = %.3f" [expr {[dict get $first delay] * 1e9}]]
+
+# each later enable, judged against the first's settled amplitude over its 150 ns on
+set bursts [dict create first $first]
+set worst [dict get $first delay]
+foreach {label sleep_start} {s10 420e-9 s40 580e-9 s100 770e-9 s300 1020e-9 s1000 1470e-9} {
     set burst [kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
-        -settle {300e-9 400e-9} -level [expr {$vdd / 2}] -edge fall -after $after]
+        -reference $settled -window $on_time -level $level -edge fall -after [expr {$sleep_start + 2e-9}]]
     dict set bursts $label $burst
-}
-puts [format "gain_db = %.4f" [expr {20.0 * log10([dict get $bursts first settled] / $incident)}]]
-set worst 0.0
-foreach label {first short long} {
-    set delay [dict get $bursts $label delay]
-    puts [format "wake_%s_ns = %.3f" $label [expr {$delay * 1e9}]]
-    set worst [expr {max($worst, $delay)}]
+    puts [format "wake_%s_ns = %.3f" $label [expr {[dict get $burst delay] * 1e9}]]
+    if {[dict get $burst unsettled]} {
+        puts "note: the enable after sleep $label is outside 1 dB at the end of its $on_time s on"
+    }
+    set worst [expr {max($worst, [dict get $burst delay])}]
 }
 puts [format "wake_ns = %.3f" [expr {$worst * 1e9}]]
 
-# output step at each enable: per-cycle mean against the settled mean
+# output step at each enable: per-cycle mean against the first enable's settled mean
+set enable [dict get $first enable]
+set settled_mean [kunara::burst::mean $times $out [expr {$enable + 300e-9}] [expr {$enable + 400e-9}]]
 set up 0.0
 set down 0.0
 dict for {label burst} $bursts {
-    set enable [dict get $burst enable]
-    set settled [kunara::burst::mean $times $out [expr {$enable + 300e-9}] [expr {$enable + 400e-9}]]
-    foreach cycle [kunara::burst::offsets $times $out $period $enable [expr {$enable + 300e-9}]] {
-        set step [expr {[lindex $cycle 2] - $settled}]
+    set start [dict get $burst enable]
+    set stop [expr {$start + ($label eq "first" ? 300e-9 : $on_time)}]
+    foreach cycle [kunara::burst::offsets $times $out $period $start $stop] {
+        set step [expr {[lindex $cycle 2] - $settled_mean}]
         set up [expr {max($up, $step)}]
         set down [expr {min($down, $step)}]
     }
@@ -46,20 +56,27 @@ dict for {label burst} $bursts {
 puts [format "rfout_step_up_mv = %.2f" [expr {$up * 1e3}]]
 puts [format "rfout_step_down_mv = %.2f" [expr {$down * 1e3}]]
 
-# held nodes against their on-levels: at t = 0 (an infinite sleep) and before each later enable
-set sleeps [list 0.0 [expr {[dict get $bursts short enable] - 5e-9}] [expr {[dict get $bursts long enable] - 5e-9}]]
-set before [list 420e-9 420e-9 865e-9]
+# held nodes against their settled on-levels: at t = 0 (the infinite sleep) and just before each
+# later enable
+set on_from [expr {$enable + 400e-9 - 10 * $period}]
+set on_to [expr {$enable + 400e-9}]
+set sleeps [list 0.0]
+dict for {label burst} $bursts {
+    if {$label ne "first"} {
+        lappend sleeps [expr {[dict get $burst enable] - 1.5e-9}]
+    }
+}
 set largest 0.0
-foreach {label node} {load v(xdut.load) src v(xdut.xcg_src) cg_gate v(xdut.xcg_cg_gate) srcf v(xdut.xbuf_srcf) \
-        gate v(xdut.xbuf_gate) vbf v(xdut.vbf) vbq v(xdut.vbq) x v(xdut.xai_x) y v(xdut.xai_y)} {
+foreach {label node} {load v(xdut.load) src v(xdut.xcg_src) cg_gate v(xdut.xcg_cg_gate) \
+        x v(xdut.xai_x) y v(xdut.xai_y) srcf v(xdut.xbuf_srcf) gate v(xdut.xbuf_gate) vbf v(xdut.vbf) vbq v(xdut.vbq)} {
     set values [kunara::raw::vector $plot $node]
+    set on [kunara::burst::mean $times $values $on_from $on_to]
     set error 0.0
-    foreach sleep $sleeps end $before {
-        set on [kunara::burst::mean $times $values [expr {$end - 10 * $period}] $end]
+    foreach sleep $sleeps {
         if {$sleep == 0.0} {
             set held [lindex $values 0]
         } else {
-            set held [kunara::burst::mean $times $values $sleep [expr {$sleep + 4e-9}]]
+            set held [kunara::burst::mean $times $values [expr {$sleep - 1e-9}] $sleep]
         }
         if {abs($held - $on) > abs($error)} {
             set error [expr {$held - $on}]

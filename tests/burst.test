@@ -110,6 +110,38 @@ test wake-short-run {a settling window past the end of the run fails} -body {
         -settle {300e-9 500e-9} -level 0.9 -after 600e-9
 } -returnCodes error -match glob -result {the settling window ends after the waveform}
 
+test wake-reference {the second enable judged against the first's 1 mV: 0.8 mV is outside 1 dB to its window's end} -body {
+    lassign [stepped_burst] times pd out period
+    set found [kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
+        -reference 1e-3 -window 150e-9 -level 0.9 -after 600e-9]
+    list [near [dict get $found enable] 800.5e-9 1e-12] [near [dict get $found delay] [expr {45 * $period}] 1e-12] \
+        [dict get $found unsettled]
+} -result {1 1 1}
+
+test wake-reference-met {judged against its own 0.8 mV, the second enable settles after 12 periods} -body {
+    lassign [stepped_burst] times pd out period
+    set found [kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
+        -reference 0.8e-3 -window 150e-9 -level 0.9 -after 600e-9]
+    list [near [dict get $found delay] [expr {12 * $period}] 1e-12] [dict get $found unsettled]
+} -result {1 0}
+
+test wake-reference-band {a reference 0.9 dB above the held amplitude is inside 1 dB, 1.1 dB is not} -body {
+    lassign [stepped_burst] times pd out period
+    set inside [kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
+        -reference [expr {0.8e-3 * 10 ** (0.9 / 20)}] -window 150e-9 -level 0.9 -after 600e-9]
+    set outside [kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
+        -reference [expr {0.8e-3 * 10 ** (1.1 / 20)}] -window 150e-9 -level 0.9 -after 600e-9]
+    list [dict get $inside unsettled] [dict get $outside unsettled]
+} -result {0 1}
+
+test wake-reference-options {a reference without a window, or with a settling window too, fails} -body {
+    lassign [stepped_burst] times pd out period
+    list [catch {kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
+            -reference 1e-3 -level 0.9}] \
+        [catch {kunara::burst::wake -enable [list $times $pd] -output [list $times $out] -period $period \
+            -reference 1e-3 -window 150e-9 -settle {300e-9 400e-9} -level 0.9}]
+} -result {1 1}
+
 test offsets-step {per-cycle means show a 50 mV step that decays within 10 periods} -body {
     set period [expr {1.0 / 300e6}]
     set times {}
