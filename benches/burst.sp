@@ -18,8 +18,8 @@ vin p1 0 dc 0 sin(0 6.3246m 300meg 0)
 rsrc p1 rfin 50
 
 .control
-save v(rfout) v(pd) v(xdut.load) v(xdut.xcg_src) v(xdut.xcg_cg_gate) v(xdut.xcg_tail_gate) v(xdut.xbuf_srcf) v(xdut.xbuf_gate) v(xdut.xbuf_gsk) v(xdut.xai_gpl) v(xdut.xai_gms) v(xdut.xai_x) v(xdut.xai_y) v(xdut.vbt) v(xdut.vbg) v(xdut.vbc) v(xdut.vbpl) v(xdut.vbs) v(xdut.vbq) v(xdut.vbk) v(xdut.vbf)
+save v(rfout) v(pd) v(xdut.load) v(xdut.xcg_src) v(xdut.xcg_cg_gate) v(xdut.xcg_tail_gate) v(xdut.xbuf_srcf) v(xdut.xbuf_gate) v(xdut.xbuf_gsk) v(xdut.xai_gpl) v(xdut.xai_gms) v(xdut.xai_x) v(xdut.xai_y) v(xdut.vbt) v(xdut.vbg) v(xdut.vbc) v(xdut.vbpl) v(xdut.vbs) v(xdut.vbq) v(xdut.vbk) v(xdut.vbf) v(xdut.xbias_rdyb) v(xdut.xbias_bst)
 tran 50p 2625n 0 50p
-write burst.raw v(rfout) v(pd) v(xdut.load) v(xdut.xcg_src) v(xdut.xcg_cg_gate) v(xdut.xcg_tail_gate) v(xdut.xbuf_srcf) v(xdut.xbuf_gate) v(xdut.xbuf_gsk) v(xdut.xai_gpl) v(xdut.xai_gms) v(xdut.xai_x) v(xdut.xai_y) v(xdut.vbt) v(xdut.vbg) v(xdut.vbc) v(xdut.vbpl) v(xdut.vbs) v(xdut.vbq) v(xdut.vbk) v(xdut.vbf)
+write burst.raw v(rfout) v(pd) v(xdut.load) v(xdut.xcg_src) v(xdut.xcg_cg_gate) v(xdut.xcg_tail_gate) v(xdut.xbuf_srcf) v(xdut.xbuf_gate) v(xdut.xbuf_gsk) v(xdut.xai_gpl) v(xdut.xai_gms) v(xdut.xai_x) v(xdut.xai_y) v(xdut.vbt) v(xdut.vbg) v(xdut.vbc) v(xdut.vbpl) v(xdut.vbs) v(xdut.vbq) v(xdut.vbk) v(xdut.vbf) v(xdut.xbias_rdyb) v(xdut.xbias_bst)
 .endc
 .end

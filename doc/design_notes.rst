@@ -393,3 +393,96 @@ highest. MPL's Vsd is VDD less load, and at fast transistors and 85 C it no long
 
 Fix, not made in this version: narrow the trim's range at the low end, or set load a little lower
 at the fast corners, so that code 000 keeps MPL in saturation. No row judges codes other than 100, so the datasheet states the limit.
+
+Series switches cannot join the held gates at ss_1v62_m40
+---------------------------------------------------------
+
+The plan's start sequence cuts each filtered gate from its line by a series switch and joins them
+at ready. A transmission gate of an nfet and a pfet, each W 10 L 0.15, with its gates at the rails
+and both terminals at one level, passes 110 ohm at 0.3 V but 8.0 kohm at 0.8 V, 110 kohm at 0.9 V
+and 31 kohm at 1.0 V at ss_1v62_m40 (op on the schematic models), and 3.4 kohm at 0.9 V at
+ss_1v62_85.
+
+Cause: at 1.62 V and -40 C neither device has gate drive left at mid-supply, once the nfet's body
+effect is counted. VBT sits at 0.92 V and VBK at 0.91 V there, so MT's gate on 15 pF would join
+with a time constant of about 1.6 us.
+
+Fix: cut every current path at a rail instead (nfet sources at VSS, pfet sources at VDD), so that
+the lines and the gates are held together and no switch sits in a gate path. This is the sixth
+attempt below.
+
+Wake attempt 6, the held bias (what-if, not adopted)
+----------------------------------------------------
+
+In this attempt nothing comes up behind the devices at enable. Every current path of the bias block
+and the leaves opens at a rail in power-down by a switch of its own, sized with its device's
+current so that a mirror and its reference drop the same few mV: the nfet mirrors on ngm, the pfet
+mirrors on pgm and pw, the leaf diodes, MT, MPL with its trim legs (a source switch of 1000 um at
+L 0.25, with MPLR and MPQ on switches of their own), M2, MS, MSK and MB, and M1's drain. IREF's
+switch opens too, M3's gate is pulled low behind RG with a series switch between VBQ and RG, and
+MSG joins VBG's generator on PD, so both halves start together. Every node of the bias and every
+filtered gate then keeps its on-level on its own capacitance: 15 pF on MT's gate with RTF at
+1.5 kohm, 9 pF more on MPL's gate with RPLF at 2.5 kohm, 10 pF on MSK's gate with RKF at 2 kohm.
+The kick capacitors, the boost pulse, rdyb and the line pull-downs go. At enable every switch
+closes on the same edge, IREF, the reference, every line and every device restart from their
+on-levels together, and there is nothing to wait for.
+
+The switches that close at enable kick the reference: each source-switched pfet's source has
+floated down to about pgm plus Vt, and snaps back to VDD through the mirror's own Cgs, so pgm rose
+from 0.33 to 0.68 V at ss_1v62_85, the lines collapsed, and MT's gate lost 65 mV through RTF and
+took about 250 ns to recover. A counter-kick of 0.6 pF from PD into pgm and 0.2 pF from PDB into
+ngm cancels most of it.
+
+This was run on scratch copies of the flat schematic netlist with ideal keepers (1 Mohm to an
+ideal source at each held network's own on-level), so it bounds the architecture and is not a
+design. The bench's six-sleep burst on the schematic read:
+
+===============  =========  ==========  ==========  ==========  ==========
+Corner           wake, ns   after inf.  short       1 us        held, mV
+===============  =========  ==========  ==========  ==========  ==========
+tt_1v80_27       20.0       13.3        16.7-20.0   16.7        882
+ss_1v62_m40      40.0       36.7        36.7-40.0   40.0        664
+ss_1v62_85       60.0       23.3        53.3-60.0   60.0        674
+ff_1v98_m40      23.3       20.0        13.3-23.3   23.3        405
+ff_1v98_85       90.0       90.0        43.3-46.7   66.7        544
+===============  =========  ==========  ==========  ==========  ==========
+
+Today's circuit on the same schematic deck after the infinite sleep reads 56.7, 83.3, 66.7, 46.7
+and 153.3 ns in the same order, and the extracted burst of this version reads 130 ns at
+ss_1v62_m40 after the infinite sleep and 103 to 130 ns after the later sleeps.
+
+What the what-ifs showed about the keepers (one enable after the infinite sleep, ss_1v62_m40 unless
+stated):
+
+- Only two held levels matter at that corner. An error of -60 mV on VBT (MT weaker) costs 143 ns
+  and -60 mV on VBPL (MPL stronger) 97 ns; +-150 mV on any other held node costs at most 60 ns.
+- Keepers that all come from one current scale together, and that is harmless: every held level
+  taken at a reference of 35 or 65 uA instead of 50 uA gives 36.7 and 40 ns. At the hot corners the
+  same scaling moved the figure from 73 to 83 and 110 ns at ss_1v62_85.
+- MT's keeper high and MPL's keeper low keeps load on the safe side: MT at 65 uA with MPL at 35 uA
+  reads 43 ns, the reverse 167 ns.
+- Density-matched replicas (op at the five corners): an nfet of W 0.42 L 20 at 0.21 uA reads 1 to
+  47 mV below VBT (MT weaker), and a pfet of W 0.42 L 9.6 at 0.2 uA reads 1 to 75 mV above VBPL
+  (MPL weaker). The kit's models stop at L 20.
+
+What each held node asks of its keeper, from the on-levels of the what-if circuit at the five
+corners (op, schematic): the nodes set by nfet thresholds are nearly flat over the corners (ngm
++-31 mV, VBT +-24, VBS +-42, VBQ +-45, VBK +-34, VBF +-63, MCG's gate +-77, src +-36, srcf +-15),
+while those set by pfets follow VDD less a constant (pgm +-80 mV, VBPL +-95, pw +-130, y +-131, load
++-81). A divider tap, a fixed share of VDD, holds only x (+-61 mV), src (+-83), srcf (+-32), load
+(+-142) and VBQ (+-169) inside the 200 mV of held_levels; MCG's gate (+-219), VBF (+-202) and y
+(+-267) need a keeper that is flat or that follows VDD less a threshold.
+
+Side effect on the band: the capacitors on MSK's, MPL's and MT's gates ground them at the signal
+frequency, so MSK and MPL act as current sources rather than in part as diodes through their
+Cgd. On the schematic (AC, same deck) they raise S21 by 1.2 dB at 300 MHz and at 50 MHz at the
+ff_1v62_85 crossing (12.32 to 13.50 dB at 50 MHz), of which MSK's gate alone gives 0.75 dB. Without
+a hold they cannot be used, because a 10 pF gate charged by the 100 uA VBK line takes about 90 ns.
+
+Why not adopted: the keepers were ideal, and the design review of this attempt (doc/design_review.rst,
+S1 to S7) found, on the same what-if decks, that power-down entry drops load 0.74 to 0.96 V into
+CIN while MCAS's gate is still up, that the divider taps on src, load and srcf give 120 to 130 ns
+after the infinite sleep, that MCG's gate needs about 15 mV, that PD and PDB must be within 0.5 ns,
+and that three keeper branches leave only 0.24 uA of the disabled-current margin. With those,
+real replica keepers, and the layout of about 25 more devices and 35 pF more of MIM, it did not fit
+in this version; it stands as the next attempt's architecture.

@@ -110,4 +110,37 @@ set y2label 'PD (V)'
 set y2tics
 plot '$data' u 1:(\$2*1e3) w l lw 1 t 'RFOUT, -40 dBm at 300 MHz', '' u 1:3 axes x1y2 w l lw 2 t 'PD'
 "
+# lines and held nodes after the enable that follows the infinite sleep, at the slow, cold corner
+puts "datasheet_plots: wake-up traces"
+set plot [kunara::raw::plot [kunara::raw::read [file join $run spec burst ss_1v62_m40 burst.raw]] "Transient*"]
+set names {v(pd) v(xdut.xbias_rdyb) v(xdut.xbias_bst) v(xdut.vbt) v(xdut.vbg) v(xdut.vbc) v(xdut.vbpl) v(xdut.vbs) v(xdut.vbq) v(xdut.vbk) v(xdut.vbf)
+    v(xdut.load) v(xdut.xcg_src) v(xdut.xcg_cg_gate) v(xdut.xcg_tail_gate) v(xdut.xai_gpl) v(xdut.xai_x) v(xdut.xai_y)
+    v(xdut.xbuf_gate) v(xdut.xbuf_srcf)}
+set times [lmap t [kunara::raw::vector $plot time] {expr {$t * 1e9}}]
+set data [file join $scratch wake.dat]
+columns $data $times {*}[lmap name $names {kunara::raw::vector $plot $name}]
+set lines {}
+set column 2
+foreach name $names {
+    set label [string map {v(xdut. "" v( "" ) "" xcg_ "" xai_ "" xbuf_ ""} $name]
+    set dash [expr {[llength $lines] % 9 < 7 ? 1 : 2}]
+    lappend lines "'$data' u 1:$column w l lw 1.5 dt $dash t '$label'"
+    incr column
+}
+set half [expr {[llength $lines] / 2}]
+gnuplot "
+set terminal pngcairo size 900,800 font ',11' noenhanced
+set output '[file join $output wake_traces.png]'
+set multiplot layout 2,1
+set grid
+set xrange \[0:200\]
+set yrange \[-0.05:1.7\]
+set ylabel 'bias lines (V)'
+set key outside right font ',9'
+plot [join [lrange $lines 0 [expr {$half - 1}]] {, }]
+set xlabel 'time (ns), ss_1v62_m40, enable after the infinite sleep'
+set ylabel 'held nodes (V)'
+plot [join [lrange $lines $half end] {, }]
+unset multiplot
+"
 puts "datasheet_plots: written to $output"
