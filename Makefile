@@ -47,8 +47,10 @@ sim: netlist
 	done
 
 # the model's parameters at the five corners, from the extracted top cell (model/kunara_corners.svh is made here)
+MODEL_CORNERS := tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_m40 ff_1v98_85
+MODEL_JOBS ?= 5
 model: netlist layout
-	tclsh meas/model_table.tcl model/kunara_corners.svh "tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_m40 ff_1v98_85"
+	tclsh meas/model_table.tcl model/kunara_corners.svh "$(MODEL_CORNERS)" $(MODEL_JOBS)
 
 # the model's own self-checking testbench in Icarus
 model-test:

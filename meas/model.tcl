@@ -1,9 +1,4 @@
-# Kunara model against the transistors
-
-# The transistors' S21 over frequency gives the high-pass corner and the two poles; their S21 at
-# 300 MHz, referred to mid-band through those sections, gives the gain; an enable after an infinite
-# sleep gives the wake-up delay. Icarus then runs the model with these parameters under 50, 300 and
-# 600 MHz tones, and the model's S21 is printed against the transistors'.
+# Kunara model bench
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
     if {![info exists env($name)]} {
@@ -12,13 +7,19 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_
 }
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $here raw.tcl]
-source [file join $here rf.tcl]
-source [file join $here burst.tcl]
+foreach part {raw rf burst fit tone corners} {
+    source [file join $here $part.tcl]
+}
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-set pi 3.141592653589793
+set corner $env(SIGNOFF_CORNER)
 set tones {50 300 600}
+set period [expr {1.0 / 300e6}]
+
+# compression levels in dBm
+set levels {-23 -20 -17 -14 -11}
+set dwell 60e-9
+set measure 20e-9
 
 # run one ngspice deck and fail on any sign of a failed analysis
 proc simulate {deck log} {
@@ -29,14 +30,16 @@ proc simulate {deck log} {
     set channel [open $log]
     set text [read $channel]
     close $channel
-    if {[regexp -nocase -line {^(.*(no convergence|singular matrix|transient op).*|error.*)$} $text line]} {
+    if {[regexp -nocase -line {^(.*(no convergence|singular matrix|transient op|no such vector).*|error.*)$} $text line]} {
         error "ngspice reported '$line' on $deck (see $log)"
     }
+    return $text
 }
 
-# write a deck around the amplifier and its fixture
-proc deck {path title body} {
-    global env root
+# write a deck around the amplifier and its fixture, and run it in the run folder
+proc run_deck {name title body} {
+    global env root folder
+    set path [file join $folder $name.sp]
     set channel [open $path w]
     puts $channel "* $title"
     puts $channel ".include \"$env(SIGNOFF_HEADER)\""
@@ -48,128 +51,260 @@ proc deck {path title body} {
         puts $channel ".include \"[file join $root spice kunara.spice]\""
     }
     puts $channel ".include \"[file join $root benches fixture.spice]\""
-    puts $channel $body
+    puts $channel [join $body "\n"]
     puts $channel ".end"
     close $channel
-}
-
-# magnitude in dB of the model's three sections
-proc sections_db {frequency highpass pole1 pole2} {
-    set x [expr {$frequency / $highpass}]
-    set db [expr {10.0 * log10($x * $x / (1.0 + $x * $x))}]
-    foreach pole [list $pole1 $pole2] {
-        set x [expr {$frequency / $pole}]
-        set db [expr {$db - 10.0 * log10(1.0 + $x * $x)}]
+    set previous [pwd]
+    cd $folder
+    set status [catch {simulate $path $name.log} result]
+    cd $previous
+    if {$status} {
+        error $result
     }
-    return $db
+    return $result
 }
 
-# S21 over frequency, as the sparam bench's forward run
-set ac [file join $folder model_ac.sp]
-deck $ac "Kunara model: S21 of the transistors at $env(SIGNOFF_CORNER)" [join {
+proc complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0.0} {
+        error "a section divides by a zero voltage"
+    }
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+
+proc ac_vectors {name names} {
+    global folder
+    set plot [kunara::raw::plot [kunara::raw::read [file join $folder $name.raw]] "AC*"]
+    set result [list [lmap point [kunara::raw::vector $plot frequency] {lindex $point 0}]]
+    foreach vector $names {
+        lappend result [kunara::raw::vector $plot $vector]
+    }
+    return $result
+}
+
+# block benches: the amplifier driven as by the sparam bench, then load shorted at AC (cprobe is
+# 1 F behind a 0 V probe, so the DC point stays), then an AC current into load with the source at rest
+set log [run_deck model_blocks "Kunara model: block benches at $corner" {
     "iref vdd iref 50u"
     "vpd npd 0 0"
     "rpd npd pd 200"
     "v1 p1 0 dc 0 ac 2"
     "r1 p1 rfin 50"
     "vterm rterm 0 0"
+    "vprobe xdut.load probe 0"
+    "cprobe probe 0 1e-18"
+    "iload 0 xdut.load dc 0 ac 0"
     ".control"
     "set num_threads=1"
+    "op"
+    "let op_load = v(xdut.load)"
+    "let op_src = v(xdut.xcg_src)"
+    "let op_gate = v(xdut.xbuf_gate)"
+    "let op_srcf = v(xdut.xbuf_srcf)"
+    "echo \"op_load = $&op_load\""
+    "echo \"op_src = $&op_src\""
+    "echo \"op_gate = $&op_gate\""
+    "echo \"op_srcf = $&op_srcf\""
     "ac dec 40 1meg 10g"
-    "let v2f = v(rfout)"
-    "write model_ac.raw v2f"
+    "write model_forward.raw v(rfout) v(xdut.load) v(xdut.xbuf_gate)"
+    "alter cprobe c = 1"
+    "ac dec 40 1meg 10g"
+    "write model_short.raw i(vprobe) v(xdut.xcg_src)"
+    "alter cprobe c = 1e-18"
+    "alter v1 ac = 0"
+    "alter iload ac = 1"
+    "ac dec 40 1meg 10g"
+    "write model_load.raw v(xdut.load)"
     ".endc"
-} "\n"]
-set previous [pwd]
-cd $folder
-simulate $ac model_ac.log
-cd $previous
-set plot [kunara::raw::plot [kunara::raw::read [file join $folder model_ac.raw]] "AC*"]
-set frequencies [lmap point [kunara::raw::vector $plot frequency] {lindex $point 0}]
-set s21 [lmap value [kunara::raw::vector $plot v2f] {kunara::rf::db $value}]
+}]
 
-# high-pass corner: the lower edge, 3 dB below the peak
-set band [kunara::rf::edges $frequencies $s21]
-set highpass [dict get $band low_hz]
-
-# fit the two poles to the roll-off's shape from 300 MHz to 3 GHz, on a grid of 50 points a decade
-set fit_points {}
-foreach f $frequencies g $s21 {
-    if {$f >= 300e6 && $f <= 3e9} {
-        lappend fit_points $f $g
+# the probed nets must be live: a misspelt inner net reads as a floating node near 0 V
+foreach net {load src gate srcf} {
+    if {![regexp -line "^op_$net = (\\S+)" $log -> level] || ![string is double -strict $level]} {
+        error "the block bench printed no operating point of $net"
+    }
+    if {$level < 0.05 || $level > $vdd - 0.05} {
+        error "$net sits at $level V, outside the supply: the probe is not on the amplifier's net"
     }
 }
-set reference [kunara::rf::at $frequencies $s21 300e6]
-set grid {}
-for {set i 0} {$i <= 125} {incr i} {
-    lappend grid [expr {100e6 * 10.0 ** ($i / 50.0)}]
+
+lassign [ac_vectors model_forward {v(rfout) v(xdut.load) v(xdut.xbuf_gate)}] frequencies out load gate
+lassign [ac_vectors model_short {i(vprobe) v(xdut.xcg_src)}] short_frequencies current src
+lassign [ac_vectors model_load {v(xdut.load)}] load_frequencies impedance
+if {$frequencies ne $short_frequencies || $frequencies ne $load_frequencies} {
+    error "the block benches' runs have different frequency points"
 }
-set best {}
-foreach pole1 $grid {
-    foreach pole2 $grid {
-        if {$pole2 < $pole1} {
-            continue
-        }
-        set at_reference [sections_db 300e6 $highpass $pole1 $pole2]
-        set sum 0.0
-        foreach {f g} $fit_points {
-            set error [expr {($g - $reference) - ([sections_db $f $highpass $pole1 $pole2] - $at_reference)}]
-            set sum [expr {$sum + $error * $error}]
-        }
-        if {$best eq {} || $sum < [lindex $best 0]} {
-            set best [list $sum $pole1 $pole2]
-        }
+
+# sections in dB: the incident wave is 1 V
+set s21 [lmap value $out {kunara::rf::db $value}]
+set section(input) [lmap value $src {kunara::rf::db $value}]
+set section(gm) [lmap i $current v $src {kunara::rf::db [complex_divide $i $v]}]
+set section(load) [lmap value $impedance {kunara::rf::db $value}]
+set section(cc) [lmap g $gate l $load {kunara::rf::db [complex_divide $g $l]}]
+set section(follower) [lmap o $out g $gate {kunara::rf::db [complex_divide $o $g]}]
+
+# The sections compose to S21 exactly (the load's Norton current times its impedance), so a
+# mismatch means a probe on the wrong net.
+set composition 0.0
+foreach f $frequencies a $section(input) b $section(gm) c $section(load) d $section(cc) e $section(follower) s $s21 {
+    if {$f >= 10e6 && $f <= 3e9} {
+        set composition [expr {max($composition, abs($a + $b + $c + $d + $e - $s))}]
     }
 }
-lassign $best sum pole1 pole2
-if {$pole1 == [lindex $grid 0] || $pole2 == [lindex $grid end]} {
-    error "the pole fit ended on the edge of its grid ([format %.3g $pole1] and [format %.3g $pole2] Hz)"
+if {$composition > 0.05} {
+    error "the sections miss S21 by [format %.3f $composition] dB: a probe is not where the bench expects it"
 }
-set fit_rms [expr {sqrt($sum / ([llength $fit_points] / 2))}]
 
-# gain: S21 at 300 MHz referred to mid-band through the model's sections
-set gain [expr {$reference - [sections_db 300e6 $highpass $pole1 $pole2]}]
+# fit each section over its band
+proc fit {name proc start low high} {
+    global frequencies section fitted
+    lassign [kunara::fit::band $frequencies $section($name) $low $high] points values
+    lassign [kunara::fit::least_squares $proc $start $points $values] parameters rms
+    set fitted($name) [list $proc $parameters]
+    puts [format "fit_%s_rms_db = %.4f" $name $rms]
+    return $parameters
+}
+proc section_at {name f} {
+    global fitted
+    lassign $fitted($name) proc parameters
+    $proc $f {*}$parameters
+}
+set mid [lsearch -real -sorted -bisect $frequencies 100e6]
+foreach name {input cc follower} {
+    set start [list [expr {10.0 ** ([lindex $section($name) $mid] / 20.0)}] 10e6]
+    lassign [fit $name kunara::fit::highpass_db $start 5e6 300e6] gain($name) highpass($name)
+}
+lassign [fit gm kunara::fit::flat_db [list [expr {10.0 ** ([lindex $section(gm) $mid] / 20.0)}]] 50e6 300e6] gm
+set start [list [expr {10.0 ** ([lindex $section(load) $mid] / 20.0)}] 600e6 550e6 0.8]
+lassign [fit load kunara::fit::resonance_db $start 30e6 1.5e9] resistance zero pair q
 
-# wake-up delay: an enable after an infinite sleep, as the burst bench's first one
-set transient [file join $folder model_wake.sp]
-deck $transient "Kunara model: wake-up of the transistors at $env(SIGNOFF_CORNER)" [join {
+# the real pole: what the input stage, the coupling and the follower lose above the band
+set rest {}
+foreach f $frequencies a $section(input) b $section(gm) d $section(cc) e $section(follower) {
+    lappend rest [expr {$a + $b + $d + $e - [section_at input $f] - [section_at gm $f] - [section_at cc $f] - [section_at follower $f]}]
+}
+set section(rest) $rest
+lassign [fit rest kunara::fit::pole_db {3e9} 300e6 3e9] pole
+
+# a fit that ran off its band has found no feature of the section
+foreach {what value low high} [list "CIN's corner" $highpass(input) 1e5 1e9 "CC's corner" $highpass(cc) 1e5 1e9 \
+        "COUT's corner" $highpass(follower) 1e5 1e9 "the zero" $zero 1e8 2e10 "the pair" $pair 1e8 1e10 \
+        "the pair's Q" $q 0.2 5 "the real pole" $pole 3e8 1e11] {
+    if {$value < $low || $value > $high} {
+        error "the fit put $what at [format %.4g $value], outside [format %.3g $low] to [format %.3g $high]"
+    }
+}
+
+# wake-up after an infinite sleep, as the burst bench's first enable
+run_deck model_wake "Kunara model: wake-up of the transistors at $corner" {
     "vpd npd 0 pwl(0 {vdd} 20n {vdd} 21n 0)"
     "rpd npd pd 200"
     "iref vdd iref pwl(0 0 20n 0 21n 50u)"
     "vterm rterm 0 0"
     "vin p1 0 dc 0 sin(0 6.3246m 300meg 0)"
-    "rsrc p1 rfin 50"
+    "rsource p1 rfin 50"
     ".control"
     "set num_threads=1"
     "save v(rfout) v(pd)"
     "tran 50p 425n 0 50p"
     "write model_wake.raw v(rfout) v(pd)"
     ".endc"
-} "\n"]
-cd $folder
-simulate $transient model_wake.log
-cd $previous
+}
 set plot [kunara::raw::plot [kunara::raw::read [file join $folder model_wake.raw]] "Transient*"]
 set times [kunara::raw::vector $plot time]
+set rfout [kunara::raw::vector $plot v(rfout)]
 set burst [kunara::burst::wake -enable [list $times [kunara::raw::vector $plot v(pd)]] \
-    -output [list $times [kunara::raw::vector $plot v(rfout)]] -period [expr {1.0 / 300e6}] \
+    -output [list $times $rfout] -period $period \
     -settle {300e-9 400e-9} -level [expr {$vdd / 2}] -edge fall]
 set wake [expr {[dict get $burst delay] * 1e9}]
+set enable [dict get $burst enable]
+set small [expr {20.0 * log10([kunara::tone::amplitude $times $rfout 300e6 [expr {$enable + 300e-9}] \
+    [expr {$enable + 400e-9}]] / [kunara::tone::incident -40])}]
 
-# run the model under each tone
-set parameters [list GAIN_DB $gain F_HIGHPASS_HZ $highpass F_POLE1_HZ $pole1 F_POLE2_HZ $pole2 T_WAKE_NS $wake]
-set overrides {}
-foreach {name value} $parameters {
-    lappend overrides -P kunara_tone.$name=[format %.9g $value]
+# compression: enabled from the operating point, each level held for 60 ns and read over its last
+# 20 ns. A 100 ps step reads the same gains as 50 ps within 0.005 dB in 60% of the time.
+set envelope [list 0 [expr {2.0 * [kunara::tone::incident [lindex $levels 0]]}]]
+set at 0.0
+foreach level [lrange $levels 1 end] {
+    set at [expr {$at + $dwell}]
+    lappend envelope $at [lindex $envelope end] [expr {$at + 0.1e-9}] [expr {2.0 * [kunara::tone::incident $level]}]
 }
+set stop [expr {$at + $dwell}]
+run_deck model_compression "Kunara model: compression of the transistors at $corner" [list \
+    "iref vdd iref 50u" \
+    "vpd npd 0 0" \
+    "rpd npd pd 200" \
+    "vterm rterm 0 0" \
+    "venvelope envelope 0 pwl([join [lmap value $envelope {format %.6g $value}]])" \
+    "bsource p1 0 v = v(envelope) * sin(2 * 3.141592653589793 * 300e6 * time)" \
+    "rsource p1 rfin 50" \
+    ".control" \
+    "set num_threads=1" \
+    "save v(rfout)" \
+    "tran 100p [format %.6g $stop] 0 100p" \
+    "write model_compression.raw v(rfout)" \
+    ".endc"]
+set plot [kunara::raw::plot [kunara::raw::read [file join $folder model_compression.raw]] "Transient*"]
+set times [kunara::raw::vector $plot time]
+set rfout [kunara::raw::vector $plot v(rfout)]
+set points {}
+set end 0.0
+foreach level $levels {
+    set end [expr {$end + $dwell}]
+    set level_gain [expr {20.0 * log10([kunara::tone::amplitude $times $rfout 300e6 [expr {$end - $measure}] $end] \
+        / [kunara::tone::incident $level])}]
+    puts [format "gain_%s_dbm_db = %.4f" [string map {- m} $level] $level_gain]
+    lappend points [list $level $level_gain]
+}
+set p1db [kunara::tone::compression $small $points]
+
+# the parameters just measured
+set parameters [list IN_GAIN $gain(input) F_CIN_HZ $highpass(input) GM_S $gm \
+    R_LOAD_OHM $resistance F_ZERO_HZ $zero F_PAIR_HZ $pair Q_PAIR $q \
+    CC_GAIN $gain(cc) F_CC_HZ $highpass(cc) BUF_GAIN $gain(follower) F_COUT_HZ $highpass(follower) \
+    F_POLE_HZ $pole P1DB_IN_DBM $p1db T_WAKE_NS $wake]
+puts [format "sections_error_db = %.4f" $composition]
+puts [format "in_gain = %.5f" $gain(input)]
+puts [format "f_cin_mhz = %.4f" [expr {$highpass(input) / 1e6}]]
+puts [format "gm_ms = %.4f" [expr {$gm * 1e3}]]
+puts [format "r_load_ohm = %.3f" $resistance]
+puts [format "f_zero_mhz = %.3f" [expr {$zero / 1e6}]]
+puts [format "f_pair_mhz = %.3f" [expr {$pair / 1e6}]]
+puts [format "q_pair = %.5f" $q]
+puts [format "cc_gain = %.5f" $gain(cc)]
+puts [format "f_cc_mhz = %.4f" [expr {$highpass(cc) / 1e6}]]
+puts [format "buf_gain = %.5f" $gain(follower)]
+puts [format "f_cout_mhz = %.4f" [expr {$highpass(follower) / 1e6}]]
+puts [format "f_pole_mhz = %.2f" [expr {$pole / 1e6}]]
+puts [format "gain_small_db = %.4f" $small]
+puts [format "p1db_in_dbm = %.3f" $p1db]
+puts [format "wake_ns = %.3f" $wake]
+
+# the committed set for this corner, against the one just measured (gains and P1dB as amplitudes)
+set table [kunara::corners::read [file join $root model kunara_corners.svh]]
+set prefix "KUNARA_[string toupper $corner]"
+set largest 0.0
+foreach {name value} $parameters {
+    set committed [kunara::corners::get $table $corner $name]
+    if {$name eq "P1DB_IN_DBM"} {
+        set share [expr {10.0 ** (($committed - $value) / 20.0) - 1.0}]
+    } else {
+        set share [expr {$committed / $value - 1.0}]
+    }
+    set largest [expr {max($largest, abs($share))}]
+}
+puts [format "table_error_pct = %.3f" [expr {$largest * 100.0}]]
+
+# the committed model under each tone, against the transistors' S21
 set model [file join $root model]
 set program [file join $folder model_tone.vvp]
-puts "model: iverilog"
-if {[catch {exec iverilog -g2012 -I $model -o $program {*}$overrides \
+puts "model: iverilog with `$prefix"
+if {[catch {exec iverilog -g2012 -I $model -o $program "-DKUNARA_TONE_SET=`$prefix" \
         [file join $model kunara.sv] [file join $model kunara_meter.sv] [file join $model kunara_tone.sv] 2>@1} message]} {
     error "iverilog failed on the model: $message"
 }
-set worst 0.0
 foreach tone $tones {
     puts "model: vvp at $tone MHz"
     if {[catch {exec vvp -n $program +tone_mhz=$tone 2>@1} output]} {
@@ -186,28 +321,3 @@ foreach tone $tones {
         puts [format "s21_error_db = %.4f" [expr {abs($modelled - $measured)}]]
     }
 }
-
-# the parameters, and how far the model's committed set for this corner lies from them
-puts [format "gain_db = %.4f" $gain]
-puts [format "f_highpass_mhz = %.4f" [expr {$highpass / 1e6}]]
-puts [format "f_pole1_mhz = %.2f" [expr {$pole1 / 1e6}]]
-puts [format "f_pole2_mhz = %.2f" [expr {$pole2 / 1e6}]]
-puts [format "fit_rms_db = %.4f" $fit_rms]
-puts [format "wake_ns = %.3f" $wake]
-set table [open [file join $model kunara_corners.svh]]
-set text [read $table]
-close $table
-set prefix "KUNARA_[string toupper $env(SIGNOFF_CORNER)]"
-set largest 0.0
-foreach {name value} $parameters {
-    if {![regexp -line "^`define ${prefix}_$name (\\S+)$" $text -> committed] || ![string is double -strict $committed]} {
-        error "model/kunara_corners.svh holds no $name for $env(SIGNOFF_CORNER)"
-    }
-    if {$name eq "GAIN_DB"} {
-        set share [expr {10.0 ** (($committed - $value) / 20.0) - 1.0}]
-    } else {
-        set share [expr {$committed / $value - 1.0}]
-    }
-    set largest [expr {max($largest, abs($share))}]
-}
-puts [format "table_error_pct = %.3f" [expr {$largest * 100.0}]]

@@ -1,41 +1,74 @@
-// Kunara model under a tone
+// Kunara model under one or two tones
 
 `timescale 1ps / 1fs
 
-// Drive the model with a tone from a 50 ohm source, enable it at 20 ns, and print S21 from 300 to
-// 400 ns, a whole number of periods for any tone on a 10 MHz grid.
-module kunara_tone #(
-    parameter real GAIN_DB = `KUNARA_TT_1V80_27_GAIN_DB,
-    parameter real F_HIGHPASS_HZ = `KUNARA_TT_1V80_27_F_HIGHPASS_HZ,
-    parameter real F_POLE1_HZ = `KUNARA_TT_1V80_27_F_POLE1_HZ,
-    parameter real F_POLE2_HZ = `KUNARA_TT_1V80_27_F_POLE2_HZ,
-    parameter real T_WAKE_NS = `KUNARA_TT_1V80_27_T_WAKE_NS
-);
+// The corner's parameter set comes from kunara_corners.svh, chosen with
+// -DKUNARA_TONE_SET=`KUNARA_<CORNER>.
+`ifndef KUNARA_TONE_SET
+`define KUNARA_TONE_SET `KUNARA_TT_1V80_27
+`endif
+
+// Drive the model with one tone (+tone_mhz) or two of equal power (+second_mhz) from a 50 ohm
+// source at +level_dbm each, enable it at 20 ns, and print from 300 to 500 ns, a whole number of
+// periods on a 5 MHz grid, S21 at each tone and the output power of the second harmonic and of the
+// third-order products.
+module kunara_tone;
     localparam real PI = 3.141592653589793;
     localparam real STEP_PS = 5.0;
-    localparam real INCIDENT = 6.3246e-3 / 2.0;
 
-    real rfin, rfout, iref, frequency, amplitude;
+    real rfin, rfout, iref, level;
+    real frequency [5];
+    real amplitude [5];
+    real incident;
     logic pd, run;
-    integer megahertz;
+    integer first, second, count;
 
-    kunara #(
-        .GAIN_DB(GAIN_DB), .F_HIGHPASS_HZ(F_HIGHPASS_HZ), .F_POLE1_HZ(F_POLE1_HZ),
-        .F_POLE2_HZ(F_POLE2_HZ), .T_WAKE_NS(T_WAKE_NS), .STEP_PS(STEP_PS)
-    ) amplifier (.RFIN(rfin), .RFOUT(rfout), .IREF(iref), .PD(pd), .TRIM(3'b100));
+    kunara #(`KUNARA_TONE_SET, .STEP_PS(STEP_PS)) amplifier (
+        .RFIN(rfin), .RFOUT(rfout), .IREF(iref), .PD(pd), .TRIM(3'b100));
 
-    kunara_meter #(.STEP_PS(STEP_PS)) meter (
-        .SIGNAL(rfout), .FREQUENCY_HZ(frequency), .RUN(run), .AMPLITUDE(amplitude));
+    // one meter for each tone and product: f1, f2, 2 f1, 2 f1 - f2, 2 f2 - f1
+    genvar index;
+    generate
+        for (index = 0; index < 5; index = index + 1) begin : meters
+            kunara_meter #(.STEP_PS(STEP_PS)) meter (
+                .SIGNAL(rfout), .FREQUENCY_HZ(frequency[index]), .RUN(run), .AMPLITUDE(amplitude[index]));
+        end
+    endgenerate
 
-    // drive the tone
-    always #(STEP_PS) rfin = INCIDENT * $sin(2.0 * PI * frequency * $realtime * 1e-12);
+    // drive the tones
+    always #(STEP_PS) begin
+        rfin = incident * $sin(2.0 * PI * frequency[0] * $realtime * 1e-12);
+        if (count == 2)
+            rfin = rfin + incident * $sin(2.0 * PI * frequency[1] * $realtime * 1e-12);
+    end
+
+    function automatic real dbm(input real peak);
+        return 10.0 * $log10(peak * peak / (2.0 * 50.0) / 1e-3);
+    endfunction
 
     initial begin
-        if (!$value$plusargs("tone_mhz=%d", megahertz) || megahertz % 10 != 0) begin
-            $display("kunara_tone: give +tone_mhz=N on a 10 MHz grid");
+        if (!$value$plusargs("tone_mhz=%d", first) || first % 5 != 0) begin
+            $display("kunara_tone: give +tone_mhz=N on a 5 MHz grid");
             $fatal(1);
         end
-        frequency = megahertz * 1e6;
+        count = 1;
+        if ($value$plusargs("second_mhz=%d", second)) begin
+            if (second % 5 != 0 || second == first) begin
+                $display("kunara_tone: +second_mhz must lie on a 5 MHz grid, apart from the first tone");
+                $fatal(1);
+            end
+            count = 2;
+        end else begin
+            second = first + 5;
+        end
+        if (!$value$plusargs("level_dbm=%f", level))
+            level = -40.0;
+        incident = $sqrt(2.0 * 50.0 * 1e-3 * 10.0 ** (level / 10.0));
+        frequency[0] = first * 1e6;
+        frequency[1] = second * 1e6;
+        frequency[2] = 2.0 * first * 1e6;
+        frequency[3] = (2.0 * first - second) * 1e6;
+        frequency[4] = (2.0 * second - first) * 1e6;
         rfin = 0.0;
         pd = 1'b1;
         iref = 0.0;
@@ -47,13 +80,20 @@ module kunara_tone #(
 
         // measure
         #280000 run = 1'b1;
-        #100000 run = 1'b0;
+        #200000 run = 1'b0;
         #(STEP_PS);
-        if (amplitude <= 0.0 || amplitude != amplitude) begin
-            $display("kunara_tone: no output at %0d MHz", megahertz);
+        if (amplitude[0] <= 0.0 || amplitude[0] != amplitude[0]) begin
+            $display("kunara_tone: no output at %0d MHz", first);
             $fatal(1);
         end
-        $display("model s21_db %0d = %.6f", megahertz, 20.0 * $log10(amplitude / INCIDENT));
+        $display("model s21_db %0d = %.6f", first, 20.0 * $log10(amplitude[0] / incident));
+        if (count == 2) begin
+            $display("model s21_db %0d = %.6f", second, 20.0 * $log10(amplitude[1] / incident));
+            $display("model out_dbm %0d = %.6f", 2 * first - second, dbm(amplitude[3]));
+            $display("model out_dbm %0d = %.6f", 2 * second - first, dbm(amplitude[4]));
+        end
+        $display("model out_dbm %0d = %.6f", first, dbm(amplitude[0]));
+        $display("model out_dbm %0d = %.6f", 2 * first, dbm(amplitude[2]));
         $finish;
     end
 endmodule

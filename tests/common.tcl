@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
-foreach part {raw rf burst pick nf technique} {
+foreach part {raw rf burst pick nf technique fit tone corners} {
     source [file join $root meas $part.tcl]
 }
 
