@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout sim test model model-test headroom crossings sweep schematic plots picture datasheet blocks clean
+.PHONY: all netlist layout sim test model model-test linearity headroom crossings sweep schematic plots picture datasheet blocks clean
 
 all: netlist
 
@@ -51,6 +51,11 @@ MODEL_CORNERS := tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_m40 ff_1v98_85
 MODEL_JOBS ?= 5
 model: netlist layout
 	tclsh meas/model_table.tcl model/kunara_corners.svh "$(MODEL_CORNERS)" $(MODEL_JOBS)
+
+# two-tone intercept and second harmonic at the typical and the worst corner, transistors beside
+# the model, outside CI (doc/linearity.md is made here)
+linearity: netlist layout
+	tclsh sweeps/linearity.tcl doc/linearity.md 2
 
 # the model's own self-checking testbench in Icarus
 model-test:

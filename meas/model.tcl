@@ -7,7 +7,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_
 }
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach part {raw rf burst fit tone corners} {
+foreach part {raw rf burst fit tone corners deck} {
     source [file join $here $part.tcl]
 }
 set folder $env(SIGNOFF_DIR)
@@ -20,49 +20,6 @@ set period [expr {1.0 / 300e6}]
 set levels {-23 -20 -17 -14 -11}
 set dwell 60e-9
 set measure 20e-9
-
-# run one ngspice deck and fail on any sign of a failed analysis
-proc simulate {deck log} {
-    puts "model: ngspice [file tail $deck]"
-    if {[catch {exec ngspice -b -o $log $deck 2>@1} message]} {
-        error "ngspice failed on $deck: $message (see $log)"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {[regexp -nocase -line {^(.*(no convergence|singular matrix|transient op|no such vector).*|error.*)$} $text line]} {
-        error "ngspice reported '$line' on $deck (see $log)"
-    }
-    return $text
-}
-
-# write a deck around the amplifier and its fixture, and run it in the run folder
-proc run_deck {name title body} {
-    global env root folder
-    set path [file join $folder $name.sp]
-    set channel [open $path w]
-    puts $channel "* $title"
-    puts $channel ".include \"$env(SIGNOFF_HEADER)\""
-    puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
-    set netlist [open $env(SIGNOFF_NETLIST)]
-    set text [read $netlist]
-    close $netlist
-    if {![regexp -nocase -line {^\.subckt\s+kunara\s} $text]} {
-        puts $channel ".include \"[file join $root spice kunara.spice]\""
-    }
-    puts $channel ".include \"[file join $root benches fixture.spice]\""
-    puts $channel [join $body "\n"]
-    puts $channel ".end"
-    close $channel
-    set previous [pwd]
-    cd $folder
-    set status [catch {simulate $path $name.log} result]
-    cd $previous
-    if {$status} {
-        error $result
-    }
-    return $result
-}
 
 proc complex_divide {a b} {
     lassign $a ar ai
@@ -86,7 +43,7 @@ proc ac_vectors {name names} {
 
 # block benches: the amplifier driven as by the sparam bench, then load shorted at AC (cprobe is
 # 1 F behind a 0 V probe, so the DC point stays), then an AC current into load with the source at rest
-set log [run_deck model_blocks "Kunara model: block benches at $corner" {
+set log [kunara::deck::run model_blocks "Kunara model: block benches at $corner" {
     "iref vdd iref 50u"
     "vpd npd 0 0"
     "rpd npd pd 200"
@@ -198,7 +155,7 @@ foreach {what value low high} [list "CIN's corner" $highpass(input) 1e5 1e9 "CC'
 }
 
 # wake-up after an infinite sleep, as the burst bench's first enable
-run_deck model_wake "Kunara model: wake-up of the transistors at $corner" {
+kunara::deck::run model_wake "Kunara model: wake-up of the transistors at $corner" {
     "vpd npd 0 pwl(0 {vdd} 20n {vdd} 21n 0)"
     "rpd npd pd 200"
     "iref vdd iref pwl(0 0 20n 0 21n 50u)"
@@ -232,7 +189,7 @@ foreach level [lrange $levels 1 end] {
     lappend envelope $at [lindex $envelope end] [expr {$at + 0.1e-9}] [expr {2.0 * [kunara::tone::incident $level]}]
 }
 set stop [expr {$at + $dwell}]
-run_deck model_compression "Kunara model: compression of the transistors at $corner" [list \
+kunara::deck::run model_compression "Kunara model: compression of the transistors at $corner" [list \
     "iref vdd iref 50u" \
     "vpd npd 0 0" \
     "rpd npd pd 200" \
@@ -284,7 +241,6 @@ puts [format "wake_ns = %.3f" $wake]
 
 # the committed set for this corner, against the one just measured (gains and P1dB as amplitudes)
 set table [kunara::corners::read [file join $root model kunara_corners.svh]]
-set prefix "KUNARA_[string toupper $corner]"
 set largest 0.0
 foreach {name value} $parameters {
     set committed [kunara::corners::get $table $corner $name]
@@ -298,18 +254,8 @@ foreach {name value} $parameters {
 puts [format "table_error_pct = %.3f" [expr {$largest * 100.0}]]
 
 # the committed model under each tone, against the transistors' S21
-set model [file join $root model]
-set program [file join $folder model_tone.vvp]
-puts "model: iverilog with `$prefix"
-if {[catch {exec iverilog -g2012 -I $model -o $program "-DKUNARA_TONE_SET=`$prefix" \
-        [file join $model kunara.sv] [file join $model kunara_meter.sv] [file join $model kunara_tone.sv] 2>@1} message]} {
-    error "iverilog failed on the model: $message"
-}
 foreach tone $tones {
-    puts "model: vvp at $tone MHz"
-    if {[catch {exec vvp -n $program +tone_mhz=$tone 2>@1} output]} {
-        error "the model failed under the $tone MHz tone: $output"
-    }
+    set output [kunara::deck::model $corner +tone_mhz=$tone]
     if {![regexp -line "^model s21_db $tone = (\\S+)$" $output -> modelled] || ![string is double -strict $modelled]} {
         error "the model printed no S21 at $tone MHz: $output"
     }

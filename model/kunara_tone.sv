@@ -89,6 +89,7 @@ module kunara_tone;
         $display("model s21_db %0d = %.6f", first, 20.0 * $log10(amplitude[0] / incident));
         if (count == 2) begin
             $display("model s21_db %0d = %.6f", second, 20.0 * $log10(amplitude[1] / incident));
+            $display("model out_dbm %0d = %.6f", second, dbm(amplitude[1]));
             $display("model out_dbm %0d = %.6f", 2 * first - second, dbm(amplitude[3]));
             $display("model out_dbm %0d = %.6f", 2 * second - first, dbm(amplitude[4]));
         end

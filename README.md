@@ -261,17 +261,44 @@ curves, S21 and S11 at the corners, the noise figure over frequency and the burs
 
 ## Model
 
-`model/kunara.sv` is a real-number SystemVerilog model for Icarus (`iverilog -g2012`): S21(s) =
-G s/(s + wh) w1/(s + w1) w2/(s + w2), on while PD is low and IREF is present, silent for its
-wake-up delay after an enable, and unknown (NaN) while PD or TRIM is unknown. RFIN is the incident
-wave from 50 ohm and RFOUT the voltage across 50 ohm. `model/kunara_corners.svh` holds each
-corner's parameters, written by `make model` (`meas/model_table.tcl`) from the model bench on the
-extracted top cell. `model/kunara_tb.sv` is its self-checking testbench (`make model-test`): it
-starts with PD asserted and fails on any unknown output, checks silence in power-down and while
-waking, the wake-up delay after PD and after IREF returns, and S21 at 50, 300 and 600 MHz against
-the parameters. The model has no compression, noise or supply dependence; a record too long for CI
-that runs on it says so. The datasheet, "Model", gives its parameters and how well its sections
-follow the transistors away from 300 MHz.
+`model/kunara.sv` is a real-number SystemVerilog model for Icarus (`iverilog -g2012`). It is the
+signal chain of the amplifier, one section for each block:
+
+S21(s) = IN_GAIN s/(s + w_cin) GM_S R_LOAD (1 + s/w_z)/(1 + s/(Q w_0) + s²/w_0²) CC_GAIN s/(s + w_cc)
+BUF_GAIN s/(s + w_cout) w_p/(s + w_p)
+
+RFIN is the incident wave from 50 ohm and RFOUT the voltage across 50 ohm. The input first passes
+a cubic limiter sized so that the gain at 300 MHz falls 1 dB at P1DB_IN_DBM. The model is on while
+PD is low and IREF is present, silent for its wake-up delay after an enable, and unknown (NaN)
+while PD or TRIM is unknown. A trim code other than 100 gives a warning, and the code 100
+response is used.
+
+| Parameter | Section | Taken from |
+|---|---|---|
+| IN_GAIN, F_CIN_HZ | CIN into src | src over the incident wave, with load shorted at AC, fitted to a high-pass from 5 to 300 MHz |
+| GM_S | input stage | the current into load shorted at AC over src, fitted flat from 50 to 300 MHz |
+| R_LOAD_OHM, F_ZERO_HZ, F_PAIR_HZ, Q_PAIR | load with CC and the follower attached | load over an AC current injected into it with the input at rest, fitted from 30 MHz to 1.5 GHz |
+| CC_GAIN, F_CC_HZ | CC with RB into the follower's gate | gate over load, fitted to a high-pass from 5 to 300 MHz |
+| BUF_GAIN, F_COUT_HZ | follower and COUT into 50 ohm | RFOUT over gate, fitted to a high-pass from 5 to 300 MHz |
+| F_POLE_HZ | real pole | what the input, coupling and follower sections lose above the band, fitted from 300 MHz to 3 GHz |
+| P1DB_IN_DBM | input-referred 1 dB compression | a 300 MHz tone at -23, -20, -17, -14 and -11 dBm, interpolated |
+| T_WAKE_NS | wake-up delay | an enable after an infinite sleep, as the burst bench's first |
+
+Every fit is a least-squares fit in dB. `model/kunara_corners.svh` holds each corner's set,
+written by `make model` (`meas/model_table.tcl`) from the model bench on the extracted top cell.
+Run `make model` after any change to the circuit, and commit the table with it, because the
+model_table row compares the committed set with the one just measured.
+
+`model/kunara_tb.sv` is the model's self-checking testbench (`make model-test`). It starts with PD
+asserted and fails on any unknown output, checks silence in power-down and while waking, the
+wake-up delay after PD, after IREF returns and after an unknown PD or TRIM, S21 at 50, 300 and
+600 MHz against the parameters, the gain at the compression point, the unknown output while PD or
+TRIM is unknown, and the trim warning.
+
+The model has no noise, no supply dependence and no even-order distortion, and its compression is
+that of 300 MHz alone. `make linearity` compares its two-tone intercept and second harmonic with
+the transistors at tt_1v80_27 and at the corner of least compression point, in
+`doc/linearity.md`.
 
 ## Datasheet
 
@@ -312,9 +339,9 @@ The project's own rows:
 Three slips are planted as patches that signoff applies to a copy: `tests/faults/mcas_gate_via.patch`
 leaves out the vias from MCAS's gate drops, which LVS must catch;
 `tests/faults/mtref_length.patch` draws MT's mirror reference at L 0.5 in schematic and layout
-alike, which the s21 row must catch; and `tests/faults/cc_half.patch` draws CC at half its value in
-schematic and layout alike, which moves the model's gain and band edges away from its committed
-parameters, so the model_table row must catch it. Kunara has no logic, so there is no logic fault.
+alike, which the s21 row must catch; and `tests/faults/cc_quarter.patch` draws CC at 15 x 15 um, a
+quarter of its value, in schematic and layout alike, which lowers S21 at 300 MHz by 1.6 to 2.0 dB
+while the model keeps its committed parameters, so the model row must catch it. Kunara has no logic, so there is no logic fault.
 
 The test command is `make test`. It netlists the leaves, builds the layout, runs the model's
 Icarus testbench, runs the measurement code's tcltest cases (`tests/run.tcl`), prints `signoff/pending`, and runs `signoff run` on each
