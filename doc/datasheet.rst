@@ -149,31 +149,34 @@ Model
 
 model/kunara.sv is a real-number SystemVerilog model for system simulation in Icarus (``iverilog
 -g2012``). RFIN is the incident wave from a 50 ohm source (half its EMF) and RFOUT the voltage
-across a 50 ohm load, so RFOUT over RFIN is S21. The model is
+across a 50 ohm load, so RFOUT over RFIN is S21. The model is the amplifier's signal chain, one
+section for each block::
 
-    S21(s) = G s/(s + wh) w1/(s + w1) w2/(s + w2)
+    S21(s) = IN_GAIN s/(s + w_cin) * GM_S * R_LOAD (1 + s/w_z)/(1 + s/(Q w_0) + s^2/w_0^2)
+             * CC_GAIN s/(s + w_cc) * BUF_GAIN s/(s + w_cout) * w_p/(s + w_p)
 
-switched on when PD is low and IREF is above 25 uA, silent until T_WAKE_NS after that, and silent
-again as soon as either goes away. An unknown PD or TRIM gives an unknown (NaN) output. TRIM is
-only checked for being known: the parameters are taken at code 100, and any other code prints a
-warning once. Each corner's parameters are in model/kunara_corners.svh, for example::
+with a cubic limiter at its input that puts the input-referred 1 dB compression point at
+P1DB_IN_DBM. It is switched on when PD is low and IREF is above 25 uA, silent until T_WAKE_NS
+after that, and silent again as soon as either goes away. An unknown PD or TRIM gives an unknown
+(NaN) output. TRIM is only checked for being known: the parameters are taken at code 100, and any
+other code prints a warning once. Each corner's parameters are in model/kunara_corners.svh, for
+example::
 
     kunara #(`KUNARA_SS_1V62_M40) amplifier (.RFIN(rfin), .RFOUT(rfout), .IREF(iref), .PD(pd), .TRIM(trim));
 
-The model bench measures the parameters on the extracted amplifier at each corner. The high-pass
-corner is the lower band edge, the two poles are a least-squares fit to the shape of the roll-off
-from 300 MHz to 3 GHz, and the gain is S21 at 300 MHz referred to mid-band through those three
-sections. The wake-up delay is that of an enable after an infinite sleep. Icarus then runs the
-model under 50, 300 and 600 MHz tones. Because the gain is taken at 300 MHz, the agreement there
-checks the model's sections, sampling and enable rather than the fit. The errors at 50 and
-600 MHz show the fit. In the model table below they are 0.26 to 2.05 dB at 50 MHz and 0.49 to
-1.20 dB at 600 MHz over the corners, because one high-pass and two real poles cannot follow
-the transistors' steeper low-side roll-off or the active inductor's peaking.
+The model bench measures each section on the extracted amplifier at its own corner, never from the
+whole amplifier's S21: the input stage's current into load with load shorted at AC, the load's
+impedance with CC and the follower attached, and the gains and high-passes of CIN into src, CC
+with RB into the follower's gate, and the follower with COUT into 50 ohm. A 300 MHz tone at five
+levels gives the compression point, and an enable after an infinite sleep the wake-up delay. Icarus
+then runs the committed model under 50, 300 and 600 MHz tones, and the error at 300 MHz is the
+model row.
 
 .. include:: datasheet_model.rst
 
-Records that are too long for CI can run on the model, with the limits above: it has no
-compression, noise or supply dependence.
+Records that are too long for CI can run on the model, with the limits above: it has no noise,
+supply dependence or even-order distortion, and its compression is that of 300 MHz alone
+(doc/linearity.md compares it with the transistors).
 
 Layout
 ------

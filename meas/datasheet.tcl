@@ -199,11 +199,11 @@ foreach device {cg_mt cg_mcg cg_mcas ai_mpl ai_m2 ai_m1 ai_m3 ai_ms buf_mb buf_m
 finish $current
 
 # the model's parameters and its agreement
-set current [table model "Model parameters and agreement, from the model bench on the extracted cell ($name)" {Corner GAIN_DB {F_HIGHPASS (MHz)} {F_POLE1 (MHz)} {F_POLE2 (MHz)} {T_WAKE (ns)} {Error at 300 MHz (dB)} {At 50 MHz (dB)} {At 600 MHz (dB)} {Committed set off by (%)}}]
+set current [table model "Model parameters and agreement, from the model bench on the extracted cell ($name)" {Corner {GM_S (mS)} {R_LOAD (ohm)} {F_ZERO (MHz)} {F_PAIR (MHz)} Q_PAIR {P1DB_IN (dBm)} {T_WAKE (ns)} {Error at 300 MHz (dB)} {At 50 MHz (dB)} {At 600 MHz (dB)} {Committed set off by (%)}}]
 foreach corner $corners {
     set model [printed [file join $run spec model $corner command.log]]
     set cells [list $corner]
-    foreach key {gain_db f_highpass_mhz f_pole1_mhz f_pole2_mhz wake_ns s21_error_db error_50_db error_600_db table_error_pct} {
+    foreach key {gm_ms r_load_ohm f_zero_mhz f_pair_mhz q_pair p1db_in_dbm wake_ns s21_error_db error_50_db error_600_db table_error_pct} {
         lappend cells [number [dict get $model $key]]
     }
     lappend lines "   [join $cells {, }]"

@@ -67,10 +67,11 @@ that its row names (the crossing rows run at ff_1v98_85 with VDD at 1.62 V).
 | held_levels: largest difference between a held node before an enable (after an infinite, a short and a 1 us sleep) and its level while on | at most 200 mV | 593 mV (ff_1v98_85) | 598.2 mV (ff_1v98_85) | missed |
 | model_table: largest difference between the model's committed parameters and those just measured on the transistors | at most 5% | not run | 0.001% (tt_1v80_27) | met |
 
-The model row is met by construction of the model's gain, which is S21 at 300 MHz referred to
-mid-band, so it checks the model's sections, sampling and enable. Away from 300 MHz the model is
-0.26 to 2.05 dB off at 50 MHz and 0.49 to 1.20 dB off at 600 MHz over the corners, from the model
-bench in the same run (datasheet, "Model").
+The model row and model_table above are from that run, when the model's gain was referred from the
+whole amplifier's S21, so the model row could not fail. The model now takes every parameter from
+block benches. `signoff sim signoff/kunara.toml model` at the five corners on this version reads
+s21_error_db 0.007 to 0.129 dB (worst at ss_1v62_85), error_50_db 0.08 to 0.16 dB and
+error_600_db 0.02 to 0.26 dB (worst at ff_1v98_m40), with table_error_pct at most 0.005%.
 
 The drawn cell's own configuration, `signoff run signoff/kunara_drawn.toml`, ends SIGNOFF PASS:
 zero DRC errors in Magic and KLayout, an LVS match, s21_drawn 16.90, 18.34 and 14.32 dB at
@@ -243,7 +244,7 @@ Every bench is a plain ngspice deck under `benches/` that prints `name = number`
 | headroom | S21 at 300 MHz while VDD steps down in 10 mV | margin_mv, and vdsm_*_mv of every stacked device at the corner's VDD |
 | aiq | the whole amplifier on the schematic, probed at ind, load and y, with and without RG and CN | rs600_on_ohm, rs600_off_ohm, rs_ratio, gy_min_over_gm1 and more |
 | technique | the whole amplifier on the schematic, S21 with the network, with RG shorted, and with RG shorted and CN open | f_high_ratio (on over off), f_high_cn_ratio (CN kept as a plain capacitor) |
-| model | command bench (`meas/model.tcl`): S21 of the transistors from 1 MHz to 10 GHz and an enable after an infinite sleep, then Icarus runs the model under 50, 300 and 600 MHz tones | s21_error_db at 300 MHz, error_50_db, error_600_db, the parameters (gain_db, f_highpass_mhz, f_pole1_mhz, f_pole2_mhz, wake_ns) and table_error_pct against model/kunara_corners.svh |
+| model | command bench (`meas/model.tcl`): block benches on the extracted amplifier (the input stage into an AC short at load, an AC current into load, the coupling and follower sections probed at src, load, gate and RFOUT), an enable after an infinite sleep, a 300 MHz tone at five levels, then Icarus runs the committed model under 50, 300 and 600 MHz tones | s21_error_db at 300 MHz, error_50_db, error_600_db, the section parameters, p1db_in_dbm, wake_ns and table_error_pct against model/kunara_corners.svh |
 
 The headroom bench prints no figure when an operating point falls back to a transient one or when
 a stacked signal device is already in triode at the corner's VDD. `make headroom` writes the table
@@ -340,8 +341,9 @@ Three slips are planted as patches that signoff applies to a copy: `tests/faults
 leaves out the vias from MCAS's gate drops, which LVS must catch;
 `tests/faults/mtref_length.patch` draws MT's mirror reference at L 0.5 in schematic and layout
 alike, which the s21 row must catch; and `tests/faults/cc_quarter.patch` draws CC at 15 x 15 um, a
-quarter of its value, in schematic and layout alike, which lowers S21 at 300 MHz by 1.6 to 2.0 dB
-while the model keeps its committed parameters, so the model row must catch it. Kunara has no logic, so there is no logic fault.
+quarter of its value, in schematic and layout alike, which lowers S21 at 300 MHz by 1.7 to 2.3 dB
+while the model keeps its committed parameters, so the model row must catch it (it reads 1.59 to
+2.32 dB). Kunara has no logic, so there is no logic fault.
 
 The test command is `make test`. It netlists the leaves, builds the layout, runs the model's
 Icarus testbench, runs the measurement code's tcltest cases (`tests/run.tcl`), prints `signoff/pending`, and runs `signoff run` on each
@@ -359,6 +361,7 @@ its best figure and its attempts. `.ci/run` installs what is missing and calls `
 | make headroom | Vds - Vdsat of every device at slow, 1.62 V, -40 C, from the schematic |
 | make model | the model's parameters at the five corners into model/kunara_corners.svh |
 | make model-test | the model's self-checking testbench in Icarus |
+| make linearity | two-tone intercept and second harmonic on the transistors and the model at tt_1v80_27 and the corner of least compression point, into doc/linearity.md |
 | make sweep | trim codes 000, 100 and 111 at the five corners and seven crossings (sparam), and 000 and 111 where headroom is thinnest, into doc/sweep_*.md |
 | make plots | doc/aiq.png |
 | make picture | doc/layout.png |
@@ -366,5 +369,7 @@ its best figure and its attempts. `.ci/run` installs what is missing and calls `
 
 The measurement code in `meas/` reads ngspice raw files (ASCII and binary), computes S-parameters
 and Rollett K from two driven-port runs, finds -3 dB edges, per-cycle amplitudes and wake-up
-delays, the noise figure against a 290 K source and the technique's band-edge ratio, and picks the
-worst corner for the datasheet. Its cases in `tests/*.test` use inputs from `tests/cases/`.
+delays, the noise figure against a 290 K source and the technique's band-edge ratio, fits the
+model's sections in dB, reads a tone's amplitude by correlation, finds the 1 dB compression point
+and the third-order intercept, reads the committed model table, and picks the worst corner for the
+datasheet and for make linearity. Its cases in `tests/*.test` use inputs from `tests/cases/`.
