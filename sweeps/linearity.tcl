@@ -42,8 +42,8 @@ foreach corner $corners {
     }
     foreach name [concat [lmap {a b c} $figures {list $a $b}] im3_slope] {
         foreach one $name {
-            if {[regexp -line "^$one = (\\S+)$" $text -> value] && [string is double -strict $value]} {
-                set value($corner,$one) $value
+            if {[regexp -line "^$one = (\\S+)$" $text -> number] && [string is double -strict $number]} {
+                set value($corner,$one) $number
             } elseif {$corner ni $failed} {
                 lappend failed $corner
             }
@@ -92,6 +92,20 @@ foreach corner $corners {
     }
 }
 lappend lines $row ""
+
+# how far the model's intercept lies from the transistors'
+set gaps {}
+foreach corner $corners {
+    foreach level {m35 m29} {
+        if {[info exists value($corner,iip3_${level}_dbm)] && [info exists value($corner,model_iip3_${level}_dbm)]} {
+            lappend gaps [expr {$value($corner,model_iip3_${level}_dbm) - $value($corner,iip3_${level}_dbm)}]
+        }
+    }
+}
+if {[llength $gaps] > 0} {
+    set gaps [lsort -real $gaps]
+    lappend lines "The model's IIP3 lies [format %.2f [lindex $gaps 0]] to [format %.2f [lindex $gaps end]] dB above the transistors' (a negative figure is below). A slope other than 3 means that the transistors' products do not follow a third-order law at these levels, so their IIP3 depends on the level it is read at." ""
+}
 lappend lines "The model's saturation is an odd cubic at its input, so it makes no second harmonic (\"none\") and its IIP3 lies 9.64 dB above its compression point by construction. It carries the transistors' compression at 300 MHz alone: their even-order products, their gain expansion before compression and any change of linearity with frequency are not in it."
 foreach corner $failed {
     lappend lines "" "The bench gave no full set of figures at $corner; its log is build/signoff/linearity.sim.linearity/spec/linearity/$corner/command.log."
