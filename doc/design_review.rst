@@ -330,3 +330,26 @@ decks of its own, and worked its cases through. Its findings are N1 to N7.
      - None; the crossing is a row.
      - nf_ff_1v62_85
      - met: nf_ff_1v62_85 8.75 dB, extracted, over the plan's 8.5 dB budget
+   * - R23
+     - The model's gain was S21 at 300 MHz referred to mid-band, so the model row read 0.0000 dB
+       whatever the circuit did, and one high-pass with two real poles missed S21 by 0.5 to 0.8 dB
+       at 300 MHz at the slow corners.
+     - the model row passes by construction
+     - Every parameter comes from block benches at the same corner (input stage into an AC short at
+       load, load impedance from an injected current, the coupling and follower sections), and the
+       model has the load's zero over a complex pair. The row compares the committed table with the
+       transistors.
+     - model s21_error_db, error_50_db and error_600_db at every corner; cc_quarter
+     - met in ``signoff sim signoff/kunara.toml model`` at the five corners, not yet in a whole run:
+       0.007 to 0.129 dB at 300 MHz, 0.08 to 0.16 dB at 50 MHz, 0.02 to 0.26 dB at 600 MHz; the
+       fault reads 1.59 to 2.32 dB
+   * - R32
+     - The model's compression would come from a run that CI never makes, and CC at half its value
+       cleared the model row by only about 0.07 dB.
+     - breaks the model's parameter rule; a thin fault
+     - The model bench runs a 300 MHz tone at five levels at every corner and commits the
+       input-referred 1 dB compression point; make linearity compares two-tone and harmonic
+       figures outside CI; the fault draws CC at a quarter of its value.
+     - model p1db_in_dbm; model row under cc_quarter; doc/linearity.md
+     - met in ``signoff sim`` at the five corners: P1dB -20.2 to -16.1 dBm; the fault's verdict
+       line was not reached in ``signoff run --only faults`` (60-minute time-out of the clean run)
