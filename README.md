@@ -265,7 +265,7 @@ curves, S21 and S11 at the corners, the noise figure over frequency and the burs
 `model/kunara.sv` is a real-number SystemVerilog model for Icarus (`iverilog -g2012`). It is the
 signal chain of the amplifier, one section for each block:
 
-S21(s) = IN_GAIN s/(s + w_cin) GM_S R_LOAD (1 + s/w_z)/(1 + s/(Q w_0) + s²/w_0²) CC_GAIN s/(s + w_cc)
+S21(s) = IN_GAIN s/(s + w_cin) GM_S R_LOAD (1 + s/w_z)/(1 + s/(Q w_0) + s^2/w_0^2) CC_GAIN s/(s + w_cc)
 BUF_GAIN s/(s + w_cout) w_p/(s + w_p)
 
 RFIN is the incident wave from 50 ohm and RFOUT the voltage across 50 ohm. The input first passes
