@@ -67,10 +67,11 @@ that its row names (the crossing rows run at ff_1v98_85 with VDD at 1.62 V).
 | held_levels: largest difference between a held node before an enable (after an infinite, a short and a 1 us sleep) and its level while on | at most 200 mV | 593 mV (ff_1v98_85) | 598.2 mV (ff_1v98_85) | missed |
 | model_table: largest difference between the model's committed parameters and those just measured on the transistors | at most 5% | not run | 0.001% (tt_1v80_27) | met |
 
-The model row is met by construction of the model's gain, which is S21 at 300 MHz referred to
-mid-band, so it checks the model's sections, sampling and enable. Away from 300 MHz the model is
-0.26 to 2.05 dB off at 50 MHz and 0.49 to 1.20 dB off at 600 MHz over the corners, from the model
-bench in the same run (datasheet, "Model").
+The model row and model_table above are from that run, when the model's gain was referred from the
+whole amplifier's S21, so the model row could not fail. The model now takes every parameter from
+block benches. `signoff sim signoff/kunara.toml model` at the five corners on this version reads
+s21_error_db 0.007 to 0.129 dB (worst at ss_1v62_85), error_50_db 0.08 to 0.16 dB and
+error_600_db 0.02 to 0.26 dB (worst at ff_1v98_m40), with table_error_pct at most 0.005%.
 
 The drawn cell's own configuration, `signoff run signoff/kunara_drawn.toml`, ends SIGNOFF PASS:
 zero DRC errors in Magic and KLayout, an LVS match, s21_drawn 16.90, 18.34 and 14.32 dB at
@@ -243,7 +244,7 @@ Every bench is a plain ngspice deck under `benches/` that prints `name = number`
 | headroom | S21 at 300 MHz while VDD steps down in 10 mV | margin_mv, and vdsm_*_mv of every stacked device at the corner's VDD |
 | aiq | the whole amplifier on the schematic, probed at ind, load and y, with and without RG and CN | rs600_on_ohm, rs600_off_ohm, rs_ratio, gy_min_over_gm1 and more |
 | technique | the whole amplifier on the schematic, S21 with the network, with RG shorted, and with RG shorted and CN open | f_high_ratio (on over off), f_high_cn_ratio (CN kept as a plain capacitor) |
-| model | command bench (`meas/model.tcl`): S21 of the transistors from 1 MHz to 10 GHz and an enable after an infinite sleep, then Icarus runs the model under 50, 300 and 600 MHz tones | s21_error_db at 300 MHz, error_50_db, error_600_db, the parameters (gain_db, f_highpass_mhz, f_pole1_mhz, f_pole2_mhz, wake_ns) and table_error_pct against model/kunara_corners.svh |
+| model | command bench (`meas/model.tcl`): block benches on the extracted amplifier (the input stage into an AC short at load, an AC current into load, the coupling and follower sections probed at src, load, gate and RFOUT), an enable after an infinite sleep, a 300 MHz tone at five levels, then Icarus runs the committed model under 50, 300 and 600 MHz tones | s21_error_db at 300 MHz, error_50_db, error_600_db, the section parameters, p1db_in_dbm, wake_ns and table_error_pct against model/kunara_corners.svh |
 
 The headroom bench prints no figure when an operating point falls back to a transient one or when
 a stacked signal device is already in triode at the corner's VDD. `make headroom` writes the table
@@ -261,17 +262,44 @@ curves, S21 and S11 at the corners, the noise figure over frequency and the burs
 
 ## Model
 
-`model/kunara.sv` is a real-number SystemVerilog model for Icarus (`iverilog -g2012`): S21(s) =
-G s/(s + wh) w1/(s + w1) w2/(s + w2), on while PD is low and IREF is present, silent for its
-wake-up delay after an enable, and unknown (NaN) while PD or TRIM is unknown. RFIN is the incident
-wave from 50 ohm and RFOUT the voltage across 50 ohm. `model/kunara_corners.svh` holds each
-corner's parameters, written by `make model` (`meas/model_table.tcl`) from the model bench on the
-extracted top cell. `model/kunara_tb.sv` is its self-checking testbench (`make model-test`): it
-starts with PD asserted and fails on any unknown output, checks silence in power-down and while
-waking, the wake-up delay after PD and after IREF returns, and S21 at 50, 300 and 600 MHz against
-the parameters. The model has no compression, noise or supply dependence; a record too long for CI
-that runs on it says so. The datasheet, "Model", gives its parameters and how well its sections
-follow the transistors away from 300 MHz.
+`model/kunara.sv` is a real-number SystemVerilog model for Icarus (`iverilog -g2012`). It is the
+signal chain of the amplifier, one section for each block:
+
+S21(s) = IN_GAIN s/(s + w_cin) GM_S R_LOAD (1 + s/w_z)/(1 + s/(Q w_0) + s^2/w_0^2) CC_GAIN s/(s + w_cc)
+BUF_GAIN s/(s + w_cout) w_p/(s + w_p)
+
+RFIN is the incident wave from 50 ohm and RFOUT the voltage across 50 ohm. The input first passes
+a cubic limiter sized so that the gain at 300 MHz falls 1 dB at P1DB_IN_DBM. The model is on while
+PD is low and IREF is present, silent for its wake-up delay after an enable, and unknown (NaN)
+while PD or TRIM is unknown. A trim code other than 100 gives a warning, and the code 100
+response is used.
+
+| Parameter | Section | Taken from |
+|---|---|---|
+| IN_GAIN, F_CIN_HZ | CIN into src | src over the incident wave, with load shorted at AC, fitted to a high-pass from 5 to 300 MHz |
+| GM_S | input stage | the current into load shorted at AC over src, fitted flat from 50 to 300 MHz |
+| R_LOAD_OHM, F_ZERO_HZ, F_PAIR_HZ, Q_PAIR | load with CC and the follower attached | load over an AC current injected into it with the input at rest, fitted from 30 MHz to 1.5 GHz |
+| CC_GAIN, F_CC_HZ | CC with RB into the follower's gate | gate over load, fitted to a high-pass from 5 to 300 MHz |
+| BUF_GAIN, F_COUT_HZ | follower and COUT into 50 ohm | RFOUT over gate, fitted to a high-pass from 5 to 300 MHz |
+| F_POLE_HZ | real pole | what the input, coupling and follower sections lose above the band, fitted from 300 MHz to 3 GHz |
+| P1DB_IN_DBM | input-referred 1 dB compression | a 300 MHz tone at -23, -20, -17, -14 and -11 dBm, interpolated |
+| T_WAKE_NS | wake-up delay | an enable after an infinite sleep, as the burst bench's first |
+
+Every fit is a least-squares fit in dB. `model/kunara_corners.svh` holds each corner's set,
+written by `make model` (`meas/model_table.tcl`) from the model bench on the extracted top cell.
+Run `make model` after any change to the circuit, and commit the table with it, because the
+model_table row compares the committed set with the one just measured.
+
+`model/kunara_tb.sv` is the model's self-checking testbench (`make model-test`). It starts with PD
+asserted and fails on any unknown output, checks silence in power-down and while waking, the
+wake-up delay after PD, after IREF returns and after an unknown PD or TRIM, S21 at 50, 300 and
+600 MHz against the parameters, the gain at the compression point, the unknown output while PD or
+TRIM is unknown, and the trim warning.
+
+The model has no noise, no supply dependence and no even-order distortion, and its compression is
+that of 300 MHz alone. `make linearity` compares its two-tone intercept and second harmonic with
+the transistors at tt_1v80_27 and at the corner of least compression point, in
+`doc/linearity.md`.
 
 ## Datasheet
 
@@ -312,9 +340,10 @@ The project's own rows:
 Three slips are planted as patches that signoff applies to a copy: `tests/faults/mcas_gate_via.patch`
 leaves out the vias from MCAS's gate drops, which LVS must catch;
 `tests/faults/mtref_length.patch` draws MT's mirror reference at L 0.5 in schematic and layout
-alike, which the s21 row must catch; and `tests/faults/cc_half.patch` draws CC at half its value in
-schematic and layout alike, which moves the model's gain and band edges away from its committed
-parameters, so the model_table row must catch it. Kunara has no logic, so there is no logic fault.
+alike, which the s21 row must catch; and `tests/faults/cc_quarter.patch` draws CC at 15 x 15 um, a
+quarter of its value, in schematic and layout alike, which lowers S21 at 300 MHz by 1.7 to 2.3 dB
+while the model keeps its committed parameters, so the model row must catch it (it reads 1.59 to
+2.32 dB). Kunara has no logic, so there is no logic fault.
 
 The test command is `make test`. It netlists the leaves, builds the layout, runs the model's
 Icarus testbench, runs the measurement code's tcltest cases (`tests/run.tcl`), prints `signoff/pending`, and runs `signoff run` on each
@@ -332,6 +361,7 @@ its best figure and its attempts. `.ci/run` installs what is missing and calls `
 | make headroom | Vds - Vdsat of every device at slow, 1.62 V, -40 C, from the schematic |
 | make model | the model's parameters at the five corners into model/kunara_corners.svh |
 | make model-test | the model's self-checking testbench in Icarus |
+| make linearity | two-tone intercept and second harmonic on the transistors and the model at tt_1v80_27 and the corner of least compression point, into doc/linearity.md |
 | make sweep | trim codes 000, 100 and 111 at the five corners and seven crossings (sparam), and 000 and 111 where headroom is thinnest, into doc/sweep_*.md |
 | make plots | doc/aiq.png |
 | make picture | doc/layout.png |
@@ -339,5 +369,7 @@ its best figure and its attempts. `.ci/run` installs what is missing and calls `
 
 The measurement code in `meas/` reads ngspice raw files (ASCII and binary), computes S-parameters
 and Rollett K from two driven-port runs, finds -3 dB edges, per-cycle amplitudes and wake-up
-delays, the noise figure against a 290 K source and the technique's band-edge ratio, and picks the
-worst corner for the datasheet. Its cases in `tests/*.test` use inputs from `tests/cases/`.
+delays, the noise figure against a 290 K source and the technique's band-edge ratio, fits the
+model's sections in dB, reads a tone's amplitude by correlation, finds the 1 dB compression point
+and the third-order intercept, reads the committed model table, and picks the worst corner for the
+datasheet and for make linearity. Its cases in `tests/*.test` use inputs from `tests/cases/`.
