@@ -251,16 +251,16 @@ set last ""
 # drop adds about 0.7 fF at load; two still share its 0.6 mA.
 set cursor 31.0
 set pmos_start $cursor
-device DPL1 pfet 1.75 0.5 2 VDD VDD VDD VDD
-device MPLA pfet 1.75 0.5 38 gpl VDD load VDD 4
-device MPLR pfet 1.75 0.5 5 VBPL VDD VBPL VDD
-device MPLB pfet 1.75 0.5 38 gpl VDD load VDD 4
-device DPL2 pfet 1.75 0.5 2 VDD VDD VDD VDD
-device MPT2 pfet 1.75 0.5 4 gpl VDD leg2 VDD
-device MPT1 pfet 1.75 0.5 2 gpl VDD leg1 VDD
-device MPT0 pfet 1.75 0.5 1 gpl VDD leg0 VDD
-device MPQ pfet 1.75 0.5 6 gpl VDD VBQ VDD
-device DPL3 pfet 1.75 0.5 2 VDD VDD VDD VDD
+device DPL1 pfet 1.75 0.38 2 VDD VDD VDD VDD
+device MPLA pfet 1.75 0.38 38 gpl VDD load VDD 4
+device MPLR pfet 1.75 0.38 5 VBPL VDD VBPL VDD
+device MPLB pfet 1.75 0.38 38 gpl VDD load VDD 4
+device DPL2 pfet 1.75 0.38 2 VDD VDD VDD VDD
+device MPT2 pfet 1.75 0.38 4 gpl VDD leg2 VDD
+device MPT1 pfet 1.75 0.38 2 gpl VDD leg1 VDD
+device MPT0 pfet 1.75 0.38 1 gpl VDD leg0 VDD
+device MPQ pfet 1.75 0.38 6 gpl VDD VBQ VDD
+device DPL3 pfet 1.75 0.38 2 VDD VDD VDD VDD
 device MST2 pfet 4 0.15 2 TRIM2 leg2 load VDD
 device MST1 pfet 4 0.15 1 TRIM1 leg1 load VDD
 device MST0 pfet 2 0.15 1 TRIM0 leg0 load VDD

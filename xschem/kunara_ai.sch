@@ -19,7 +19,7 @@ C {iopin.sym} -300 300 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -300 330 0 0 {name=p12 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 100 60 0 0 {name=MPLR
 W=8.75
-L=0.5
+L=0.38
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -38,7 +38,7 @@ C {lab_pin.sym} 120 60 0 1 {name=l4 lab=VDD}
 T {80 uA reference, 5 unit fingers of MPL} 160 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 60 0 0 {name=MPL
 W=133
-L=0.5
+L=0.38
 nf=76
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -54,10 +54,10 @@ C {lab_pin.sym} 540 30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 500 60 0 0 {name=l6 lab=gpl}
 C {lab_pin.sym} 540 90 0 1 {name=l7 lab=load}
 C {lab_pin.sym} 540 60 0 1 {name=l8 lab=VDD}
-T {76 units, about 1.15 mA at 0.35 V overdrive; L 0.5 keeps VBPL above 0.2 V at ss} 580 0 0 0 0.2 0.2 {}
+T {76 units, about 1.15 mA; L 0.38 rather than 0.5 lowers Vdsat by about 40 mV, so MPL stays saturated at fast, 85 C, 1.62 V, where S21 follows its room; shorter would cost the noise figure there} 580 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 60 0 0 {name=MPT2
 W=7
-L=0.5
+L=0.38
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -76,7 +76,7 @@ C {lab_pin.sym} 960 60 0 1 {name=l12 lab=VDD}
 T {4 units (64 uA), on while TRIM2 low} 1000 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 60 0 0 {name=MPT1
 W=3.5
-L=0.5
+L=0.38
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -95,7 +95,7 @@ C {lab_pin.sym} 1380 60 0 1 {name=l16 lab=VDD}
 T {2 units (32 uA), on while TRIM1 low} 1420 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 60 0 0 {name=MPT0
 W=1.75
-L=0.5
+L=0.38
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -419,7 +419,7 @@ C {lab_pin.sym} 960 1100 0 1 {name=l82 lab=VSS}
 T {minimum size, pairs with MKP} 1000 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1360 0 0 {name=MPQ
 W=10.5
-L=0.5
+L=0.38
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
