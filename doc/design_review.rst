@@ -330,6 +330,50 @@ decks of its own, and worked its cases through. Its findings are N1 to N7.
      - None; the crossing is a row.
      - nf_ff_1v62_85
      - met: nf_ff_1v62_85 8.75 dB, extracted, over the plan's 8.5 dB budget
+
+Review of the extracted amplifier
+---------------------------------
+
+The drawn and extracted amplifier was read as a design review would: its extracted burst
+waveforms at every corner, what-if runs on the extracted netlist and on the schematic in scratch
+copies, the model's fit, the datasheet against the runs it names, and held-out cases. R19 to R27
+came from that reading, and R28 to R33 from a review of the plan as changed by them, with what-if
+bounds on the extracted cell. Ideal elements appear in those what-ifs only as diagnostics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 25 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R19
+     - VBG sags 342 mV at ss_1v62_m40 after the infinite sleep, because MGTAIL pulls it down from 46 ns while MSG waits for rdyb, which trips at 88 ns on 116 fF of wiring; MCG's gate falls 0.2 V and load swings +0.30 and -0.155 V.
+     - blocks wake
+     - Both halves of VBG's generator start together and MCG's gate is held through the sleep (the start sequence). Built as a what-if in the sixth attempt (design notes, "Wake attempt 6, the held bias"), not in the circuit.
+     - burst wake_ns; vbg and MCG's gate traces
+     - open: wake in signoff/pending
+   * - R20
+     - The boost pulse runs 26 to 98 ns at ss_1v62_m40 instead of about 20 ns, and its end steps VBS, VBF and VBC.
+     - blocks wake
+     - Each boost ends on its own line's level. The sixth attempt removes the boosts, because nothing has to come up behind the devices; not built.
+     - burst wake_ns
+     - open: wake in signoff/pending
+   * - R21
+     - VBC and MCAS come up before VBT and VBPL, so load collapses to 0.37 V from 13 to 55 ns after enable.
+     - blocks wake
+     - MT, MPL, M2 and MCAS start together from held gates (sixth attempt, what-if); not built.
+     - burst wake_ns; load's trace
+     - open: wake in signoff/pending
+   * - R22
+     - Wake depends on the sleep length: held-out sleeps read up to 117 ns at ss_1v62_m40 where the 40 ns sleep read 73 ns.
+     - risks wake (false pass)
+     - The burst judges sleeps of 10, 40, 100 and 300 ns and 1 us besides the infinite sleep, each against the first enable's settled amplitude; a 1 ms sleep at ff_1v98_85 is make long-sleep, outside CI.
+     - burst wake_ns and held_max_mv; doc/long_sleep.md
+     - built; the rows are open (signoff/pending)
    * - R23
      - The model's gain was S21 at 300 MHz referred to mid-band, so the model row read 0.0000 dB
        whatever the circuit did, and one high-pass with two real poles missed S21 by 0.5 to 0.8 dB
@@ -343,6 +387,54 @@ decks of its own, and worked its cases through. Its findings are N1 to N7.
      - met in ``signoff sim signoff/kunara.toml model`` at the five corners, not yet in a whole run:
        0.007 to 0.129 dB at 300 MHz, 0.08 to 0.16 dB at 50 MHz, 0.02 to 0.26 dB at 600 MHz; the
        fault reads 1.59 to 2.32 dB
+   * - R24
+     - The technique has little to mend in this topology, and its row's control is tuned differently.
+     - the technique cannot show a 15% effect
+     - Belongs to the next piece of work (the technique bench with an equal-capacitance control).
+     - technique bench
+     - open: not in this work; technique and q_enhancement in signoff/pending
+   * - R25
+     - The least S21 from 50 to 600 MHz is 12.03 dB at the ff_1v62_85 crossing, and 10 of its 20 samples fall below 12 dB at 50 MHz (11.41 dB).
+     - the band's low edge below 12 dB in mismatch
+     - Project rows on the sparam bench's s21_band_min_db at every corner, at the crossing and in its samples, with the coupling and MPL chosen first.
+     - sparam s21_band_min_db
+     - BAND_STATUS
+   * - R26
+     - The datasheet lacks what a user needs (output match, linearity, supply rejection, enable timing, IREF, trim codes, pins).
+     - costs the user
+     - Belongs to the next piece of work; the linearity record (doc/linearity.md) and the wake-up traces came with this one.
+     - the datasheet
+     - open: not in this work
+   * - R27
+     - The README reads as a design report; no xschem symbol; make sim has no SAMPLES setting.
+     - costs the reader
+     - Belongs to the next piece of work.
+     - review
+     - open: not in this work
+   * - R28
+     - Ready that waits on the lines comes while MPL's gate is still 0.33 to 0.73 V high behind RPLF and CPL at ss_1v62_m40, and MT leads MPL by 0.4 to 0.7 mA.
+     - blocks wake
+     - Sequence the devices, not the lines: the sixth attempt holds every line and gate together, so there is no ready to wait for (what-if); not built.
+     - burst wake_ns; MT's and MPL's gate traces
+     - open: wake in signoff/pending
+   * - R29
+     - Holds of x and y fight M3 and M1, which still conduct as followers in power-down, and 0.3 uA of keeper leaves x 0.33 V high.
+     - blocks held_levels or power_off
+     - Open M1's drain and pull M3's gate low behind RG in power-down (in the sixth attempt's what-if); not built.
+     - burst held_x_mv, held_y_mv; power off_ua
+     - open: held_levels in signoff/pending
+   * - R30
+     - Every lever on the band's low edge moves the wake-up budget.
+     - reopens wake
+     - The band's passives and MPL were chosen first (design notes, "Band rows at the fast, hot, low-supply crossing"); the sixth attempt was worked on them.
+     - burst; sparam band rows
+     - BAND_STATUS2
+   * - R31
+     - The 1 ms sleep adds little and cannot run with the burst's 50 ps step (about 51 hours).
+     - risks CI's 30 minutes
+     - The 1 ms sleep is make long-sleep outside CI, with the tone gated off and a 10 ns maximum step (about 1e5 steps); the burst stays at 2.6 us.
+     - make long-sleep (doc/long_sleep.md)
+     - LONG_STATUS
    * - R32
      - The model's compression would come from a run that CI never makes, and CC at half its value
        cleared the model row by only about 0.07 dB.
@@ -353,3 +445,79 @@ decks of its own, and worked its cases through. Its findings are N1 to N7.
      - model p1db_in_dbm; model row under cc_quarter; doc/linearity.md
      - met in ``signoff sim`` at the five corners: P1dB -20.2 to -16.1 dBm; the fault's verdict
        line was not reached in ``signoff run --only faults`` (60-minute time-out of the clean run)
+   * - R33
+     - What-ifs with ideal switches on the extracted cell bound the held-gate sequence at 20 to 43 ns with ready at 40 ns, on four conditions (MT's hold about 15 pF, MSK's gate held, one edge for holds and switches, MT and MPL within 20 mV).
+     - bounds wake
+     - The sixth attempt meets the four conditions in its what-if (15 pF on MT's gate, 10 pF on MSK's, every switch on PD's two inverters, keepers at the on-levels) and reads 20 to 90 ns on the schematic; not built.
+     - burst wake_ns
+     - open: wake in signoff/pending
+
+Review of the held-bias start sequence
+--------------------------------------
+
+The sixth wake attempt changed the bias block's architecture, so before it was built one reviewer
+who had no part in it read the specification, the plan and the attempt's proposal, and worked it
+through on copies of the what-if netlists (ideal 1 Mohm keepers) at ss_1v62_m40, ss_1v62_85,
+ff_1v98_85 and tt_1v80_27, with the burst bench's six sleeps. Its findings are S1 to S7. The attempt
+was not built in this version (design notes, "Wake attempt 6, the held bias"), so each stands open
+for the next attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 25 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - With today's PD inverters PD lags PDB by 1.5 to 2.1 ns at enable and 1.8 to 3.2 ns at entry; in the gap the pfet-switched sources keep charging nodes whose sinks are open, VBS rests 0.26 to 0.50 V high, and ss_1v62_85 wakes in 106.7 ns after the 1 us sleep (76.7 ns with no skew).
+     - blocks wake
+     - PDB to PD skew of at most 0.5 ns on both edges at every corner.
+     - burst wake_ns after the 1 us sleep; the skew printed
+     - open: the attempt was not built
+   * - S2
+     - Divider taps on src, load and srcf, in place of ideal keepers, leave load 286 mV low at ff_1v98_85 and 187 mV low at tt after the infinite sleep, and wake reads 120 to 130 ns.
+     - blocks wake and held_levels
+     - Hold load from a replica of its on-level, srcf from a replica of the follower's source, and src within 15 mV.
+     - burst held_max_mv at t = 0; wake_ns
+     - open: the attempt was not built
+   * - S3
+     - Power-down entry joins load to src through MCG and MCAS while MCAS's gate is still up, so before the enable after a 10 ns sleep load is 0.74 to 0.96 V low and the follower's gate 0.63 to 0.82 V low; ncg reads 0.19 to 0.45 V low after short sleeps, because RN joins it to ngm with no current.
+     - blocks held_levels
+     - Cut MCAS on the same edge as MT and MPL (with no skew and a 10 um pull-down, load stays within 150 mV); list the bias nodes that held_levels judges.
+     - burst held_max_mv before each enable
+     - open: the attempt was not built
+   * - S4
+     - MCAS's gate reaches 90% of its level 10 to 22 ns after PD, not in about 2 ns, so src dips 125 to 176 mV at every enable.
+     - risks wake
+     - Keep VBC on CCAS through the sleep and join MCAS's gate through a pfet switch, with a small pull-down in power-down.
+     - burst src dip and load extremes
+     - open: the attempt was not built
+   * - S5
+     - Keepers at both ends of a path that conducts when on fight: across MGREP (85 to 118 nA) MCG's gate rests 87 to 120 mV low after the infinite sleep; across RN 195 to 244 nA flow.
+     - risks wake
+     - One keeper for each diode chain, and MCG's gate within 15 mV from a replica of its own level.
+     - burst MCG's gate before each enable
+     - open: the attempt was not built
+   * - S6
+     - MPL, MPLR, the trim legs and MPQ share one source switch whose node floats in power-down, so MPL conducts from load into MPLR and MPQ (118, 57 and 66 nA at ff_1v98_85) and MPL's gate rests 54 to 63 mV high.
+     - costs margin
+     - Separate source switches for MPLR and MPQ.
+     - power-down op; gate traces
+     - open: the attempt was not built
+   * - S7
+     - At ff_1v98_85 the divider draws 0.830 uA and the rest 0.148 uA; three keeper branches of about 0.26 uA leave 0.24 uA of margin against the 0.3 uA of the budget, and four exceed 2 uA.
+     - risks power_off
+     - Serve every held level from one keeper branch, sized at ff_1v98_85.
+     - power off_ua at ff_1v98_85
+     - open: the attempt was not built
+
+Checked and sound in this round: IREF 10 or 30 ns late at ss_1v62_85 costs 3.4 or 13.4 ns after
+the infinite sleep; IREF falling 10 ns before PD rises costs nothing; PD runts of 0.5 and 1 ns have
+no effect; keepers scaled together between 0.73 and 1.30 times give 60 and 80 ns; the slowest hold
+is srcf's keeper on COUT (150 us), so a 1 ms sleep ends in the state at t = 0. Not checked: the
+keepers as circuits, their noise, mismatch, other trim codes, ff_1v98_m40, extraction, the RFOUT
+step.
