@@ -21,7 +21,7 @@ Ports
    :header: "Port", "Direction", "Function"
 
    "VDD, VSS", "supply", "1.62 to 1.98 V on VDD; one supply and one ground"
-   "RFIN", "input", "50 ohm input, DC-blocked on chip by a 100 pF MIM array, so an outside filter or balun may short it to ground"
+   "RFIN", "input", "50 ohm input, DC-blocked on chip by a 140 pF MIM array, so an outside filter or balun may short it to ground"
    "RFOUT", "output", "50 ohm output, DC-blocked on chip by a 150 pF MIM array"
    "IREF", "input", "50 uA reference current sunk into the amplifier; drop it to 0 while PD is high"
    "PD", "input", "power-down, active high, 1.8 V CMOS, asynchronous"
@@ -82,8 +82,9 @@ Power-down and wake-up
 ----------------------
 
 The burst bench starts in power-down with IREF at 0, so its first enable follows an infinite
-sleep. It then sleeps 40 ns and 1 us and enables again. The wake-up delay runs from PD's 50% point
-to the end of the last 300 MHz cycle whose amplitude lies more than 1 dB from the settled one.
+sleep, which lasts 400 ns. It then sleeps 10, 40, 100 and 300 ns and 1 us, with 150 ns on after
+each. The wake-up delay runs from PD's 50% point to the end of the last 300 MHz cycle whose amplitude
+lies more than 1 dB from the first enable's settled one.
 RFOUT's step is the largest excursion of the per-cycle mean from its settled value after an
 enable. The held-level error is the largest difference between a node held in power-down and its
 level while on.
@@ -94,9 +95,19 @@ level while on.
 
    RFOUT through the first enable at tt_1v80_27, after an infinite sleep, extracted.
 
-Wake-up misses the 100 ns of the specification at the slow corners, and the nodes x and y of the
+.. figure:: wake_traces.png
+
+   Bias lines and held nodes through the enable that follows the infinite sleep at ss_1v62_m40,
+   extracted (the run named in the table above). ready is rdyb, low once VBT is up, and bst is the
+   boost pulse.
+
+At ss_1v62_m40 MCAS's gate (vbc) is up 15 ns after enable while VBT and VBS are still at 0 V, so
+load falls to about 0.35 V until MT's and MS's lines arrive and it recovers near 70 ns; VBG then sags as its
+generator's tail turns on before rdyb releases its source half, and MCG's gate follows it for about
+100 ns. Wake-up misses the specification's 100 ns at four corners, and the nodes x and y of the
 active inductor are not held in power-down, so the held levels miss by more than 0.2 V. Both stand
-as open items with their attempts in the project's list of unmet rows.
+as open items with their attempts in the project's list of unmet rows. After a 1 ms sleep at
+ff_1v98_85 (``make long-sleep``) the enable reads the same 133 ns as after the infinite sleep.
 
 Trim codes
 ----------
@@ -198,7 +209,7 @@ Open items
 .. csv-table::
    :header: "Item", "State"
 
-   "wake", "misses 100 ns at the slow corners; see the power-down table"
+   "wake", "misses 100 ns at four corners; see the power-down table"
    "held_levels", "misses 200 mV at every corner; x and y are not held in power-down"
    "q_enhancement (schematic)", "the network raises the inductor's series resistance at 600 MHz rather than lowering it by 15%"
    "technique (schematic)", "f_high with the network is below f_high without it, where 1.15 times is required"

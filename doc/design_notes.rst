@@ -486,3 +486,141 @@ after the infinite sleep, that MCG's gate needs about 15 mV, that PD and PDB mus
 and that three keeper branches leave only 0.24 uA of the disabled-current margin. With those,
 real replica keepers, and the layout of about 25 more devices and 35 pF more of MIM, it did not fit
 in this version; it stands as the next attempt's architecture.
+
+Band's low edge at the fast, hot, low-supply crossing
+-----------------------------------------------------
+
+The least S21 from 50 to 600 MHz (``signoff sim signoff/kunara.toml sparam --corner ff_1v98_85
+--at vdd=1.62``, extracted) read 12.03 dB at 50 MHz at the crossing, and 10 of its 20 mismatch
+samples fell below 12 dB, down to 11.41 dB. Every corner on its own held at least 12.92 dB.
+
+Cause: two effects add at 50 MHz. The coupling high-passes (CIN, CC with RB, COUT) cost about
+0.9 dB there, and at the crossing MPL kept only 15 mV above Vdsat. A sample whose mirrors give a
+low I_R (MT short against MTREF, MPL long against MPLR, about 1.5% each) raises load by up to
+40 mV, which drops MPL into triode and takes 0.6 to 1.1 dB off S21 across the whole band. So the
+samples' spread follows load's DC level, and the 600 MHz end sat only 0.06 dB above 12 dB in the
+worst sample, out of reach of any coupling capacitor.
+
+Fix: MPL and its mirror legs (MPLR, MPT2 to MPT0 and MPQ, which share its unit finger) are drawn
+at L 0.38 instead of 0.5 with the same 1.75 um fingers. The higher W/L lowers Vdsat, so MPL keeps
+57 mV at the crossing and the gain no longer collapses in the low-I_R samples. CIN is 77 units
+(140 pF) for the 50 MHz end. The levers were weighed by what-ifs on the last version's extracted
+netlist, one at a time. The table gives S21 at 50 MHz at the crossing, the worst sample at 50 and
+600 MHz, f_high at ss_1v62_85, the worst S11 over ss_1v62_85, ff_1v98_m40 and the crossing, and the
+noise figure at the crossing.
+
+=========================  =======  =============  =======  ========  =======
+What-if                    50 MHz   worst sample   f_high   S11       NF
+=========================  =======  =============  =======  ========  =======
+as drawn                   12.03    11.41 / 12.06  630.3    -12.73    8.75
+CIN twice (110 units)      12.34    11.72 / 11.94  624.1    -11.38    8.77
+COUT twice (166 units)     12.42    11.80 / 12.06  627.9    -12.72    8.75
+CC twice                   12.60    11.99 / 12.22  611.0    -12.60    8.73
+RB twice                   12.29    11.67 / 12.23  619.9    -12.68    8.73
+MPL L 1.0, twice as wide   11.31    10.82 / 10.48  577.8    -12.36    8.78
+MPL L 0.4, as wide         12.51    11.96 / 12.49  628.4    -12.69    8.86
+MPL L 0.35, as wide        12.65    12.21 / 12.68  631.1    -12.67    8.94
+=========================  =======  =============  =======  ========  =======
+
+Each lever also moves the wake-up. CIN scales the load disturbance from src's hold error, so 1.4
+times the capacitance leaves src a hold budget of about 11 mV instead of 15 mV. COUT passes the
+follower gate's settling tail to RFOUT: the stability bench read 0.40, 0.62 and 0.93 mV of ring at
+ss_1v62_85 with 83, 120 and 166 units (what-ifs with MPL at L 0.4), so COUT stays at 83 units; a
+step to 108 units was tried and not adopted, because the rows hold without it. CC and RB slow the
+follower's gate, already at 29 ns, and cost f_high, so they are unchanged. A shorter MPL lowers its
+gate capacitance by about 0.11 pF at tt and costs 0.13 dB of noise figure at the crossing, which
+sets the limit at L 0.38. Extracted, with ``signoff sim signoff/kunara.toml`` on this version (worst
+of the crossing's 20 samples in parentheses):
+
+==============================================  ==============  ==============
+Figure                                          Before          After
+==============================================  ==============  ==============
+s21_band_min_db, ff_1v98_85 at 1.62 V           12.03 (11.41)   12.79 (12.38)
+s21_band_min_db, ff_1v98_85                     12.92           13.62
+s21_db, ff_1v98_85 at 1.62 V                    13.41 (12.76)   13.99 (13.55)
+nf_db, ff_1v98_85 at 1.62 V                     8.75            8.89
+f_high_mhz, ss_1v62_85                          630.3           627.1
+s11_max_db, ff_1v98_m40                         -12.72          -12.35
+margin_mv (headroom), ff_1v98_85 at 1.62 V      162.5           154.8
+==============================================  ==============  ==============
+
+The noise figure at the crossing is now 0.11 dB from its 9 dB row.
+
+A longer MPL loses gain where its room is thin
+----------------------------------------------
+
+The plan counted on a longer MPL for gain, because an ideal MPL raises S21 by 1.7 dB at tt and
+2.3 dB at ss_1v62_85. On the extracted netlist, MPL and its legs at L 1.0 and twice as wide read
+1.0 dB less S21 at the crossing, 0.4 dB less at ss_1v62_85, and f_high fell to 578 MHz there.
+
+Cause: at these currents MPL's output conductance is set by how close it sits to triode rather
+than by its length. At L 1.0 its Vdsat rises, so MPL went 4 mV into triode at the crossing, and
+at tt its conductance per finger fell by only 18%. With less drain-induced barrier lowering the
+longer MPL also keeps more of its current at its small Vsd against the diode-connected MPLR, so its
+current rose 3% at tt and load rose with it. Twice the width doubles MPL's drain and finger
+capacitance at load.
+
+Fix: MPL goes shorter instead (above).
+
+Model row that could not fail
+-----------------------------
+
+The model bench took the model's gain from the whole amplifier's S21 at 300 MHz, referred to
+mid-band through the model's own sections, so s21_error_db read 0.0000 dB at every corner whatever
+the circuit did. The planted slip cc_half lowered S21 at tt_1v80_27 from 16.90 to 16.21 dB and the
+row still read 0.0000 dB; only model_table saw it. This replaces the model described in "Model
+sections cannot follow the band's edges".
+
+Cause: a parameter taken from the figure that the row compares against cancels out of the
+comparison.
+
+Fix: every parameter comes from block benches on the extracted amplifier at the same corner: the
+input stage's current into load shorted at AC, the load's impedance from an AC current injected at
+load with the input at rest, and the gains and high-passes of CIN into src, CC with RB into the
+follower's gate, and the follower with COUT into 50 ohm. Each is fitted in dB to its own section,
+and the bench checks that the sections recombine to the transistors' S21 within 0.05 dB. The row
+then runs the committed table in Icarus.
+
+Load impedance outside the model's form at low frequency
+--------------------------------------------------------
+
+A first fit of the load's impedance to R (1 + s/wz)/(1 + s/(Q w0) + s^2/w0^2) from 10 MHz to 3 GHz
+left 0.18 dB rms at tt_1v80_27, and the composed model missed S21 by 0.21 dB at 100 MHz and 0.20 dB
+at 600 MHz there (scratch fits of the block benches' curves on the extracted netlist).
+
+Cause: below about 50 MHz, CC no longer couples RB to load, so the load's impedance rises from
+586 ohm at 100 MHz to 648 ohm at 5 MHz, a doublet that the form has no term for.
+
+Fix: the load is fitted from 30 MHz to 1.5 GHz, where the form holds. 600 MHz remains the weakest
+point, at ff_1v98_m40, where the load departs most from the form (fit rms 0.14 dB).
+
+Model fault too small to clear the row
+--------------------------------------
+
+CC at half its value lowered S21 at 300 MHz by only 0.59 to 0.76 dB over the corners (an edited
+extracted netlist), against a 0.5 dB row and a model that is itself up to 0.13 dB off, so at some
+corners the fault would have cleared the row by less than 0.1 dB.
+
+Fix: the planted slip draws CC at 15 x 15 um, a quarter of its area, in schematic and layout alike
+(tests/faults/cc_quarter.patch); LVS still matches, and S21 at 300 MHz falls by 1.7 to 2.3 dB. The
+design itself is unchanged.
+
+Gain expansion before compression
+---------------------------------
+
+From -40 to -23 dBm the gain at 300 MHz rises before it compresses, by 1.15 dB at ss_1v62_m40,
+1.61 dB at ff_1v98_m40 and 0.51 dB at tt_1v80_27 (model bench). Two-tone products grow at 3.9 to
+4.2 dB/dB instead of 3, and the second harmonic is -24 to -28 dBc at -30 to -20 dBm in
+(doc/linearity.md). The cause was not analysed. The model's odd cubic limiter can only compress,
+so it matches the transistors at its 1 dB compression point but reads IIP3 2.4 to 6.5 dB
+optimistic and has no second harmonic. No fix in this version.
+
+Compression read while the coupling settles
+-------------------------------------------
+
+With the tone's level stepped every 60 ns, the gain at -20 dBm at tt_1v80_27 still rose from
+16.24 dB over the first two periods to 16.83 dB at the end of the step, because the follower's
+gate and RFOUT recharge to a new mean level each time the level changes.
+
+Fix: each level is held 60 ns and read over its last 20 ns, in a deck of its own that starts from
+the enabled operating point at a 100 ps step.

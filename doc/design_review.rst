@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan. Their findings DR1 to DR16 were fixed in the plan. Two more cases, R1 and R2, came from a
 second reading of the plan, with nothing simulated, and R3 to R18 from the review of the first cut
-and of the revised plan. The table keeps each case with the test or run that covers it and its
+and of the revised plan, N1 to N7 from the review of the load without the boost current, R19 to
+R33 from the review of the extracted amplifier and S1 to S7 from the review of the sixth wake
+attempt. The table keeps each case with the test or run that covers it and its
 status in this version of Kunara. A status comes from the whole run ``signoff run
 signoff/kunara.toml`` on the extracted top cell, the run behind the README's results, unless it
 names another run; statuses that still give schematic figures were recorded at the first cut and
@@ -398,7 +400,7 @@ bounds on the extracted cell. Ideal elements appear in those what-ifs only as di
      - the band's low edge below 12 dB in mismatch
      - Project rows on the sparam bench's s21_band_min_db at every corner, at the crossing and in its samples, with the coupling and MPL chosen first.
      - sparam s21_band_min_db
-     - BAND_STATUS
+     - met, extracted (signoff run of 5fc11dc): 13.62 dB at ff_1v98_85, 12.79 dB at the crossing and 12.38 dB in its worst sample
    * - R26
      - The datasheet lacks what a user needs (output match, linearity, supply rejection, enable timing, IREF, trim codes, pins).
      - costs the user
@@ -428,13 +430,13 @@ bounds on the extracted cell. Ideal elements appear in those what-ifs only as di
      - reopens wake
      - The band's passives and MPL were chosen first (design notes, "Band rows at the fast, hot, low-supply crossing"); the sixth attempt was worked on them.
      - burst; sparam band rows
-     - BAND_STATUS2
+     - done: MPL at L 0.38 and CIN 77 units were chosen before the sixth attempt was worked
    * - R31
      - The 1 ms sleep adds little and cannot run with the burst's 50 ps step (about 51 hours).
      - risks CI's 30 minutes
      - The 1 ms sleep is make long-sleep outside CI, with the tone gated off and a 10 ns maximum step (about 1e5 steps); the burst stays at 2.6 us.
      - make long-sleep (doc/long_sleep.md)
-     - LONG_STATUS
+     - run once on this version (doc/long_sleep.md): the enable after the 1 ms sleep at ff_1v98_85 reads 133 ns, as after the infinite sleep, with x 598 mV from its on-level; wake and held_levels stay open
    * - R32
      - The model's compression would come from a run that CI never makes, and CC at half its value
        cleared the model row by only about 0.07 dB.

@@ -179,11 +179,11 @@ foreach row $rows {
 finish $current
 
 # power-down, wake-up and the output step
-set current [table wake "Power-down and wake-up, extracted ($name)" {Corner {Wake after an infinite sleep (ns)} {After 40 ns (ns)} {After 1 us (ns)} {RFOUT step up (mV)} {RFOUT step down (mV)} {Largest held-level error (mV)}}]
+set current [table wake "Power-down and wake-up, extracted ($name)" {Corner {After an infinite sleep (ns)} {After 10 ns (ns)} {After 40 ns (ns)} {After 100 ns (ns)} {After 300 ns (ns)} {After 1 us (ns)} {RFOUT step up (mV)} {RFOUT step down (mV)} {Largest held-level error (mV)}}]
 foreach corner $corners {
     set burst [printed [file join $run spec burst $corner post.log]]
     set cells [list $corner]
-    foreach key {wake_first_ns wake_short_ns wake_long_ns rfout_step_up_mv rfout_step_down_mv held_max_mv} {
+    foreach key {wake_first_ns wake_s10_ns wake_s40_ns wake_s100_ns wake_s300_ns wake_s1000_ns rfout_step_up_mv rfout_step_down_mv held_max_mv} {
         lappend cells [number [dict get $burst $key]]
     }
     lappend lines "   [join $cells {, }]"

@@ -122,12 +122,12 @@ columns $data $times {*}[lmap name $names {kunara::raw::vector $plot $name}]
 set lines {}
 set column 2
 foreach name $names {
-    set label [string map {v(xdut. "" v( "" ) "" xcg_ "" xai_ "" xbuf_ ""} $name]
-    set dash [expr {[llength $lines] % 9 < 7 ? 1 : 2}]
+    set label [string map {v(xdut. "" v( "" ) "" xcg_ "" xai_ "" xbuf_ "" xbias_ ""} $name]
+    set dash [expr {([llength $lines] < 11 ? [llength $lines] : [llength $lines] - 11) < 7 ? 1 : 2}]
     lappend lines "'$data' u 1:$column w l lw 1.5 dt $dash t '$label'"
     incr column
 }
-set half [expr {[llength $lines] / 2}]
+set half 11
 gnuplot "
 set terminal pngcairo size 900,800 font ',11' noenhanced
 set output '[file join $output wake_traces.png]'

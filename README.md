@@ -1,9 +1,10 @@
 # Kunara
 
 Kunara is a 50 ohm broadband amplifier with no passive inductor, for the receive front end of a
-duty-cycled sub-GHz transceiver, built in SKY130 at 1.8 V. Drawn and extracted, it gives 16.9 dB of
-S21 at 300 MHz at the typical corner and at least 14.3 dB over the corners, with a band from about
-30 MHz to 630 MHz or more, and it powers down between bursts and returns to full gain after enable. A
+duty-cycled sub-GHz transceiver, built in SKY130 at 1.8 V. Drawn and extracted, it gives 16.8 dB of
+S21 at 300 MHz at the typical corner and at least 14.8 dB over the corners, at least 12.4 dB from 50
+to 600 MHz in the worst mismatch sample of the worst crossing of the corners, with a band from about 27 MHz to 627 MHz or more, and it
+powers down between bursts; its wake-up after enable is still slower than the specification's 100 ns (Results). A
 cascoded common-gate stage gives the 50 ohm input match. Its load is a current source in parallel
 with a resistor and a cascode active inductor, whose loss is cancelled by an RC-feedback cascode
 (Q-enhancement) in the plan; the design notes say how far it is from that in this version. An AC-coupled source follower drives the 50 ohm output, and a bias block mirrors
@@ -25,73 +26,75 @@ fault to plant.
 
 ## Results
 
-The extracted column is `signoff run signoff/kunara.toml` on the drawn top cell, extracted by
-Magic with capacitance only, at the corners tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40 and
-ff_1v98_85, with 20 mismatch samples for the mismatch rows, in the `.ci/run` of commit ab1ad42 in a
-fresh clone. Its verdict is SIGNOFF OPEN: wake and held_levels are unmet and stand in
-`signoff/pending` with their reasons and attempts. The datasheet (`doc/datasheet.rst`) gives every
-row at every corner. The
-schematic column is `make schematic`: every bench at the five corners on the flat schematic of the
-same version, with no wire loads and no mismatch samples. Each figure is the worst over the corners
-that its row names (the crossing rows run at ff_1v98_85 with VDD at 1.62 V).
+The extracted column is `signoff run signoff/kunara.toml` of commit 5fc11dc on the drawn top cell,
+extracted by Magic with capacitance only, at the corners tt_1v80_27, ss_1v62_m40, ss_1v62_85,
+ff_1v98_m40 and ff_1v98_85, with 20 mismatch samples for the mismatch rows; its verdict is SIGNOFF
+OPEN, because wake and held_levels are unmet and stand in `signoff/pending` with their reasons and
+attempts, and its two planted circuit slips were caught. The schematic column is `make schematic`
+on the same commit: every bench at the five corners on the flat schematic, with no wire loads and
+no mismatch samples. Each figure is the worst over the corners that its row names (the crossing
+rows run at ff_1v98_85 with VDD at 1.62 V).
 
 | Row | Limit | Schematic, worst corner | Extracted, worst corner | Status |
 |---|---|---|---|---|
-| function_tt: transient gain of a 300 MHz, -40 dBm tone after enable, typical corner alone | at least 12 dB | 17.65 dB (tt_1v80_27) | 16.91 dB (tt_1v80_27) | met |
-| function: transient gain of a 300 MHz, -40 dBm tone after enable | at least 12 dB | 14.74 dB (ff_1v98_85) | 14.24 dB (ff_1v98_85) | met |
-| s21: S21 at 300 MHz | at least 12 dB | 14.83 dB (ff_1v98_85) | 14.32 dB (ff_1v98_85) | met |
-| f_high: upper -3 dB frequency, from the peak of S21 | at least 600 MHz | 808.3 MHz (ss_1v62_85) | 630.3 MHz (ss_1v62_85) | met |
-| f_low: lower -3 dB frequency, from the peak of S21 | at most 50 MHz | 44.13 MHz (tt_1v80_27) | 30.87 MHz (ff_1v98_m40) | met |
-| s11: worst S11 from 100 to 600 MHz | at most -10 dB | -13.26 dB (ff_1v98_m40) | -12.72 dB (ff_1v98_m40) | met |
-| nf: noise figure at 300 MHz from .noise, source at 290 K | at most 9 dB | 8.651 dB (ff_1v98_85) | 8.567 dB (ff_1v98_85) | met |
-| k: least Rollett K from 10 MHz to 10 GHz | at least 1  | 25.11 (ff_1v98_m40) | 43.78 (ff_1v98_m40) | met |
-| k_mismatch: least Rollett K from 10 MHz to 10 GHz, every mismatch sample | at least 1  | not run (mismatch) | 42.3 (ff_1v98_m40 sample 6) | met |
-| stability: output peak-to-peak 300 to 400 ns after enable, input terminated | at most 1 mV | 0.342 mV (ss_1v62_85) | 0.5199 mV (ss_1v62_85) | met |
-| stability_mismatch: output peak-to-peak 300 to 400 ns after enable, input terminated, every mismatch sample | at most 1 mV | not run (mismatch) | 0.1739 mV (tt_1v80_27 sample 14) | met |
-| wake: time from enable until the output stays within 1 dB of its settled amplitude | at most 100 ns | 153.3 ns (ff_1v98_85) | 130 ns (ss_1v62_m40) | missed |
-| startup: transient gain of a 300 MHz, -40 dBm tone after a supply ramp with PD low | at least 12 dB | 15.2 dB (ff_1v98_85) | 14.73 dB (ff_1v98_85) | met |
-| power_on: power enabled, VDD and IREF together | at most 30 mW | 17.24 mW (tt_1v80_27) | 17.24 mW (tt_1v80_27) | met |
-| power_off: supply current with PD asserted | at most 2 uA | 0.8766 uA (ff_1v98_85) | 0.8777 uA (ff_1v98_85) | met |
-| headroom: supply drop below the corner's VDD at which S21 at 300 MHz first moves by 1 dB either way | at least 100 mV | 128.7 mV (ss_1v62_85) | 136 mV (ss_1v62_85) | met |
-| model: \|S21 of the SystemVerilog model - S21 of the transistors\| at 300 MHz | at most 0.5 dB | not run | 0.0000 dB (every corner) | met |
-| nf_stretch: noise figure at 300 MHz, typical | at most 7 dB | 7.792 dB (tt_1v80_27) | 7.745 dB (tt_1v80_27) | missed (stretch) |
-| f_high_stretch: upper -3 dB frequency | at least 900 MHz | 808.3 MHz (ss_1v62_85) | 630.3 MHz (ss_1v62_85) | missed (stretch) |
-| stability_kick: ring left at y 20 to 98 ns after a 100 fC kick into y, settling tail removed | at most 1 mV | 0.08378 mV (ff_1v98_85) | 0.08299 mV (ff_1v98_85) | met |
-| stability_kick_mismatch: ring left at y 20 to 98 ns after a 100 fC kick into y, settling tail removed, every mismatch sample | at most 1 mV | not run (mismatch) | 0.06668 mV (ff_1v98_m40 sample 4) | met |
-| s21_ff_1v62_85: S21 at 300 MHz, fast, 1.62 V, 85 C | at least 12 dB | 13.88 dB (ff_1v98_85 vdd=1.62) | 13.41 dB (ff_1v98_85 vdd=1.62) | met |
-| s21_mismatch_ff_1v62_85: S21 at 300 MHz, fast, 1.62 V, 85 C, every mismatch sample | at least 12 dB | not run (mismatch) | 12.76 dB (ff_1v98_85 vdd=1.62 sample 17) | met |
-| f_high_ff_1v62_85: upper -3 dB frequency, fast, 1.62 V, 85 C | at least 600 MHz | 1062 MHz (ff_1v98_85 vdd=1.62) | 801.7 MHz (ff_1v98_85 vdd=1.62) | met |
-| s11_ff_1v62_85: worst S11 from 100 to 600 MHz, fast, 1.62 V, 85 C | at most -10 dB | -15 dB (ff_1v98_85 vdd=1.62) | -13.62 dB (ff_1v98_85 vdd=1.62) | met |
-| nf_ff_1v62_85: noise figure at 300 MHz, source at 290 K, fast, 1.62 V, 85 C | at most 9 dB | 8.825 dB (ff_1v98_85 vdd=1.62) | 8.754 dB (ff_1v98_85 vdd=1.62) | met |
-| headroom_ff_1v62_85: supply drop below 1.62 V at which S21 first moves by 1 dB, fast, 85 C | at least 100 mV | 158.5 mV (ff_1v98_85 vdd=1.62) | 162.5 mV (ff_1v98_85 vdd=1.62) | met |
-| held_levels: largest difference between a held node before an enable (after an infinite, a short and a 1 us sleep) and its level while on | at most 200 mV | 593 mV (ff_1v98_85) | 598.2 mV (ff_1v98_85) | missed |
-| model_table: largest difference between the model's committed parameters and those just measured on the transistors | at most 5% | not run | 0.001% (tt_1v80_27) | met |
+| function_tt: transient gain of a 300 MHz, -40 dBm tone after enable, typical corner alone | at least 12 dB | 17.5515 dB (tt_1v80_27) | 16.786 dB (tt_1v80_27) | met |
+| function: transient gain of a 300 MHz, -40 dBm tone after enable | at least 12 dB | 15.3555 dB (ff_1v98_85) | 14.761 dB (ff_1v98_85) | met |
+| s21: S21 at 300 MHz | at least 12 dB | 15.4414 dB (ff_1v98_85) | 14.826 dB (ff_1v98_85) | met |
+| f_high: upper -3 dB frequency, from the peak of S21 | at least 600 MHz | 804.407 MHz (ss_1v62_85) | 627.09 MHz (ss_1v62_85) | met |
+| f_low: lower -3 dB frequency, from the peak of S21 | at most 50 MHz | 38.1703 MHz (tt_1v80_27) | 26.889 MHz (ff_1v98_85) | met |
+| s11: worst S11 from 100 to 600 MHz | at most -10 dB | -15.2191 dB (ff_1v98_m40) | -12.35 dB (ff_1v98_m40) | met |
+| nf: noise figure at 300 MHz from .noise, source at 290 K | at most 9 dB | 8.777 dB (ff_1v98_85) | 8.7061 dB (ff_1v98_85) | met |
+| k: least Rollett K from 10 MHz to 10 GHz | at least 1 | 25.8915 (ff_1v98_m40) | 44.644 (ff_1v98_m40) | met |
+| k_mismatch: least Rollett K from 10 MHz to 10 GHz, every mismatch sample | at least 1 | not run (mismatch) | 41.396 (ff_1v98_m40 sample 5) | met |
+| stability: output peak-to-peak 300 to 400 ns after enable, input terminated | at most 1 mV | 0.290433 mV (ss_1v62_85) | 0.34527 mV (ss_1v62_85) | met |
+| stability_mismatch: output peak-to-peak 300 to 400 ns after enable, input terminated, every mismatch sample | at most 1 mV | not run (mismatch) | 0.18835 mV (tt_1v80_27 sample 5) | met |
+| wake: time from enable until the output stays within 1 dB of the first enable's settled amplitude, after the infinite sleep and sleeps of 10 ns to 1 us | at most 100 ns | 163.333 ns (ff_1v98_85) | 136.67 ns (ss_1v62_m40) | missed |
+| startup: transient gain of a 300 MHz, -40 dBm tone after a supply ramp with PD low | at least 12 dB | 15.6905 dB (ff_1v98_85) | 15.098 dB (ff_1v98_85) | met |
+| power_on: power enabled, VDD and IREF together | at most 30 mW | 17.2354 mW (tt_1v80_27) | 17.236 mW (tt_1v80_27) | met |
+| power_off: supply current with PD asserted | at most 2 uA | 0.876553 uA (ff_1v98_85) | 0.87765 uA (ff_1v98_85) | met |
+| headroom: supply drop below the corner's VDD at which S21 at 300 MHz first moves by 1 dB either way | at least 100 mV | 125.2 mV (ss_1v62_85) | 132.5 mV (ss_1v62_85) | met |
+| model: \|S21 of the SystemVerilog model - S21 of the transistors\| at 300 MHz | at most 0.5 dB | not run | 0.1268 dB (ss_1v62_85) | met |
+| nf_stretch: noise figure at 300 MHz, typical | at most 7 dB | 7.9179 dB (tt_1v80_27) | 7.8846 dB (tt_1v80_27) | missed (stretch) |
+| f_high_stretch: upper -3 dB frequency | at least 900 MHz | 804.407 MHz (ss_1v62_85) | 627.09 MHz (ss_1v62_85) | missed (stretch) |
+| stability_kick: ring left at y 20 to 98 ns after a 100 fC kick into y, settling tail removed | at most 1 mV | 0.0713611 mV (ff_1v98_85) | 0.077371 mV (ff_1v98_85) | met |
+| stability_kick_mismatch: ring left at y after a 100 fC kick, every mismatch sample | at most 1 mV | not run (mismatch) | 0.071312 mV (ff_1v98_m40 sample 9) | met |
+| s21_ff_1v62_85: S21 at 300 MHz, fast, 1.62 V, 85 C | at least 12 dB | 14.5682 dB (ff_1v98_85 vdd=1.62) | 13.989 dB (ff_1v98_85 vdd=1.62) | met |
+| s21_mismatch_ff_1v62_85: S21 at 300 MHz, fast, 1.62 V, 85 C, every mismatch sample | at least 12 dB | not run (mismatch) | 13.551 dB (ff_1v98_85 vdd=1.62 sample 2) | met |
+| f_high_ff_1v62_85: upper -3 dB frequency, fast, 1.62 V, 85 C | at least 600 MHz | 1022.935 MHz (ff_1v98_85 vdd=1.62) | 773.22 MHz (ff_1v98_85 vdd=1.62) | met |
+| s11_ff_1v62_85: worst S11 from 100 to 600 MHz, fast, 1.62 V, 85 C | at most -10 dB | -16.6486 dB (ff_1v98_85 vdd=1.62) | -12.612 dB (ff_1v98_85 vdd=1.62) | met |
+| nf_ff_1v62_85: noise figure at 300 MHz, source at 290 K, fast, 1.62 V, 85 C | at most 9 dB | 8.9468 dB (ff_1v98_85 vdd=1.62) | 8.889 dB (ff_1v98_85 vdd=1.62) | met |
+| headroom_ff_1v62_85: supply drop below 1.62 V at which S21 first moves by 1 dB, fast, 85 C | at least 100 mV | 147.9 mV (ff_1v98_85 vdd=1.62) | 154.8 mV (ff_1v98_85 vdd=1.62) | met |
+| s21_band: least S21 from 50 to 600 MHz | at least 12 dB | 14.0412 dB (ff_1v98_85) | 13.62 dB (ff_1v98_85) | met |
+| s21_band_ff_1v62_85: least S21 from 50 to 600 MHz, fast, 1.62 V, 85 C | at least 12 dB | 13.1688 dB (ff_1v98_85 vdd=1.62) | 12.787 dB (ff_1v98_85 vdd=1.62) | met |
+| s21_band_mismatch_ff_1v62_85: least S21 from 50 to 600 MHz, fast, 1.62 V, 85 C, every mismatch sample | at least 12 dB | not run (mismatch) | 12.378 dB (ff_1v98_85 vdd=1.62 sample 2) | met |
+| held_levels: largest difference between a held node before an enable (after the infinite sleep and each later sleep) and its level while on | at most 200 mV | 592.9 mV (ff_1v98_85) | 724.3 mV (ff_1v98_m40) | missed |
+| model_table: largest difference between the model's committed parameters and those just measured on the transistors | at most 5% | not run | 0.005 % (ss_1v62_m40) | met |
 
-The model row and model_table above are from that run, when the model's gain was referred from the
-whole amplifier's S21, so the model row could not fail. The model now takes every parameter from
-block benches. `signoff sim signoff/kunara.toml model` at the five corners on this version reads
-s21_error_db 0.007 to 0.129 dB (worst at ss_1v62_85), error_50_db 0.08 to 0.16 dB and
-error_600_db 0.02 to 0.26 dB (worst at ff_1v98_m40), with table_error_pct at most 0.005%.
+The model row compares the committed model, whose parameters come from block benches, with the
+transistors' S21 at 300 MHz (design notes, "Model row that could not fail"); at 50 and 600 MHz the
+same run reads the model within 0.14 and 0.25 dB, and its input-referred 1 dB compression point
+lies between -20.1 and -15.7 dBm. The burst judges six sleeps, so wake and
+held_levels are not comparable with the last version's figures; after a 1 ms sleep at ff_1v98_85
+(`make long-sleep`, doc/long_sleep.md) the enable reads 133 ns, as after the infinite sleep.
 
-The drawn cell's own configuration, `signoff run signoff/kunara_drawn.toml`, ends SIGNOFF PASS:
-zero DRC errors in Magic and KLayout, an LVS match, s21_drawn 16.90, 18.34 and 14.32 dB at
-tt_1v80_27, ss_1v62_m40 and ff_1v98_85, and its planted layout slip caught.
+The drawn cell's own configuration, `signoff run signoff/kunara_drawn.toml` of the same commit,
+ends SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match, s21_drawn 14.83 dB at
+ff_1v98_85 (at least 12 dB), and its planted layout slip caught.
 
 The technique's rows run on the schematic with its wire loads (`signoff run
-signoff/kunara_schematic.toml`): technique 0.874 to 0.911 (at least 1.15) and q_enhancement 1.00
-to 1.37 (at most 0.85) are unmet and pending, and y_conductance (-0.041 at worst, at least -0.5) is
-met. Their fourth attempts (design notes, "Q-enhancement bounded by gm3 at 0.15 mA") show that with
-M3 at 0.15 mA even an ideal network lowers the series resistance by only about 3% at ss_1v62_85 and
-9% at tt_1v80_27 (what-ifs with ideal elements on the schematic), against the 15% that the row asks. After the load was retuned for the drawn wiring the network over-peaks the inductor, so the
-band edge is lower with it than without it (design notes, "Network over-peaks after the load
-retune").
+signoff/kunara_schematic.toml` of the same commit): technique 0.874 to 0.909 (at least 1.15) and
+q_enhancement 1.00 to 1.36 (at most 0.85) are unmet and pending, and y_conductance (-0.041 at worst,
+at least -0.5) is met. Their fourth attempts (design notes, "Q-enhancement bounded by gm3 at
+0.15 mA") show that with M3 at 0.15 mA even an ideal network lowers the series resistance by only
+about 3% at ss_1v62_85 and 9% at tt_1v80_27 (what-ifs with ideal elements on the schematic),
+against the 15% that the row asks.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V; one supply, one ground |
-| RFIN | input | 50 ohm input, DC-blocked on chip by CIN (100 pF) |
+| RFIN | input | 50 ohm input, DC-blocked on chip by CIN (140 pF) |
 | RFOUT | output | 50 ohm output, DC-blocked on chip by COUT (150 pF) |
 | IREF | input | 50 uA reference current sunk into the amplifier; drop it to 0 while PD is high |
 | PD | input | power-down, active high, 1.8 V CMOS, asynchronous |
@@ -212,7 +215,7 @@ bandwidth. `layout/fingers.tcl` holds the shared `rect` and `mos` procedures.
 |---|---|
 | MCG with MCAS | interleaved units, dummies at both ends |
 | MT with MTREF | MTREF between MT's units, dummies at both ends |
-| MPL with MPLR | dummy, MPL 38 fingers, MPLR 5, MPL 38, dummy; the trim legs beside them in the same 1.75/0.5 um finger |
+| MPL with MPLR | dummy, MPL 38 fingers, MPLR 5, MPL 38, dummy; the trim legs and MPQ beside them in the same 1.75/0.38 um finger |
 | MS with MSR and M3 | MSR symmetric about M3 between MS's halves, dummies at both ends |
 | bias mirrors | the nfet and the pfet mirror groups interdigitated in one orientation, dummies at the ends |
 | M1 | its own p-well in deep n-well, body on y |
@@ -237,7 +240,7 @@ Every bench is a plain ngspice deck under `benches/` that prints `name = number`
 |---|---|---|
 | sparam | two 50 ohm ports, 1 MHz to 10 GHz | s21_db at 300 MHz, f_low_mhz and f_high_mhz 3 dB below the peak, s11_max_db over 100 to 600 MHz, k_min over 10 MHz to 10 GHz, peaking_db (peak over S21 at 100 MHz), s22_max_db, s12_db, delta_max |
 | noise | .noise at 300 MHz, source at 290 K, noiseless load; a second .noise from 30 MHz to 3 GHz for the datasheet's curve | nf_db, and f_part_* (each device's part of the noise factor) |
-| burst | starts in power-down with IREF at 0 (the infinite sleep); -40 dBm at 300 MHz; enables at 20 ns, after a 40 ns sleep and after a 1 us sleep | gain_db, wake_ns (the worst enable), rfout_step_up_mv and rfout_step_down_mv at the first enable, held_*_mv and held_max_mv (held nodes at t = 0 and before each later enable against their on-levels) |
+| burst | starts in power-down with IREF at 0 (the infinite sleep); -40 dBm at 300 MHz; enables at 20 ns for 400 ns, then after sleeps of 10, 40, 100 and 300 ns and 1 us, each followed by 150 ns on (2.6 us) | gain_db, wake_first_ns and wake_s10_ns to wake_s1000_ns, each later enable judged against the first's settled amplitude, wake_ns (the worst), rfout_step_up_mv and rfout_step_down_mv, held_*_mv and held_max_mv (held nodes at t = 0 and before each later enable against their on-levels) |
 | stability | input terminated, PD falls at 20 ns; a 100 fC kick into y at 422 ns | ring_mv, peak-to-peak 300 to 400 ns after enable; kick_ring_mv, y 20 to 98 ns after the kick with its settling tail fitted and removed |
 | startup | VDD ramps in 100 ns with PD low, tone from 0 | gain_db over 300 to 350 ns |
 | power | PD high for 2 us from power-up, then low | off_ua, on_mw |
@@ -362,10 +365,11 @@ its best figure and its attempts. `.ci/run` installs what is missing and calls `
 | make model | the model's parameters at the five corners into model/kunara_corners.svh |
 | make model-test | the model's self-checking testbench in Icarus |
 | make linearity | two-tone intercept and second harmonic on the transistors and the model at tt_1v80_27 and the corner of least compression point, into doc/linearity.md |
+| make long-sleep | a 1 ms sleep at ff_1v98_85 on the extracted cell, with the tone gated off through the sleep, into doc/long_sleep.md (about 15 minutes) |
 | make sweep | trim codes 000, 100 and 111 at the five corners and seven crossings (sparam), and 000 and 111 where headroom is thinnest, into doc/sweep_*.md |
 | make plots | doc/aiq.png |
 | make picture | doc/layout.png |
-| make datasheet | the datasheet's tables and curves from the last sign-off run (RUN) and make schematic |
+| make datasheet | the datasheet's tables and curves from the last sign-off run (RUN) and make schematic; needs gnuplot |
 
 The measurement code in `meas/` reads ngspice raw files (ASCII and binary), computes S-parameters
 and Rollett K from two driven-port runs, finds -3 dB edges, per-cycle amplitudes and wake-up
