@@ -78,11 +78,17 @@ headroom: netlist
 	signoff sim signoff/kunara.toml headroom --corner ss_1v62_m40 --schematic
 	tclsh meas/headroom_table.tcl build/signoff/kunara.sim.headroom/spec/headroom/ss_1v62_m40/command.log build/headroom.md
 
-# noise and stability at the crossings of the corners, outside CI (make sweep runs sparam and headroom there)
+# noise, stability and the burst at the crossings of the corners, outside CI, one process a crossing
+# (make sweep runs sparam and headroom there); about 15 minutes on 8 cores
+CROSSINGS := ss_1v98_m40 ff_1v62_85 ff_1v62_m40 ss_1v62_85_rclow ff_1v98_85_rchigh ss_1v62_m40_rclow ff_1v62_85_rchigh
 crossings: netlist layout
-	tclsh sweeps/rows.tcl sweeps/crossings.toml doc/crossings.md extracted \
-		"noise stability" \
-		"ss_1v98_m40 ff_1v62_85 ff_1v62_m40 ss_1v62_85_rclow ff_1v98_85_rchigh ss_1v62_m40_rclow ff_1v62_85_rchigh"
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		tclsh sweeps/rows.tcl sweeps/crossings.toml build/crossings/$$corner.md extracted \
+			"noise stability burst" $$corner > build/crossings/$$corner.log 2>&1 & \
+	done; wait
+	@{ head -n 2 build/crossings/ss_1v98_m40.md; for corner in $(CROSSINGS); do tail -n +3 build/crossings/$$corner.md; done; } > doc/crossings.md
+	@grep -h "rows missed" build/crossings/*.log
 
 # trim codes 000, 100 and 111 at the five corners and the crossings, outside CI; headroom at the
 # extreme codes only where the headroom table is thinnest, because each run takes minutes

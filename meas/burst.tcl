@@ -172,3 +172,31 @@ proc kunara::burst::mean {times values from to} {
     }
     expr {$sum / $count}
 }
+
+# difference of each held node from its on-level: nodes is {label vector ...}, windows a list of
+# {from to} sample windows (an empty one reads the first sample, the state at t = 0); returns
+# {label error ...} with each node's largest error, signed
+proc kunara::burst::held {plot times nodes on_from on_to windows} {
+    set errors {}
+    foreach {label node} $nodes {
+        set values [kunara::raw::vector $plot $node]
+        set on [mean $times $values $on_from $on_to]
+        set error 0.0
+        foreach window $windows {
+            if {$window eq {}} {
+                set level [lindex $values 0]
+            } else {
+                set level [mean $times $values {*}$window]
+            }
+            if {abs($level - $on) > abs($error)} {
+                set error [expr {$level - $on}]
+            }
+        }
+        lappend errors $label $error
+    }
+    return $errors
+}
+
+# nodes that power-down holds near their on-levels, as {label vector ...}
+set kunara::burst::held_nodes {load v(xdut.load) src v(xdut.xcg_src) cg_gate v(xdut.xcg_cg_gate)
+    x v(xdut.xai_x) y v(xdut.xai_y) srcf v(xdut.xbuf_srcf) gate v(xdut.xbuf_gate) vbf v(xdut.vbf) vbq v(xdut.vbq)}

@@ -66,22 +66,9 @@ dict for {label burst} $bursts {
         lappend sleeps [expr {[dict get $burst enable] - 1.5e-9}]
     }
 }
+set windows [lmap sleep $sleeps {expr {$sleep == 0.0 ? {} : [list [expr {$sleep - 1e-9}] $sleep]}}]
 set largest 0.0
-foreach {label node} {load v(xdut.load) src v(xdut.xcg_src) cg_gate v(xdut.xcg_cg_gate) \
-        x v(xdut.xai_x) y v(xdut.xai_y) srcf v(xdut.xbuf_srcf) gate v(xdut.xbuf_gate) vbf v(xdut.vbf) vbq v(xdut.vbq)} {
-    set values [kunara::raw::vector $plot $node]
-    set on [kunara::burst::mean $times $values $on_from $on_to]
-    set error 0.0
-    foreach sleep $sleeps {
-        if {$sleep == 0.0} {
-            set held [lindex $values 0]
-        } else {
-            set held [kunara::burst::mean $times $values [expr {$sleep - 1e-9}] $sleep]
-        }
-        if {abs($held - $on) > abs($error)} {
-            set error [expr {$held - $on}]
-        }
-    }
+foreach {label error} [kunara::burst::held $plot $times $kunara::burst::held_nodes $on_from $on_to $windows] {
     set largest [expr {max($largest, abs($error))}]
     puts [format "held_%s_mv = %.2f" $label [expr {$error * 1e3}]]
 }

@@ -32,13 +32,9 @@ set enable [dict get $first enable]
 set on_from [expr {$enable + 400e-9 - 10 * $period}]
 set on_to [expr {$enable + 400e-9}]
 set before [expr {[dict get $later enable] - 1.5e-9}]
+set windows [list [list [expr {$before - 20e-9}] $before]]
 set largest 0.0
-foreach {label node} {load v(xdut.load) src v(xdut.xcg_src) cg_gate v(xdut.xcg_cg_gate) \
-        x v(xdut.xai_x) y v(xdut.xai_y) srcf v(xdut.xbuf_srcf) gate v(xdut.xbuf_gate) vbf v(xdut.vbf) vbq v(xdut.vbq)} {
-    set values [kunara::raw::vector $plot $node]
-    set on [kunara::burst::mean $times $values $on_from $on_to]
-    set held [kunara::burst::mean $times $values [expr {$before - 20e-9}] $before]
-    set error [expr {$held - $on}]
+foreach {label error} [kunara::burst::held $plot $times $kunara::burst::held_nodes $on_from $on_to $windows] {
     set largest [expr {max($largest, abs($error))}]
     puts [format "held_%s_mv = %.2f" $label [expr {$error * 1e3}]]
 }

@@ -16,7 +16,9 @@ foreach corner $corners {
     foreach bench $benches {
         puts "rows: $bench at $corner ($view)"
         # a missed row makes signoff exit non-zero, so read the log either way
-        catch {exec signoff sim $config $bench --corner $corner --samples 0 {*}$options 2>@1} log
+        # give each corner its own run folder, so that corners can run side by side
+        set folder [file join build rows [file rootname [file tail $config]].$bench.$corner]
+        catch {exec signoff sim $config $bench --corner $corner --samples 0 --out $folder {*}$options 2>@1} log
         set found 0
         foreach {-> row status value unit} [regexp -all -inline -line {^row (\S+), (met|missed)[^:]*: (\S+) ([^ (]*)} $log] {
             lappend lines "| $corner | $bench | $row | $value $unit | $status |"

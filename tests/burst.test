@@ -157,6 +157,34 @@ test offsets-step {per-cycle means show a 50 mV step that decays within 10 perio
         [near [lindex $cycles 10 2] 0.3 1e-5]
 } -result {20 1 1 1}
 
+test held-known {a node 50 mV high at t = 0 and one 80 mV low in a later window read their signed errors} -body {
+    set times {}
+    set high {}
+    set low {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        lappend high [expr {$t == 0.0 ? 0.45 : 0.40}]
+        lappend low [expr {$t >= 600e-9 && $t <= 610e-9 ? 1.12 : 1.20}]
+    }
+    set plot [dict create plotname Transient names {time v(a) v(b)} data [dict create v(a) $high v(b) $low]]
+    set found [kunara::burst::held $plot $times {a v(a) b v(b)} 300e-9 400e-9 [list {} {600e-9 610e-9}]]
+    list [near [dict get $found a] 0.05 1e-9] [near [dict get $found b] -0.08 1e-9]
+} -result {1 1}
+
+test held-order {the windows given in the other order give the same largest error} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        lappend values [expr {$t >= 500e-9 && $t <= 510e-9 ? 0.7 : ($t >= 800e-9 && $t <= 810e-9 ? 0.2 : 0.5)}]
+    }
+    set plot [dict create plotname Transient names {time v(a)} data [dict create v(a) $values]]
+    list [near [dict get [kunara::burst::held $plot $times {a v(a)} 300e-9 400e-9 {{500e-9 510e-9} {800e-9 810e-9}}] a] -0.3 1e-9] \
+         [near [dict get [kunara::burst::held $plot $times {a v(a)} 300e-9 400e-9 {{800e-9 810e-9} {500e-9 510e-9}}] a] -0.3 1e-9]
+} -result {1 1}
+
 test mean-window {the mean over whole cycles of the synthetic burst is its 0.5 V offset} -body {
     lassign [synthetic_burst] times pd out period
     near [kunara::burst::mean $times $out 200e-9 [expr {200e-9 + 30 * $period}]] 0.5 1e-5
