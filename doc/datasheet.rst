@@ -131,9 +131,11 @@ The corners do not hold every worst case. The crossings in the trim table (code 
 transistors at 1.98 V and -40 C, fast transistors at 1.62 V, and each extreme with the passives
 of the other side. Fast transistors at 1.62 V and 85 C give the least gain, so that crossing has
 rows of its own in the results table (at vdd=1.62 on ff_1v98_85). ``make crossings`` runs the
-noise and stability benches at the seven crossings on the extracted cell. Every row holds there
-except the noise figure's stretch row; the largest ring is 0.77 mV, with fast transistors at
-1.98 V and 85 C and the passives high.
+noise, stability and burst benches at the seven crossings on the extracted cell (this version,
+outside CI). Every row holds there except the noise figure's stretch row and the two burst rows
+that miss at the corners too: wake reads 100 to 146.7 ns (worst with slow transistors at 1.62 V and
+-40 C and the passives low) and held_levels 453 to 706 mV. The noise figure is at most 8.89 dB and
+the largest ring 0.65 mV, with fast transistors at 1.98 V and 85 C and the passives high.
 
 .. include:: crossings.md
    :literal:

@@ -67,7 +67,7 @@ rows run at ff_1v98_85 with VDD at 1.62 V).
 | s21_band: least S21 from 50 to 600 MHz | at least 12 dB | 14.0412 dB (ff_1v98_85) | 13.62 dB (ff_1v98_85) | met |
 | s21_band_ff_1v62_85: least S21 from 50 to 600 MHz, fast, 1.62 V, 85 C | at least 12 dB | 13.1688 dB (ff_1v98_85 vdd=1.62) | 12.787 dB (ff_1v98_85 vdd=1.62) | met |
 | s21_band_mismatch_ff_1v62_85: least S21 from 50 to 600 MHz, fast, 1.62 V, 85 C, every mismatch sample | at least 12 dB | not run (mismatch) | 12.378 dB (ff_1v98_85 vdd=1.62 sample 2) | met |
-| held_levels: largest difference between a held node before an enable (after the infinite sleep and each later sleep) and its level while on | at most 200 mV | 592.9 mV (ff_1v98_85) | 724.3 mV (ff_1v98_m40) | missed |
+| held_levels: largest difference between a held node before an enable (after the infinite sleep and sleeps of 10 ns to 1 us) and its level while on | at most 200 mV | 592.9 mV (ff_1v98_85) | 724.3 mV (ff_1v98_m40) | missed |
 | model_table: largest difference between the model's committed parameters and those just measured on the transistors | at most 5% | not run | 0.005 % (ss_1v62_m40) | met |
 
 The model row compares the committed model, whose parameters come from block benches, with the
