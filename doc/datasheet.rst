@@ -115,7 +115,8 @@ Trim codes
 TRIM switches binary-weighted legs of the pfet that sources the load's current, which moves the
 inductor's bias current and with it its inductance and series resistance. The table gives S21,
 the band edges, the peaking, S11 and K at codes 000, 100 and 111 at the five corners and at the
-crossings of process, supply, temperature and passives (``make sweep``, extracted). At
+crossings of process, supply, temperature and passives (``make sweep``, extracted, on the previous
+version, with MPL at L 0.5 and CIN at 100 pF; it was not rerun on this version). At
 tt_1v80_27, codes 000, 100 and 111 give S21 of 16.67, 16.90 and 17.00 dB and an upper band edge of
 711, 732 and 757 MHz. The least S21 in the sweep is 12.39 dB, with fast transistors at 1.62 V and
 85 C at code 000. Every row of the sparam bench holds at every code, corner and crossing, except
@@ -150,7 +151,8 @@ the corner's VDD at which S21 first moves by 1 dB.
 .. include:: datasheet_headroom.rst
 
 At trim codes 000 and 111, where the inductor's current is least and most, the headroom bench was
-run where the margins are thinnest (``make sweep``, extracted). At code 000 MPL is in triode at
+run where the margins are thinnest (``make sweep``, extracted, on the previous version; MPL at
+L 0.38 has about 40 mV more room in this version, which this table does not show). At code 000 MPL is in triode at
 fast, 85 C, both at 1.98 V and at 1.62 V, so the bench prints no figure there and S21 is about 1 dB
 below code 100. Avoid code 000 where the die may run fast and hot.
 
