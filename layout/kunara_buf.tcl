@@ -124,16 +124,14 @@ drop1 nfs 266.0 $top
 via1 266.0 $bottom
 drop3 nfr 266.0 $bottom
 
-# COUT, 11 columns of 7 units and one of 6, above the devices
+# COUT, 12 columns of 9 units above the devices
 set cout_y 35.6
-mim cout 30 30 11 7 0 [expr {$cout_y - 0.8}]
-mim cout_end 30 30 1 6 363.66 [expr {$cout_y - 0.8}]
+mim cout 30 30 12 9 0 [expr {$cout_y - 0.8}]
 
 # join the columns' bottom plates on metal3
 for {set i 0} {$i < 11} {incr i} {
     set x [expr {0.2 + $i * 33.06}]
-    set rows [expr {$i < 10 ? 7 : 6}]
-    rect metal3 [expr {$x + 31.6}] [expr {$cout_y - 0.2}] [expr {$x + 32.9}] [expr {$cout_y + ($rows - 1) * 31.6 + 30.2}]
+    rect metal3 [expr {$x + 31.6}] [expr {$cout_y - 0.2}] [expr {$x + 32.9}] [expr {$cout_y + 8 * 31.6 + 30.2}]
 }
 
 # join the top plates on a metal4 bar below the array

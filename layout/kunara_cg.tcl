@@ -14,15 +14,15 @@ set reach [dict create]
 
 units microns
 
-# CIN, 11 x 7 units above the devices
+# CIN, 11 x 5 units above the devices
 set cin_x 0.2
 set cin_y 75.4
-mim cin 30 30 11 7 0 [expr {$cin_y - 0.8}]
+mim cin 30 30 11 5 0 [expr {$cin_y - 0.8}]
 
 # join the columns' bottom plates on metal3
 for {set i 0} {$i < 10} {incr i} {
     set x [expr {$cin_x + $i * 33.06}]
-    rect metal3 [expr {$x + 31.6}] [expr {$cin_y - 0.2}] [expr {$x + 32.9}] [expr {$cin_y + 6 * 31.6 + 30.2}]
+    rect metal3 [expr {$x + 31.6}] [expr {$cin_y - 0.2}] [expr {$x + 32.9}] [expr {$cin_y + 4 * 31.6 + 30.2}]
 }
 
 # join the top plates on a metal4 bar below the array

@@ -208,10 +208,10 @@ C {lab_pin.sym} 1580 0 0 0 {name=l_HS_g lab=PD}
 C {lab_pin.sym} 1620 30 0 1 {name=l_HS_s lab=KSRCF}
 C {lab_pin.sym} 1620 0 0 1 {name=l_HS_b lab=VSS}
 T {keep-alive switch, holds srcf in power-down} 1660 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=COUT[82:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1900 -30 0 0 {name=l_COUT_82_0_t lab=srcf}
-C {lab_pin.sym} 1900 30 0 0 {name=l_COUT_82_0_b lab=RFOUT}
-T {output coupling, 83 units make 150 pF; bottom plate on the pad side} 1930 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=COUT[107:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -30 0 0 {name=l_COUT_107_0_t lab=srcf}
+C {lab_pin.sym} 1900 30 0 0 {name=l_COUT_107_0_b lab=RFOUT}
+T {output coupling, 108 units make 195 pF for the band edge at 50 MHz in the crossing samples; more passes the gate's settling tail to RFOUT (ring at ss 85 C); bottom plate on the pad side} 1930 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 400 0 0 {name=RKF
 W=0.35
 L=9

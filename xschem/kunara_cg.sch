@@ -340,7 +340,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 200 0 0 {name=CCAS model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 2900 170 0 0 {name=l74 lab=VBC}
 C {lab_pin.sym} 2900 230 0 0 {name=l75 lab=VSS}
 T {1 pF: AC ground for MCAS's gate against the sink's noise} 2930 180 0 0 0.2 0.2 {}
-T {CIN, 77 units of 30 x 30 um (140 pF) with the bottom plate (c1) on RFIN, 11 MHz with about 100 ohm, so that S21 holds 12 dB at 50 MHz in the samples of the fast, hot, 1.62 V crossing} -400 1050 0 0 0.2 0.2 {}
+T {CIN, 55 units of 30 x 30 um (100 pF) with the bottom plate (c1) on RFIN, 16 MHz with about 100 ohm} -400 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1200 0 0 {name=CIN1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 1170 0 0 {name=l76 lab=src}
 C {lab_pin.sym} -400 1230 0 0 {name=l77 lab=RFIN}
@@ -506,69 +506,3 @@ C {lab_pin.sym} 680 1790 0 0 {name=l183 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1760 0 0 {name=CIN55 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 1730 0 0 {name=l184 lab=src}
 C {lab_pin.sym} 800 1790 0 0 {name=l185 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1900 0 0 {name=CIN56 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -400 1870 0 0 {name=l186 lab=src}
-C {lab_pin.sym} -400 1930 0 0 {name=l187 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -280 1900 0 0 {name=CIN57 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -280 1870 0 0 {name=l188 lab=src}
-C {lab_pin.sym} -280 1930 0 0 {name=l189 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -160 1900 0 0 {name=CIN58 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -160 1870 0 0 {name=l190 lab=src}
-C {lab_pin.sym} -160 1930 0 0 {name=l191 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -40 1900 0 0 {name=CIN59 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -40 1870 0 0 {name=l192 lab=src}
-C {lab_pin.sym} -40 1930 0 0 {name=l193 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 1900 0 0 {name=CIN60 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 80 1870 0 0 {name=l194 lab=src}
-C {lab_pin.sym} 80 1930 0 0 {name=l195 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1900 0 0 {name=CIN61 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 1870 0 0 {name=l196 lab=src}
-C {lab_pin.sym} 200 1930 0 0 {name=l197 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1900 0 0 {name=CIN62 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 320 1870 0 0 {name=l198 lab=src}
-C {lab_pin.sym} 320 1930 0 0 {name=l199 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1900 0 0 {name=CIN63 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 440 1870 0 0 {name=l200 lab=src}
-C {lab_pin.sym} 440 1930 0 0 {name=l201 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1900 0 0 {name=CIN64 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 560 1870 0 0 {name=l202 lab=src}
-C {lab_pin.sym} 560 1930 0 0 {name=l203 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1900 0 0 {name=CIN65 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 680 1870 0 0 {name=l204 lab=src}
-C {lab_pin.sym} 680 1930 0 0 {name=l205 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1900 0 0 {name=CIN66 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1870 0 0 {name=l206 lab=src}
-C {lab_pin.sym} 800 1930 0 0 {name=l207 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 2040 0 0 {name=CIN67 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -400 2010 0 0 {name=l208 lab=src}
-C {lab_pin.sym} -400 2070 0 0 {name=l209 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -280 2040 0 0 {name=CIN68 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -280 2010 0 0 {name=l210 lab=src}
-C {lab_pin.sym} -280 2070 0 0 {name=l211 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -160 2040 0 0 {name=CIN69 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -160 2010 0 0 {name=l212 lab=src}
-C {lab_pin.sym} -160 2070 0 0 {name=l213 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -40 2040 0 0 {name=CIN70 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -40 2010 0 0 {name=l214 lab=src}
-C {lab_pin.sym} -40 2070 0 0 {name=l215 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 2040 0 0 {name=CIN71 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 80 2010 0 0 {name=l216 lab=src}
-C {lab_pin.sym} 80 2070 0 0 {name=l217 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2040 0 0 {name=CIN72 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 2010 0 0 {name=l218 lab=src}
-C {lab_pin.sym} 200 2070 0 0 {name=l219 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 2040 0 0 {name=CIN73 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 320 2010 0 0 {name=l220 lab=src}
-C {lab_pin.sym} 320 2070 0 0 {name=l221 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 2040 0 0 {name=CIN74 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 440 2010 0 0 {name=l222 lab=src}
-C {lab_pin.sym} 440 2070 0 0 {name=l223 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 2040 0 0 {name=CIN75 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 560 2010 0 0 {name=l224 lab=src}
-C {lab_pin.sym} 560 2070 0 0 {name=l225 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 2040 0 0 {name=CIN76 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 680 2010 0 0 {name=l226 lab=src}
-C {lab_pin.sym} 680 2070 0 0 {name=l227 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2040 0 0 {name=CIN77 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 2010 0 0 {name=l228 lab=src}
-C {lab_pin.sym} 800 2070 0 0 {name=l229 lab=RFIN}
