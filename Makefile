@@ -130,12 +130,13 @@ blocks: netlist
 		grep -E '^[a-z0-9_]+ = ' build/blocks/$$bench.log; \
 	done
 
-# the datasheet's tables and curves from the last whole run of signoff/kunara.toml and from make schematic
+# the datasheet's tables and curves and the README's results table, from the last whole run of
+# signoff/kunara.toml and from make schematic
 RUN ?= build/signoff/kunara
 RUN_NAME ?= signoff run signoff/kunara.toml in $(RUN)
 SCHEMATIC ?= build/schematic.md
 datasheet:
-	tclsh meas/datasheet.tcl $(RUN) $(SCHEMATIC) doc "$(RUN_NAME)"
+	tclsh meas/datasheet.tcl $(RUN) $(SCHEMATIC) doc "$(RUN_NAME)" README.md
 	tclsh meas/datasheet_plots.tcl $(RUN) doc
 
 clean:

@@ -10,9 +10,12 @@ inductor, whose series resistance is meant to be lowered by an RC-feedback gain-
 down between bursts with its coupling capacitors kept charged.
 
 Every figure below comes from the drawn amplifier, extracted by Magic (capacitance only), unless
-it says schematic or model. The tables in this document are written by ``make datasheet`` (into the files datasheet_*.rst beside it) from
-the last whole run of ``signoff run signoff/kunara.toml`` and from ``make schematic``; their titles
-name the run. The trim and crossing tables are written by ``make sweep``.
+it says schematic or model. The results, mismatch, power-down, headroom and model tables are
+written by ``make datasheet`` (into the files datasheet_*.rst beside it) from ``signoff run
+signoff/kunara.toml`` of commit 9047d62, the circuit described here, and from ``make schematic`` of
+the same commit; their titles name the run. The trim and trim-headroom tables are written by
+``make sweep`` and the crossings table by ``make crossings``, on earlier circuits that their
+sections name.
 
 Ports
 -----
@@ -21,9 +24,9 @@ Ports
    :header: "Port", "Direction", "Function"
 
    "VDD, VSS", "supply", "1.62 to 1.98 V on VDD; one supply and one ground"
-   "RFIN", "input", "50 ohm input, DC-blocked on chip by a 140 pF MIM array, so an outside filter or balun may short it to ground"
-   "RFOUT", "output", "50 ohm output, DC-blocked on chip by a 150 pF MIM array"
-   "IREF", "input", "50 uA reference current sunk into the amplifier; drop it to 0 while PD is high"
+   "RFIN", "input", "50 ohm input, DC-blocked on chip by a 100 pF MIM array, so an outside filter or balun may short it to ground"
+   "RFOUT", "output", "drives a 50 ohm load; not matched to 50 ohm; DC-blocked on chip by a 195 pF MIM array"
+   "IREF", "input", "reference current sunk into the amplifier: exactly 50 uA, from a source that holds its current with the pin close to VDD (a plain pfet mirror from VDD falls short at the slow corners); drop it to 0 while PD is high"
    "PD", "input", "power-down, active high, 1.8 V CMOS, asynchronous"
    "TRIM2, TRIM1, TRIM0", "input", "static trim of the active inductor's bias current; nominal code 100"
 
@@ -35,7 +38,7 @@ Operating conditions
 
    "VDD", "1.62 to 1.98 V"
    "Temperature", "-40 to 85 C"
-   "IREF", "50 uA, gated with PD by the system"
+   "IREF", "exactly 50 uA, gated with PD by the system, from a source that holds its current with the pin close to VDD; a plain pfet mirror from VDD falls short at the slow corners. Every figure here assumes exactly 50 uA; with IREF 10% low the upper band edge at slow, 1.62 V, 85 C falls below 600 MHz (design review, R34)"
    "Source and load", "50 ohm"
    "Signal", "-40 dBm at 300 MHz in the burst and model benches"
    "Process corners judged", "tt at 1.8 V 27 C; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C; passives high at ss and low at ff"
@@ -56,10 +59,10 @@ Performance
 
 .. include:: datasheet_results.rst
 
-In the results table (extracted), S21 sits between about 14 and 18.5 dB across the corners, lowest at fast, 85 C, where the input
-stage's gm is lowest against its load. The upper band edge is lowest at slow, 85 C. The noise
+In the results table (extracted), S21 sits between about 14.8 and 18.1 dB across the corners,
+lowest at fast, 85 C, where the input stage's gm is lowest against its load. The upper band edge is lowest at slow, 85 C. The noise
 figure is highest at fast, 85 C. The schematic column has no wiring, so its upper band edge is
-180 to 290 MHz higher than the drawn amplifier's.
+176 to 296 MHz higher than the drawn amplifier's.
 
 .. figure:: sparam_corners.png
 
@@ -104,19 +107,21 @@ level while on.
 At ss_1v62_m40 MCAS's gate (vbc) is up 15 ns after enable while VBT and VBS are still at 0 V, so
 load falls to about 0.35 V until MT's and MS's lines arrive and it recovers near 70 ns; VBG then sags as its
 generator's tail turns on before rdyb releases its source half, and MCG's gate follows it for about
-100 ns. Wake-up misses the specification's 100 ns at four corners, and the nodes x and y of the
-active inductor are not held in power-down, so the held levels miss by more than 0.2 V. Both stand
-as open items with their attempts in the project's list of unmet rows. After a 1 ms sleep at
-ff_1v98_85 (``make long-sleep``) the enable reads the same 133 ns as after the infinite sleep.
+100 ns. Wake-up misses the specification's 100 ns at three corners (tt_1v80_27, ss_1v62_m40 and
+ss_1v62_85), and the nodes x and y of the active inductor are not held in power-down, so the held
+levels miss by more than 0.2 V. Both stand as open items with their attempts in the project's list
+of unmet rows. The 1 ms sleep at ff_1v98_85 (``make long-sleep``, doc/long_sleep.md) was run only
+on the earlier circuit with CIN at 140 pF and COUT at 150 pF, where its enable read 133 ns, the same
+as after that circuit's infinite sleep; it was not rerun on this circuit.
 
-Trim codes
-----------
+Trim codes (earlier circuit: MPL at L 0.5, CIN 100 pF, COUT 150 pF)
+--------------------------------------------------------------------
 
 TRIM switches binary-weighted legs of the pfet that sources the load's current, which moves the
 inductor's bias current and with it its inductance and series resistance. The table gives S21,
 the band edges, the peaking, S11 and K at codes 000, 100 and 111 at the five corners and at the
-crossings of process, supply, temperature and passives (``make sweep``, extracted, on the previous
-version, with MPL at L 0.5 and CIN at 100 pF; it was not rerun on this version). At
+crossings of process, supply, temperature and passives (``make sweep``, extracted, on an earlier
+circuit with MPL at L 0.5, CIN at 100 pF and COUT at 150 pF; it was not rerun on this circuit). At
 tt_1v80_27, codes 000, 100 and 111 give S21 of 16.67, 16.90 and 17.00 dB and an upper band edge of
 711, 732 and 757 MHz. The least S21 in the sweep is 12.39 dB, with fast transistors at 1.62 V and
 85 C at code 000. Every row of the sparam bench holds at every code, corner and crossing, except
@@ -125,15 +130,16 @@ the stretch row for the upper band edge; the table's list of missed rows shows e
 .. include:: sweep_sparam.md
    :literal:
 
-Crossings
----------
+Crossings (earlier CIN and COUT: 140 pF and 150 pF)
+---------------------------------------------------
 
 The corners do not hold every worst case. The crossings in the trim table (code 100) add slow
 transistors at 1.98 V and -40 C, fast transistors at 1.62 V, and each extreme with the passives
 of the other side. Fast transistors at 1.62 V and 85 C give the least gain, so that crossing has
 rows of its own in the results table (at vdd=1.62 on ff_1v98_85). ``make crossings`` runs the
-noise, stability and burst benches at the seven crossings on the extracted cell (this version,
-outside CI). Every row holds there except the noise figure's stretch row and the two burst rows
+noise, stability and burst benches at the seven crossings on the extracted cell, outside CI; the
+table below comes from an earlier circuit with CIN at 140 pF and COUT at 150 pF and was not rerun on
+this one. Every row holds there except the noise figure's stretch row and the two burst rows
 that miss at the corners too: wake reads 100 to 146.7 ns (worst with slow transistors at 1.62 V and
 -40 C and the passives low) and held_levels 453 to 706 mV. The noise figure is at most 8.89 dB and
 the largest ring 0.65 mV, with fast transistors at 1.98 V and 85 C and the passives high.
@@ -151,8 +157,9 @@ the corner's VDD at which S21 first moves by 1 dB.
 .. include:: datasheet_headroom.rst
 
 At trim codes 000 and 111, where the inductor's current is least and most, the headroom bench was
-run where the margins are thinnest (``make sweep``, extracted, on the previous version; MPL at
-L 0.38 has about 40 mV more room in this version, which this table does not show). At code 000 MPL is in triode at
+run where the margins are thinnest (``make sweep``, extracted, on an earlier circuit with MPL at
+L 0.5, CIN 100 pF and COUT 150 pF; MPL at L 0.38 has about 40 mV more room in this circuit, which
+the table below does not show). At code 000 MPL is in triode at
 fast, 85 C, both at 1.98 V and at 1.62 V, so the bench prints no figure there and S21 is about 1 dB
 below code 100. Avoid code 000 where the die may run fast and hot.
 
@@ -191,7 +198,8 @@ model row.
 
 Records that are too long for CI can run on the model, with the limits above: it has no noise,
 supply dependence or even-order distortion, and its compression is that of 300 MHz alone
-(doc/linearity.md compares it with the transistors).
+(doc/linearity.md compares it with the transistors, on an earlier circuit with MPL at L 0.5 and
+COUT at 150 pF).
 
 Layout
 ------
@@ -213,7 +221,7 @@ Open items
 .. csv-table::
    :header: "Item", "State"
 
-   "wake", "misses 100 ns at four corners; see the power-down table"
+   "wake", "misses 100 ns at three corners; see the power-down table"
    "held_levels", "misses 200 mV at every corner; x and y are not held in power-down"
    "q_enhancement (schematic)", "the network raises the inductor's series resistance at 600 MHz rather than lowering it by 15%"
    "technique (schematic)", "f_high with the network is below f_high without it, where 1.15 times is required"

@@ -448,8 +448,9 @@ ff_1v98_85       90.0       90.0        43.3-46.7   66.7        544
 ===============  =========  ==========  ==========  ==========  ==========
 
 Today's circuit on the same schematic deck after the infinite sleep reads 56.7, 83.3, 66.7, 46.7
-and 153.3 ns in the same order, and the extracted burst of this version reads 130 ns at
-ss_1v62_m40 after the infinite sleep and 103 to 130 ns after the later sleeps.
+and 153.3 ns in the same order, and the extracted burst of commit 9047d62 (``signoff run
+signoff/kunara.toml``) reads 133.3 ns at ss_1v62_m40 after the infinite sleep and 103.3 to 130 ns
+after the later sleeps.
 
 What the what-ifs showed about the keepers (one enable after the infinite sleep, ss_1v62_m40 unless
 stated):
@@ -496,18 +497,18 @@ samples fell below 12 dB, down to 11.41 dB. Every corner on its own held at leas
 
 Cause: two effects add at 50 MHz. The coupling high-passes (CIN, CC with RB, COUT) cost about
 0.9 dB there, and at the crossing MPL kept only 15 mV above Vdsat. A sample whose mirrors give a
-low I_R (MT short against MTREF, MPL long against MPLR, about 1.5% each) raises load by up to
+low I_R (MT's current low against MTREF's and MPL's high against MPLR's, about 1.5% each) raises load by up to
 40 mV, which drops MPL into triode and takes 0.6 to 1.1 dB off S21 across the whole band. So the
 samples' spread follows load's DC level, and the 600 MHz end sat only 0.06 dB above 12 dB in the
 worst sample, out of reach of any coupling capacitor.
 
 Fix: MPL and its mirror legs (MPLR, MPT2 to MPT0 and MPQ, which share its unit finger) are drawn
 at L 0.38 instead of 0.5 with the same 1.75 um fingers. The higher W/L lowers Vdsat, so MPL keeps
-57 mV at the crossing and the gain no longer collapses in the low-I_R samples. CIN is 77 units
-(140 pF) for the 50 MHz end. The levers were weighed by what-ifs on the last version's extracted
-netlist, one at a time. The table gives S21 at 50 MHz at the crossing, the worst sample at 50 and
-600 MHz, f_high at ss_1v62_85, the worst S11 over ss_1v62_85, ff_1v98_m40 and the crossing, and the
-noise figure at the crossing.
+57 mV at the crossing and the gain no longer collapses in the low-I_R samples. COUT is 108 units
+(195 pF) for the 50 MHz end. The levers were weighed by what-ifs on the first extracted netlist,
+one at a time. The table gives S21 at 50 MHz at the crossing, the worst sample at 50 and 600 MHz,
+f_high at ss_1v62_85, the worst S11 over ss_1v62_85, ff_1v98_m40 and the crossing, and the noise
+figure at the crossing.
 
 =========================  =======  =============  =======  ========  =======
 What-if                    50 MHz   worst sample   f_high   S11       NF
@@ -522,29 +523,32 @@ MPL L 0.4, as wide         12.51    11.96 / 12.49  628.4    -12.69    8.86
 MPL L 0.35, as wide        12.65    12.21 / 12.68  631.1    -12.67    8.94
 =========================  =======  =============  =======  ========  =======
 
-Each lever also moves the wake-up. CIN scales the load disturbance from src's hold error, so 1.4
-times the capacitance leaves src a hold budget of about 11 mV instead of 15 mV. COUT passes the
+Each lever also moves the wake-up. CIN's recharge flows through MCG into load, and it already
+costs wake-up today: a first layout with CIN at 77 units read 140 ns in the model bench's enable
+transient at ff_1v98_85, where 55 units read 60 ns and 66 units 117 ns (what-ifs on that
+extraction). So CIN stays at 55 units, which also leaves src its 15 mV hold budget. COUT passes the
 follower gate's settling tail to RFOUT: the stability bench read 0.40, 0.62 and 0.93 mV of ring at
-ss_1v62_85 with 83, 120 and 166 units (what-ifs with MPL at L 0.4), so COUT stays at 83 units; a
-step to 108 units was tried and not adopted, because the rows hold without it. CC and RB slow the
-follower's gate, already at 29 ns, and cost f_high, so they are unchanged. A shorter MPL lowers its
-gate capacitance by about 0.11 pF at tt and costs 0.13 dB of noise figure at the crossing, which
-sets the limit at L 0.38. Extracted, with ``signoff sim signoff/kunara.toml`` on this version (worst
-of the crossing's 20 samples in parentheses):
+ss_1v62_85 with 83, 120 and 166 units (what-ifs with MPL at L 0.4), and 130 units cost 3 ns of
+wake-up at ff_1v98_85, so COUT stays well short of twice. CC and RB slow the follower's gate,
+already at 29 ns, and cost f_high, so they are unchanged. A shorter MPL lowers its gate capacitance by about 0.11 pF at tt and costs 0.13 dB of
+noise figure at the crossing, which sets the limit at L 0.38. The results below are from ``signoff
+sim`` on the extracted top cell, with the worst of the 20 samples in parentheses.
 
-==============================================  ==============  ==============
-Figure                                          Before          After
-==============================================  ==============  ==============
-s21_band_min_db, ff_1v98_85 at 1.62 V           12.03 (11.41)   12.79 (12.38)
-s21_band_min_db, ff_1v98_85                     12.92           13.62
-s21_db, ff_1v98_85 at 1.62 V                    13.41 (12.76)   13.99 (13.55)
-nf_db, ff_1v98_85 at 1.62 V                     8.75            8.89
-f_high_mhz, ss_1v62_85                          630.3           627.1
-s11_max_db, ff_1v98_m40                         -12.72          -12.35
-margin_mv (headroom), ff_1v98_85 at 1.62 V      162.5           154.8
-==============================================  ==============  ==============
-
-The noise figure at the crossing is now 0.11 dB from its 9 dB row.
+====================================  ==============  ==============
+Figure                                Before          After
+====================================  ==============  ==============
+s21_band_min_db, ff_1v98_85 1.62      12.03 (11.41)   12.80 (12.42)
+s21_band_min_db, ff_1v98_85           12.92           13.62
+s21_db, ff_1v98_85 1.62               13.41 (12.76)   14.00 (13.61)
+f_high_mhz, ss_1v62_85                630.3           628.7
+s11_max_db, ff_1v98_m40               -12.73          -12.69
+nf_db, ff_1v98_85 1.62                8.75            8.89
+nf_db, tt_1v80_27                     7.75            7.88
+ring_mv, ss_1v62_85                   0.52            0.51
+Vds - Vdsat of MPL, ff_1v98_85 1.62   15 mV           57 mV
+wake_ns (model bench), ss_1v62_85     103.3           110.0
+wake_ns (model bench), ff_1v98_85     56.7            60.0
+====================================  ==============  ==============
 
 A longer MPL loses gain where its room is thin
 ----------------------------------------------
@@ -560,7 +564,30 @@ longer MPL also keeps more of its current at its small Vsd against the diode-con
 current rose 3% at tt and load rose with it. Twice the width doubles MPL's drain and finger
 capacitance at load.
 
-Fix: MPL goes shorter instead (above).
+Fix: MPL is shorter instead (L 0.38, see the entry above). It loses 0.29 dB of S21 at ff_1v98_m40,
+where MPL has 295 mV of room, but that corner keeps 15.4 dB across the band.
+
+Crossing samples redrawn by every layout change
+-----------------------------------------------
+
+What-ifs on one extracted netlist put the worst crossing sample at 12.23 dB with MPL at L 0.4 and
+COUT at 120 units. The same design drawn and extracted read 12.00 dB, and a later layout with
+CIN at 77 units read 11.93 dB in a sample that had been one of the best.
+
+Cause: a sample's seed fixes a sequence of draws, which ngspice hands to the devices in the order
+of the extracted netlist. Any change of the drawn cell, in any leaf, renumbers the devices and so
+redraws every sample. The 20 seeds of the mismatch row are one draw of the spread, not a fixed set.
+
+Fix: the margin is judged on 60 further seeds (21 to 80) with the same netlist, run as scratch
+copies of the sparam deck. With the final layout they read 12.31 dB at worst, mean 12.74 dB and
+sigma 0.19 dB, against 12.42 dB for the row's own 20. The intermediate designs gave sigma 0.16 to
+0.29 dB on their own netlists, so a relayout elsewhere can widen the spread. At 0.29 dB the mean
+would sit only 2.6 sigma above 12 dB. The tail comes from I_R, set by the mirror ratios of MT to
+MTREF and of MPL to MPLR, which a larger reference with a larger line current would narrow.
+
+The whole run of the adopted cell (``signoff run signoff/kunara.toml`` of commit 9047d62, extracted)
+confirms the CIN case: with CIN at 77 units the worst enable at ff_1v98_85 read 133.3 ns in the
+whole run of 5fc11dc, and with 55 units it reads 70 ns.
 
 Model row that could not fail
 -----------------------------

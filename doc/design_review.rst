@@ -5,11 +5,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
 plan. Their findings DR1 to DR16 were fixed in the plan. Two more cases, R1 and R2, came from a
 second reading of the plan, with nothing simulated, and R3 to R18 from the review of the first cut
 and of the revised plan, N1 to N7 from the review of the load without the boost current, R19 to
-R33 from the review of the extracted amplifier and S1 to S7 from the review of the sixth wake
+R34 from the review of the extracted amplifier and S1 to S7 from the review of the sixth wake
 attempt. The table keeps each case with the test or run that covers it and its
 status in this version of Kunara. A status comes from the whole run ``signoff run
-signoff/kunara.toml`` on the extracted top cell, the run behind the README's results, unless it
-names another run; statuses that still give schematic figures were recorded at the first cut and
+signoff/kunara.toml`` of commit 9047d62 on the extracted top cell, the run behind the README's
+results, unless it names another run; statuses that still give schematic figures were recorded at the first cut and
 say so. "Open" means that the covering run exists but its row is not met yet, and the row is in
 ``signoff/pending``.
 
@@ -30,34 +30,34 @@ say so. "Open" means that the covering run exists but its row is not met yet, an
      - The inductor is a series branch from load to VDD (RL, then pfet M2 with follower M1); no
        source sits on load.
      - sparam s21_db at every corner; aiq z_load_300_ohm
-     - met: s21_db 14.3 to 18.3 dB over the five corners, extracted
+     - met: s21_db 14.8 to 18.1 dB over the five corners, extracted
    * - DR2
      - The gyrator's series resistance of 15 to 40 ohm made the load nearly a short at low frequency
        (f_low near 380 MHz).
      - blocks f_low
      - The mid-band resistance is RL plus R_AI; L only peaks the upper band.
      - sparam f_low_mhz; aiq impedance
-     - met: f_low_mhz 25.4 to 30.9 MHz, extracted
+     - met: f_low_mhz 22.6 to 27.7 MHz, extracted
    * - DR3
      - With body effect, the old M2 needed more Vgs than the window had at slow, 1.62 V, -40 C.
      - blocks headroom
      - y = VDD - Vsg2 and ind = y + Vgs1; M1 has its body on its source (deep n-well when drawn).
      - headroom margin_mv; ``make headroom``
-     - met: headroom margin_mv 136.0 mV at worst (ss_1v62_85), extracted; M1 is drawn in deep n-well
+     - met: headroom margin_mv 132.6 mV at worst (ss_1v62_85), extracted; M1 is drawn in deep n-well
    * - DR4
      - The follower gate's precharge was shorted through RB, and RB times CC was 105 ns.
      - blocks power_off, wake
      - VBF is held by the keep-alive divider while its generator is off, so RB carries nothing;
        RB is 5 kohm and CC 5 pF.
      - power off_ua; burst wake_ns; stability ring_mv
-     - met: off_ua 0.88 uA at ff_1v98_85 and ring_mv at most 0.52 mV, extracted; RB is now 7.8 kohm with a 1.8 pF CC; wake open (below)
+     - met: off_ua 0.88 uA at ff_1v98_85 and ring_mv at most 0.51 mV, extracted; RB is now 7.8 kohm with a 1.8 pF CC; wake open (below)
    * - DR5
      - The noise budget left out the current sources (MT and MPL), giving 6.8 dB typical and 8 dB
        at slow, hot.
      - risks nf
      - 1.5 mA stage current, MCG at gm/Id of about 13, MT and MPL with large overdrive.
      - noise nf_db and each device's part of F
-     - met: nf_db 6.71 to 8.57 dB, extracted, after MPX was removed (R9)
+     - met: nf_db 6.83 to 8.71 dB, extracted, after MPX was removed (R9)
    * - DR6
      - The RC-feedback negative conductance was booked against MPL's loss at load, which it cannot
        cancel.
@@ -65,13 +65,13 @@ say so. "Open" means that the covering run exists but its row is not met yet, an
      - It is booked at y against g_y; aiq shows the real admittance at y, ind and load with and
        without RG and CN.
      - aiq; k, k_mismatch, stability, stability_mismatch
-     - met: aiq shows the admittance at y, ind and load both ways (schematic); k_min at least 42.3 over all mismatch samples, extracted
+     - met: aiq shows the admittance at y, ind and load both ways (schematic); k_min at least 41.3 over all mismatch samples, extracted
    * - DR7
      - f_low is taken 3 dB below the peak; 1.5 dB of peaking moved it to 54 MHz.
      - risks f_low
-     - COUT 150 pF, the CC-RB pole at 6 MHz, peaking at most 1 dB.
+     - COUT 150 pF (195 pF since the band rows), the CC-RB pole at 6 MHz, peaking at most 1 dB.
      - sparam f_low_mhz and peaking_db at every corner
-     - met: f_low_mhz at most 30.9 MHz, extracted; CY now peaks the upper edge by about 0.4 dB
+     - met: f_low_mhz at most 27.7 MHz, extracted; CY now peaks the upper edge by about 0.4 dB
    * - DR8
      - CIN's bottom plate loads RFIN and can spoil S11 at 600 MHz.
      - risks s11
@@ -117,14 +117,14 @@ say so. "Open" means that the covering run exists but its row is not met yet, an
      - Bias lines are not held; they recharge from their line currents. Only src, load, srcf and
        VBF are held, within about 0.2 V, and settle with time constants of 25 ns or less.
      - burst wake_ns at every corner; burst held_*_mv
-     - open: held_levels 470 to 598 mV and wake missed at ss_1v62_m40 and ss_1v62_85, extracted (signoff/pending)
+     - open: held_levels 473 to 724 mV and wake missed at tt_1v80_27, ss_1v62_m40 and ss_1v62_85, extracted (signoff/pending)
    * - DR15
      - With CN larger than the node capacitance between MS and M3, the network adds loss.
      - technique in name only
      - CX is explicit and larger than CN; aiq must show the series resistance at 600 MHz at least 15%
        lower with the network.
      - project rows q_enhancement and y_conductance (aiq) at every corner
-     - open: rs_ratio 1.00 to 1.37 on the amplifier's own operating point, schematic; gy_min_over_gm1 at least -0.041 (signoff/pending; N1)
+     - open: rs_ratio 1.00 to 1.36 on the amplifier's own operating point, schematic; gy_min_over_gm1 at least -0.041 (signoff/pending; N1)
    * - DR16
      - The trim range moved load by 0.19 V, which left MCAS short of margin at code 111.
      - costs margin
@@ -155,7 +155,7 @@ say so. "Open" means that the covering run exists but its row is not met yet, an
        and prints each device's part of F. A tcltest case reads a matched pad's NF as its loss, and
        fails with the reference doubled.
      - noise nf_db at every corner; tests/noise.test
-     - met: nf_db 6.71 to 8.57 dB over the five corners and 8.75 dB at the 1.62 V crossing, extracted
+     - met: nf_db 6.83 to 8.71 dB over the five corners and 8.89 dB at the 1.62 V crossing, extracted
    * - R4
      - held_levels omitted MCG's gate, x and y and judged only after a 1 us sleep.
      - false pass of held_levels
@@ -163,7 +163,7 @@ say so. "Open" means that the covering run exists but its row is not met yet, an
        infinite sleep; it sleeps 40 ns and 1 us too, and judges load, src, MCG's gate, srcf, the
        follower's gate, VBF, VBQ, x and y before every enable.
      - burst held_max_mv at every corner
-     - open: held_max_mv 470 to 598 mV, extracted; x and y are not held (N4); held_levels in signoff/pending
+     - open: held_max_mv 473 to 724 mV, extracted; x and y are not held (N4); held_levels in signoff/pending
    * - R5
      - The wake-up tests missed 10 log10 for 20 log10, a swapped sign, an ignored -after and a window
        taken from time zero.
@@ -184,7 +184,7 @@ say so. "Open" means that the covering run exists but its row is not met yet, an
      - aiq runs on the whole amplifier with its bias block; the technique row compares the whole
        amplifier's f_high with the network and with RG shorted and CN open, in one deck.
      - signoff/kunara_schematic.toml: technique, q_enhancement, y_conductance
-     - open: technique 0.874 to 0.911 and q_enhancement 1.00 to 1.37 on the schematic; y_conductance met (-0.041 at worst); both rows in signoff/pending with their attempts
+     - open: technique 0.874 to 0.909 and q_enhancement 1.00 to 1.36 on the schematic (signoff run signoff/kunara_schematic.toml of commit 9047d62); y_conductance met (-0.041 at worst); both rows in signoff/pending with their attempts
    * - R8
      - The worst case lies between the corners (fast, 1.62 V, 85 C).
      - risks s21, nf, headroom
@@ -192,20 +192,20 @@ say so. "Open" means that the covering run exists but its row is not met yet, an
        on ff_1v98_85, S21 with 20 mismatch samples among them.
      - s21_ff_1v62_85, s21_mismatch_ff_1v62_85, f_high_ff_1v62_85, s11_ff_1v62_85, nf_ff_1v62_85,
        headroom_ff_1v62_85
-     - met: S21 13.41 dB (12.76 dB in the worst of 20 samples), f_high 802 MHz, S11 -13.6 dB, NF 8.75 dB and headroom 162.5 mV at the crossing, extracted. make crossings (noise and stability at the seven crossings, extracted) meets every row but the noise stretch row; the largest ring is 0.77 mV at ff_1v98_85 with high passives
+     - met: S21 14.00 dB (13.61 dB in the worst of 20 samples), f_high 777 MHz, S11 -13.4 dB, NF 8.89 dB and headroom 154.9 mV at the crossing, extracted. make crossings (noise, stability and burst at the seven crossings, extracted, on the earlier circuit with CIN 140 pF and COUT 150 pF) meets every row but the noise stretch row, wake and held_levels; the largest ring is 0.65 mV at ff_1v98_85 with high passives
    * - R9
      - The boost current into y (MPX) and MS's cost about 1.5 of F.
      - blocks nf
      - MPX removed, MS at M1's current, MCG wider at the same current, CPL on MPL's gate line.
      - noise nf_db and its parts at every corner
-     - met: nf_db at most 8.57 dB at the corners, extracted
+     - met: nf_db at most 8.71 dB at the corners, extracted
    * - R10
      - Wake-up is a race between lines that return at different rates.
      - blocks wake
      - The mechanisms are in the design notes ("Wake-up races, for the next attempt"); the burst
        bench judges a short and a long sleep.
      - burst wake_ns at every corner
-     - open: wake_ns 86.7 to 130 ns, missed at ss_1v62_m40 and ss_1v62_85, extracted (signoff/pending). A fifth attempt, the slow line filters bypassed during the boost pulse, read 53 ns on the schematic but 96.7 to 126.7 ns extracted, and was not adopted (design notes, "Wake bypasses on the extracted cell")
+     - open: wake_ns 70 to 133.3 ns, missed at tt_1v80_27, ss_1v62_m40 and ss_1v62_85, extracted (signoff/pending). A fifth attempt, the slow line filters bypassed during the boost pulse, read 53 ns on the schematic but 96.7 to 126.7 ns extracted, and was not adopted (design notes, "Wake bypasses on the extracted cell")
    * - R11
      - The ports' K cannot see the M1 to M2 loop, and the ring row read a settling tail.
      - loop unjudged
@@ -213,7 +213,7 @@ say so. "Open" means that the covering run exists but its row is not met yet, an
        with an exponential and removed, and the ring is read 20 to 98 ns after the kick.
      - stability_kick at every corner, stability_kick_mismatch (20 samples at tt_1v80_27 and
        ff_1v98_m40)
-     - met: kick_ring_mv at most 0.083 mV over the corners and 0.067 mV over the 40 samples, extracted
+     - met: kick_ring_mv at most 0.063 mV over the corners and 0.065 mV over the 40 samples, extracted
    * - R12
      - RFOUT's step at enable was unbounded by any row; the second burst's window ended past the
        run; headroom printed its sweep's top as a figure; a test comment disagreed with its case.
@@ -241,7 +241,7 @@ say so. "Open" means that the covering run exists but its row is not met yet, an
      - false pass or a row failing by design
      - The infinite sleep is the operating point at t = 0; M2 is opened at its source instead.
      - burst held_max_mv
-     - open: held_max_mv 470 to 598 mV, extracted; x and y are not held (N4); held_levels in signoff/pending
+     - open: held_max_mv 473 to 724 mV, extracted; x and y are not held (N4); held_levels in signoff/pending
    * - R16
      - CI time with extracted transients.
      - risks the 30-minute aim
@@ -305,7 +305,7 @@ decks of its own, and worked its cases through. Its findings are N1 to N7.
      - risks s21 and nf at the hot corners
      - A lower Vgs1 (M1 longer and wider) is the proposed fix; not made in this version.
      - headroom prints vdsm of every device; sparam; noise
-     - open: extracted, MPL keeps 15 mV and M2 42 mV at ff_1v98_85 with VDD at 1.62 V, and M2 24 mV at ss_1v62_85 (headroom bench of the .ci/run run), while the headroom rows hold
+     - open: extracted, MPL keeps 57 mV and M2 43 mV at ff_1v98_85 with VDD at 1.62 V, and M2 25 mV at ss_1v62_85 (headroom bench), while the headroom rows hold
    * - N4
      - y and x float in power-down: after a long sleep y sits 0.43 to 0.60 V and x about 0.6 V
        from their on-levels, and M2 is off at enable.
@@ -319,7 +319,7 @@ decks of its own, and worked its cases through. Its findings are N1 to N7.
      - costs margin
      - None in this version; the mismatch rows judge the result.
      - k_mismatch, stability_mismatch, s21_mismatch_ff_1v62_85
-     - met for the rows: k_mismatch 42.3, stability_mismatch 0.174 mV and s21_mismatch_ff_1v62_85 12.76 dB at worst, extracted
+     - met for the rows: k_mismatch 41.3, stability_mismatch 0.223 mV, s21_mismatch_ff_1v62_85 13.61 dB and s21_band_mismatch_ff_1v62_85 12.41 dB at worst, extracted
    * - N6
      - M3 keeps 98 mV at ss_1v62_m40 at the trim code with the highest I_R.
      - costs margin
@@ -331,7 +331,7 @@ decks of its own, and worked its cases through. Its findings are N1 to N7.
      - costs margin
      - None; the crossing is a row.
      - nf_ff_1v62_85
-     - met: nf_ff_1v62_85 8.75 dB, extracted, over the plan's 8.5 dB budget
+     - met: nf_ff_1v62_85 8.89 dB, extracted, over the plan's 8.5 dB budget
 
 Review of the extracted amplifier
 ---------------------------------
@@ -386,9 +386,8 @@ bounds on the extracted cell. Ideal elements appear in those what-ifs only as di
        model has the load's zero over a complex pair. The row compares the committed table with the
        transistors.
      - model s21_error_db, error_50_db and error_600_db at every corner; cc_quarter
-     - met in ``signoff sim signoff/kunara.toml model`` at the five corners, not yet in a whole run:
-       0.007 to 0.129 dB at 300 MHz, 0.08 to 0.16 dB at 50 MHz, 0.02 to 0.26 dB at 600 MHz; the
-       fault reads 1.59 to 2.32 dB
+     - met, extracted: 0.006 to 0.138 dB at 300 MHz, 0.08 to 0.16 dB at 50 MHz, 0.002 to 0.24 dB
+       at 600 MHz; the fault cc_quarter reads 1.61 to 2.36 dB and is caught
    * - R24
      - The technique has little to mend in this topology, and its row's control is tuned differently.
      - the technique cannot show a 15% effect
@@ -400,7 +399,7 @@ bounds on the extracted cell. Ideal elements appear in those what-ifs only as di
      - the band's low edge below 12 dB in mismatch
      - Project rows on the sparam bench's s21_band_min_db at every corner, at the crossing and in its samples, with the coupling and MPL chosen first.
      - sparam s21_band_min_db
-     - met, extracted (signoff run of 5fc11dc): 13.62 dB at ff_1v98_85, 12.79 dB at the crossing and 12.38 dB in its worst sample
+     - met, extracted: 13.62 dB at ff_1v98_85, 12.80 dB at the crossing and 12.41 dB in its worst sample
    * - R26
      - The datasheet lacks what a user needs (output match, linearity, supply rejection, enable timing, IREF, trim codes, pins).
      - costs the user
@@ -430,13 +429,13 @@ bounds on the extracted cell. Ideal elements appear in those what-ifs only as di
      - reopens wake
      - The band's passives and MPL were chosen first (design notes, "Band rows at the fast, hot, low-supply crossing"); the sixth attempt was worked on them.
      - burst; sparam band rows
-     - done: MPL at L 0.38 and CIN 77 units were chosen before the sixth attempt was worked
+     - done: MPL at L 0.38 and COUT at 108 units were chosen, and CIN kept at 55 units because 77 units cost 70 ns of wake-up at ff_1v98_85 (design notes, "Band's low edge at the fast, hot, low-supply crossing")
    * - R31
      - The 1 ms sleep adds little and cannot run with the burst's 50 ps step (about 51 hours).
      - risks CI's 30 minutes
      - The 1 ms sleep is make long-sleep outside CI, with the tone gated off and a 10 ns maximum step (about 1e5 steps); the burst stays at 2.6 us.
      - make long-sleep (doc/long_sleep.md)
-     - run once on this version (doc/long_sleep.md): the enable after the 1 ms sleep at ff_1v98_85 reads 133 ns, as after the infinite sleep, with x 598 mV from its on-level; wake and held_levels stay open
+     - run once, on the earlier circuit with CIN 140 pF and COUT 150 pF (doc/long_sleep.md): the enable after the 1 ms sleep at ff_1v98_85 read 133 ns, as after that circuit's infinite sleep, with x 598 mV from its on-level; not rerun on this circuit; wake and held_levels stay open
    * - R32
      - The model's compression would come from a run that CI never makes, and CC at half its value
        cleared the model row by only about 0.07 dB.
@@ -445,14 +444,20 @@ bounds on the extracted cell. Ideal elements appear in those what-ifs only as di
        input-referred 1 dB compression point; make linearity compares two-tone and harmonic
        figures outside CI; the fault draws CC at a quarter of its value.
      - model p1db_in_dbm; model row under cc_quarter; doc/linearity.md
-     - met in ``signoff sim`` at the five corners: P1dB -20.2 to -16.1 dBm; the fault's verdict
-       line was not reached in ``signoff run --only faults`` (60-minute time-out of the clean run)
+     - met, extracted: P1dB -20.0 to -15.6 dBm at the five corners; cc_quarter is caught by the
+       model row
    * - R33
      - What-ifs with ideal switches on the extracted cell bound the held-gate sequence at 20 to 43 ns with ready at 40 ns, on four conditions (MT's hold about 15 pF, MSK's gate held, one edge for holds and switches, MT and MPL within 20 mV).
      - bounds wake
      - The sixth attempt meets the four conditions in its what-if (15 pF on MT's gate, 10 pF on MSK's, every switch on PD's two inverters, keepers at the on-levels) and reads 20 to 90 ns on the schematic; not built.
      - burst wake_ns
      - open: wake in signoff/pending
+   * - R34
+     - IREF 10% low, or from a pfet mirror, puts f_high at ss_1v62_85 at 596.4 or 602.7 MHz (review's runs); RFOUT was called matched (S22 about -3 dB).
+     - misleads users
+     - Ports and operating conditions state both.
+     - datasheet
+     - done
 
 Review of the held-bias start sequence
 --------------------------------------

@@ -4,7 +4,8 @@
 * metal3 area capacitance, 12.4 aF/um2 against the MIM's 2 fF/um2, so 0.6% of each array.
 .subckt kunara_wl rfin rfout load vbt vbg vbc vbpl vbs vbq vbf vbk pdi pdb ksrc kgate kload ksrcf vss
 
-* MIM bottom plates on the pads: CIN 100 pF, COUT 150 pF
+* MIM bottom plates on the pads: CIN 100 pF; coutb is 0.6% of the 150 pF that COUT had before it
+* went to 195 pF (which would be 1.2 pF); the extracted cell carries the drawn plate
 cinb rfin vss 0.6p
 coutb rfout vss 0.9p
 
