@@ -115,10 +115,15 @@ foreach line [lrange $text 1 end] {
     }
 }
 
-# the schematic column: nominal rows only
+# the schematic column, every row by corner (the results table shows nominal rows only)
 set schematic_values [dict create]
 foreach {-> corner row value} [regexp -all -inline -line {^\| (\S+) \| \S+ \| (\S+) \| (\S+) [^|]*\| \S+ \|$} [slurp $schematic]] {
     dict set schematic_values $row $corner $value
+}
+
+# whether a figure misses its row's limit
+proc misses {value bound limit} {
+    expr {($bound eq "min" && $value < $limit) || ($bound eq "max" && $value > $limit)}
 }
 
 # results at every corner
@@ -153,7 +158,7 @@ foreach row $rows {
         } elseif {[dict exists $schematic_values $row $corner] && ![dict exists $supplies $row]} {
             append cell " ([number [dict get $schematic_values $row $corner]])"
         }
-        if {($bound eq "min" && $worst < $limit) || ($bound eq "max" && $worst > $limit)} {
+        if {[misses $worst $bound $limit]} {
             append cell " *"
         }
         lappend cells "\"$cell\""
@@ -228,11 +233,6 @@ set end [string first $last $text]
 if {$start < 0 || $end < $start} {
     error "$readme lacks the generated-table marker lines"
 }
-# every schematic figure with its unit, by row and corner
-set schematic_rows [dict create]
-foreach {-> corner row value unit} [regexp -all -inline -line {^\| (\S+) \| \S+ \| (\S+) \| (\S+) ([^|]*)\| \S+ \|$} [slurp $schematic]] {
-    dict set schematic_rows $row $corner [list $value [string trim $unit]]
-}
 set table [list $first "<!-- Written from $name. -->" "" \
     "| Row | Limit | Schematic, worst corner | Extracted, worst corner | Status |" "|---|---|---|---|---|"]
 foreach row $rows {
@@ -250,8 +250,8 @@ foreach row $rows {
     set judged [lsort -unique [lmap {place value} $extracted($row) {lindex $place 0}]]
     set found [dict create]
     foreach corner $judged {
-        if {[dict exists $schematic_rows $row $corner]} {
-            dict set found "$corner$supply" [lindex [dict get $schematic_rows $row $corner] 0]
+        if {[dict exists $schematic_values $row $corner]} {
+            dict set found "$corner$supply" [dict get $schematic_values $row $corner]
         }
     }
     if {$sampled} {
@@ -263,7 +263,7 @@ foreach row $rows {
         set drawn [string trim "$value $unit"]
         append drawn " ($place)"
     }
-    if {($bound eq "min" && $worst < $limit) || ($bound eq "max" && $worst > $limit)} {
+    if {[misses $worst $bound $limit]} {
         set status [expr {[dict get $info $row stretch] ? "missed (stretch)" : "missed"}]
     } else {
         set status met
